@@ -1,0 +1,155 @@
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+try:
+    from tools.prbs import PERIOD, START_PS, UNIT_PS, prbs7
+except ImportError:
+    from prbs import PERIOD, START_PS, UNIT_PS, prbs7
+
+START = START_PS * 1e-12
+UNIT = UNIT_PS * 1e-12
+WINDOW_UNITS = 3
+STEP_TOLERANCE = 1e-3  # of the time step
+
+
+class RecordError(Exception):
+    pass
+
+
+@dataclass
+class EyeResult:
+    eye: float  # V, negative when closed
+    bit_errors: int
+    latency: float  # s
+    at_window_edge: bool
+
+
+def read_wrdata(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such file") from None
+    except OSError as error:
+        raise RecordError(f"{path}: {error.strerror}") from None
+
+    times = []
+    values = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise RecordError(f"{path}:{number}: expected 'time value', got {line.strip()!r}")
+        try:
+            time, value = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise RecordError(f"{path}:{number}: cannot parse {line.strip()!r}") from None
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise RecordError(f"{path}:{number}: non-finite entry {line.strip()!r}")
+        times.append(time)
+        values.append(value)
+
+    if len(times) < 2:
+        raise RecordError(f"{path}: fewer than two data rows")
+    return np.array(times), np.array(values)
+
+
+def time_step(times):
+    steps = np.diff(times)
+    if np.any(steps <= 0):
+        row = int(np.argmax(steps <= 0)) + 2
+        raise RecordError(f"time does not increase at data row {row}")
+    step = float(np.median(steps))
+    if np.max(np.abs(steps - step)) > STEP_TOLERANCE * step:
+        raise RecordError("time step is not uniform, linearize the vector before wrdata")
+    return step
+
+
+def measure(times, values):
+    step = time_step(times)
+    delays = np.arange(int(math.floor(WINDOW_UNITS * UNIT / step + 1e-6)) + 1) * step
+
+    # RECORD COVERAGE
+    first_sample = START + PERIOD * UNIT
+    last_sample = START + (2 * PERIOD - 1) * UNIT + delays[-1]
+    slack = STEP_TOLERANCE * step
+    if times[0] > first_sample + slack or times[-1] < last_sample - slack:
+        raise RecordError(
+            f"record spans {times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns, "
+            f"needs {first_sample * 1e9:.3f} to {last_sample * 1e9:.3f} ns"
+        )
+
+    # SAMPLE SECOND PATTERN
+    bits = np.array(prbs7(PERIOD), dtype=bool)
+    boundaries = START + (PERIOD + np.arange(PERIOD)) * UNIT
+    instants = boundaries[np.newaxis, :] + delays[:, np.newaxis]
+    samples = np.interp(instants, times, values)
+
+    # VERTICAL EYE PER PHASE
+    eyes = samples[:, bits].min(axis=1) - samples[:, ~bits].max(axis=1)
+
+    # Take the middle of a flat top, so an ideal eye is not sampled at its opening edge.
+    best = float(eyes.max())
+    flat = eyes >= best - 1e-9 * max(abs(best), 1e-12)
+    first = int(np.argmax(flat))
+    last = first
+    while last + 1 < len(eyes) and flat[last + 1]:
+        last += 1
+    chosen = (first + last) // 2
+
+    decided = samples[chosen] > 0
+    return EyeResult(
+        eye=float(eyes[chosen]),
+        bit_errors=int(np.count_nonzero(decided != bits)),
+        latency=float(delays[chosen]),
+        at_window_edge=first == 0 or last == len(eyes) - 1,
+    )
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Eye opening of the chain bench output.")
+    parser.add_argument("path", nargs="?", help="wrdata file (default $SIGNOFF_DIR/chain_diff.txt)")
+    options = parser.parse_args(argv)
+
+    path = options.path
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("eye: no path given and SIGNOFF_DIR is not set", file=sys.stderr)
+            return 1
+        path = Path(folder) / "chain_diff.txt"
+
+    try:
+        result = measure(*read_wrdata(path))
+    except RecordError as error:
+        print(f"eye: {error}", file=sys.stderr)
+        return 1
+
+    print(f"eye_mv = {result.eye * 1e3:.3f}")
+    print(f"bit_errors = {result.bit_errors}")
+    print(f"latency_ps = {result.latency * 1e12:.1f}")
+
+    # OUTCOMES THAT MUST NOT PASS
+    status = 0
+    if result.eye <= 0:
+        print("eye: eye is closed at every phase in the window", file=sys.stderr)
+        status = 2
+    if result.at_window_edge:
+        print(
+            f"eye: best phase lies at the edge of the 0 to {WINDOW_UNITS * UNIT * 1e12:.0f} ps "
+            "window, latency is not trusted",
+            file=sys.stderr,
+        )
+        status = 2
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -48,7 +48,7 @@ def parse_source(text):
     for line in lines[2:]:
         assert line.startswith("+"), line
         body += " " + line[1:]
-    match = re.fullmatch(r"Iph vdd iin PWL\((.*)\)", body.strip())
+    match = re.fullmatch(r"Iph vdd_pd iin PWL\((.*)\)", body.strip())
     assert match, body[:40]
     numbers = [spice_number(token) for token in match.group(1).split()]
     times = np.array(numbers[0::2])

@@ -55,7 +55,7 @@ def pwl_points(patterns=2):
 
 
 def source_lines(patterns=2):
-    head = "Iph vdd iin PWL("
+    head = "Iph vdd_pd iin PWL("
     pairs = [f"{format_time(time)} {current}" for time, current in pwl_points(patterns)]
     lines = []
     line = head + pairs[0]

@@ -1,0 +1,30 @@
+* noise: input-referred noise current, 10 to 600 MHz, 50 uA held, code 10000
+.include benches/supply.inc
+.include benches/photodiode.inc
+.include benches/load.inc
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q outp outn vdd 0 aurtide_afe
+.include spice/aurtide_afe.spice
+
+* STATIC PINS
+Ven en 0 {vdd}
+Vspan span 0 {vdd}
+Vc4 code4 0 {vdd}
+Vc3 code3 0 0
+Vc2 code2 0 0
+Vc1 code1 0 0
+Vc0 code0 0 0
+Vhalf half 0 {vdd}
+Vclk cmp_clk 0 0
+Iph vdd_pd iin dc 50u ac 1
+
+.control
+op
+noise v(outp,outn) Iph dec 20 1e7 6e8 1
+setplot noise2
+* inoise_total is the rms input current over the band
+let in_avg_pa = inoise_total/sqrt(590e6)*1e12
+echo "in_avg_pa = $&in_avg_pa"
+.endc
+.end

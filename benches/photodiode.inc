@@ -1,0 +1,4 @@
+* PHOTODIODE MODEL
+* Cathode on vdd_pd, a copy of vdd, so that supply power counts the IP alone.
+Cpd vdd_pd iin 0.35p
+Rpd vdd_pd iin 10k

@@ -27,8 +27,10 @@ sim: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: rtl test
-	$(SIGNOFF) run $(CONFIG)
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 benches/prbs7.inc: tools/prbs.py
 	$(PYTHON) tools/prbs.py --patterns 2 --output $@

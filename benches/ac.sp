@@ -2,7 +2,6 @@
 .include benches/supply.inc
 .include benches/photodiode.inc
 .include benches/load.inc
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q outp outn vdd 0 aurtide_afe
 .include spice/aurtide_afe.spice

@@ -13,11 +13,14 @@ acal_in [clk rst_n en q_buf] [cal_clk_d cal_rst_n_d cal_en_d cal_q_d] cal_adc
 + rise_delay=10p fall_delay=10p
 
 * LOGIC
+* The 100 ps output delay leaves the shim room to cut an analog step short
+* after an output change. With 10 ps, one ff_cold mismatch sample stopped
+* with a time reversal in the shim.
 acal_logic [cal_clk_d cal_rst_n_d cal_en_d cal_q_d]
 + [cal_code4_d cal_code3_d cal_code2_d cal_code1_d cal_code0_d cal_half_d cal_done_d cal_cmp_clk_d]
 + cal_cosim
 .model cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/aurtide_cal.vvp"]
-+ delay=10p
++ delay=100p
 
 * OUTPUT BRIDGES
 acal_out [cal_code4_d cal_code3_d cal_code2_d cal_code1_d cal_code0_d cal_half_d cal_done_d cal_cmp_clk_d]

@@ -2,7 +2,6 @@
 .include benches/supply.inc
 .include benches/photodiode.inc
 .include benches/load.inc
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q outp outn vdd 0 aurtide_afe
 .include spice/aurtide_afe.spice
@@ -26,5 +25,9 @@ setplot noise2
 * inoise_total is the rms input current over the band
 let in_avg_pa = inoise_total/sqrt(590e6)*1e12
 echo "in_avg_pa = $&in_avg_pa"
+
+* CONTRIBUTIONS
+* noise_top.py groups the integrated vectors by device and prints the largest.
+print all > noise_contrib.txt
 .endc
 .end

@@ -1,18 +1,18 @@
 .subckt aurtide_bias ibias en vbc vbf vbd vdd vss
 
 * REFERENCE
-XMN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN1 vbf ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; ibias diode, L 1 for mirror accuracy
+XMN1 vbf ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copies 50 uA into the follower reference
 
 * FOLLOWER BIAS
-XMPF vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMPF vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; follower source reference, 1:10 to MSP in W/L
 
 * CASCODE BIAS
-XMPC vbc vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRC vbc cdiode vss sky130_fd_pr__res_high_po w=1 l=20
-XMNC cdiode cdiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPC vbc vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; cascode bias current, 46 uA
+XRC vbc cdiode vss sky130_fd_pr__res_high_po w=1 l=20  ; lifts vbc by 0.3 V above the diode for M3 headroom
+XMNC cdiode cdiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; vbc diode, tracks VGS of M3
 
 * DAC REFERENCE
-XMD0 vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRD vbd vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+XMD0 vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; DAC unit reference, L 4 for low gm/ID and matching
+XRD vbd vss vss sky130_fd_pr__res_high_po w=0.35 l=100  ; V/R branch, 2.7 uA unit current
 .ends

@@ -1,0 +1,77 @@
+* cal: start-up offset calibration with 50 uA held, en rising at the reset release
+.include benches/supply.inc
+.include benches/photodiode.inc
+.include benches/load.inc
+.include benches/cal_logic.inc
+.include benches/startup.inc
+
+Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q_buf outp outn vdd 0 aurtide_afe
+.include spice/aurtide_afe.spice
+
+Iph vdd_pd iin dc 50u
+Vspan span 0 {vdd}
+
+.control
+save vdd outp outn clk rst_n done code4 code3 code2 code1 code0 cmp_clk xafe.vbg xafe.bp xafe.bn xafe.rgc_out
+save @m.xafe.xbalun.xmcg.msky130_fd_pr__pfet_01v8[id] @m.xafe.xbalun.xmcs.msky130_fd_pr__pfet_01v8[id]
+save @m.xafe.xbalun.xmcg.msky130_fd_pr__pfet_01v8[vdsat]
+tran 50p 690n 0 100p
+let vd = v(outp) - v(outn)
+let mid = v(vdd)[0]/2
+
+* TIMING
+meas tran t_rel when v(rst_n)=$&mid rise=1
+meas tran t_done when v(done)=$&mid rise=1
+meas tran t_edge when v(clk)=$&mid rise=1 td=$&t_rel
+meas tran t_first_cmp when v(cmp_clk)=$&mid rise=1
+let cal_time_ns = (t_done - t_rel)*1e9
+let cal_cycles = floor((t_done - t_edge)/20n + 1e-3) + 1
+
+* OFFSETS
+let before_from = t_first_cmp - 20n
+let before_to = t_first_cmp - 1n
+let after_from = t_done + 30n
+let after_to = t_done + 90n
+meas tran before avg vd from=$&before_from to=$&before_to
+meas tran after avg vd from=$&after_from to=$&after_to
+let offset_before_mv = abs(before)*1e3
+let offset_after_mv = abs(after)*1e3
+let offset_after_signed_mv = after*1e3
+
+* FINAL CODE AND BALUN CURRENTS
+meas tran c4 find v(code4) at=$&after_to
+meas tran c3 find v(code3) at=$&after_to
+meas tran c2 find v(code2) at=$&after_to
+meas tran c1 find v(code1) at=$&after_to
+meas tran c0 find v(code0) at=$&after_to
+let final_code = 16*(c4 gt mid) + 8*(c3 gt mid) + 4*(c2 gt mid) + 2*(c1 gt mid) + (c0 gt mid)
+meas tran icg avg @m.xafe.xbalun.xmcg.msky130_fd_pr__pfet_01v8[id] from=$&after_from to=$&after_to
+meas tran ics avg @m.xafe.xbalun.xmcs.msky130_fd_pr__pfet_01v8[id] from=$&after_from to=$&after_to
+meas tran vbg avg v(xafe.vbg) from=$&after_from to=$&after_to
+meas tran bp avg v(xafe.bp) from=$&after_from to=$&after_to
+meas tran bn avg v(xafe.bn) from=$&after_from to=$&after_to
+meas tran rgc_out avg v(xafe.rgc_out) from=$&after_from to=$&after_to
+meas tran mcg_vdsat avg @m.xafe.xbalun.xmcg.msky130_fd_pr__pfet_01v8[vdsat] from=$&after_from to=$&after_to
+let icg_ua = abs(icg)*1e6
+let ics_ua = abs(ics)*1e6
+let icg_over_ics = icg_ua/ics_ua
+let vbg_v = vbg
+let bp_v = bp
+let bn_v = bn
+let mcg_margin_v = rgc_out - bp - abs(mcg_vdsat)
+
+echo "offset_before_mv = $&offset_before_mv"
+echo "offset_after_mv = $&offset_after_mv"
+echo "offset_after_signed_mv = $&offset_after_signed_mv"
+echo "cal_time_ns = $&cal_time_ns"
+echo "cal_cycles = $&cal_cycles"
+echo "final_code = $&final_code"
+echo "icg_ua = $&icg_ua"
+echo "ics_ua = $&ics_ua"
+echo "icg_over_ics = $&icg_over_ics"
+echo "vbg_v = $&vbg_v"
+echo "bp_v = $&bp_v"
+echo "bn_v = $&bn_v"
+echo "mcg_margin_v = $&mcg_margin_v"
+.endc
+.end

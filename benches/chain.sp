@@ -1,0 +1,31 @@
+* chain: calibration, then PRBS-7 of 0 and 100 uA at 1 Gb/s from 1.0 us
+.include benches/supply.inc
+.include benches/photodiode.inc
+.include benches/load.inc
+.include benches/cal_logic.inc
+.include benches/startup.inc
+.include benches/prbs7.inc
+
+Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q_buf outp outn vdd 0 aurtide_afe
+.include spice/aurtide_afe.spice
+
+Vspan span 0 {vdd}
+
+.control
+save vdd outp outn done vdd#branch
+tran 20p 1.26u 0 100p
+let mid = v(vdd)[0]/2
+meas tran t_done when v(done)=$&mid rise=1
+meas tran supply_a avg vdd#branch from=1.0u to=1.254u
+let power_mw = -supply_a*v(vdd)[0]*1e3
+let done_ns = t_done*1e9
+echo "done_ns = $&done_ns"
+echo "power_mw = $&power_mw"
+
+* EYE RECORD
+* eye.py reads the differential output on a uniform 20 ps grid.
+linearize outp outn
+let diff = v(outp) - v(outn)
+wrdata chain_diff.txt diff
+.endc
+.end

@@ -1,0 +1,45 @@
+* dac: trim span and half-unit step at the buffer outputs, 50 uA held
+.include benches/supply.inc
+.include benches/photodiode.inc
+.include benches/load.inc
+
+Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q outp outn vdd 0 aurtide_afe
+.include spice/aurtide_afe.spice
+
+Ven en 0 {vdd}
+Vspan span 0 {vdd}
+Vclk cmp_clk 0 0
+Iph vdd_pd iin dc 50u
+
+* CODE SEQUENCE
+* 00000 until 200 ns, 11111 until 300 ns, then 10000 with the half unit
+* on dacn until 400 ns and on dacp after.
+Vlow code_low 0 pwl(0 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0)
+Vhigh code_high 0 pwl(0 0 200n 0 200.1n {vdd})
+Vhalf half_src 0 pwl(0 {vdd} 400n {vdd} 400.1n 0)
+Rlow code_low code_low_in 50
+Rhigh code_high code_high_in 50
+Rhalf half_src half_in 50
+Xd4 code_high_in 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
+Xd3 code_low_in 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+Xd2 code_low_in 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+Xd1 code_low_in 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+Xd0 code_low_in 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+Xdh half_in 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
+
+.control
+save outp outn
+tran 100p 500n
+let vd = v(outp) - v(outn)
+meas tran v_zero avg vd from=150n to=200n
+meas tran v_full avg vd from=250n to=300n
+meas tran v_mid avg vd from=350n to=400n
+meas tran v_half avg vd from=450n to=500n
+let span_mv = (v_full - v_zero)/2*1e3
+let lsb_mv = (v_full - v_zero)/31*1e3
+let half_step_lsb = (v_half - v_mid)*1e3/lsb_mv
+echo "span_mv = $&span_mv"
+echo "lsb_mv = $&lsb_mv"
+echo "half_step_lsb = $&half_step_lsb"
+.endc
+.end

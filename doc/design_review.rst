@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with the requirements and the plan alone, and each fault below was shown by a concrete case. The plan was then fixed. Later findings come from measuring the first landed circuit and from a second reading of the plan. The last column names the run that covers each case. Runs are ``signoff sim signoff/aurtide.toml BENCH`` on the schematic unless stated, and their results are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - The common-source VSG is RD's drop while I_CG is mirrored, so at ss_cold the common-source current falls several-fold and at sf bp - bn exceeds the trim span.
+     - Blocks the specification
+     - The common-gate current comes from a fixed reference and the common-source device is sized for equal current at the photodiode's real DC.
+     - cal prints ``final_code``, ``icg_ua``, ``ics_ua`` and ``icg_over_ics`` at every CI corner. The sf and fs runs come with the crossings.
+   * - 2
+     - The input DC ignored the photodiode's 10 kOhm, about 120 uA on top of the 50 uA held, so the balun was off by 175 mV at the reset code.
+     - Blocks the specification
+     - Balance and headroom are designed with the bench's photodiode model in place.
+     - cal prints ``offset_before_mv`` for every sample at every corner (row offset_before_cal).
+   * - 3
+     - Switching the half unit off moves LSB/4 and leaves a residue of -3/4 to +1/4 LSB.
+     - Blocks at ss_hot
+     - The half unit sits on dacn during the search and moves to dacp when done rises.
+     - dac prints ``half_step_lsb`` (0.5 within 10%).
+   * - 4
+     - The residue budget used the typical LSB. At ss_hot LSB/2 is 4.8 mV.
+     - Costs margin
+     - Residue budget taken at ss_hot, comparator sigma target 1.2 mV, span kept under 134 mV.
+     - trim_span at every corner and offset_after_cal with 10 samples at every corner. Open until the corners are closed.
+   * - 5
+     - Default adc_bridge thresholds turn a 100 ps clock edge into 0, x, 1, two posedges, so each decision lands on the previous trial.
+     - Blocks co-simulation
+     - Bridge thresholds within 20 mV of vdd/2, and rst_n low across two rising clock edges.
+     - cal prints ``cal_cycles``, which equals the designed 28.
+   * - 6
+     - The two balun loads are identical, so a crosswise wiring fault passes LVS.
+     - Blocks CI
+     - The layout fault leaves out one load's vss contact instead.
+     - Comes with the drawn core (fault balun_load_open).
+   * - 7
+     - With rst_n released while en is low, the search runs on an unbiased comparator and nothing restarts it.
+     - Minor
+     - The reset synchroniser takes rst_n AND en.
+     - cal with ``en_delay`` of 200 ns at tt, in the design notes.
+   * - 8
+     - vbg falls to about 0.16 V at ss_cold and 1.71 V, below the saturation of its sink, and bp leaves its window.
+     - Costs margin
+     - The common-gate pfet sits in its own well tied to its source, and vbg comes from a fixed reference.
+     - cal at ss_cold prints ``vbg_v``, ``bp_v``, ``bn_v`` and ``mcg_margin_v``, in the design notes.
+   * - 9
+     - Transimpedance and noise budgets ignored the common-gate input that shunts RD.
+     - Costs margin
+     - Budgets rebuilt with Zt = 2 A_sf RL x/(1 + x).
+     - noise prints the largest device contributions at every corner. tt and ss_hot are in the design notes.
+   * - 10
+     - The search fired its MSB 140 ns after release, before the bias filters settled.
+     - Blocks calibration
+     - 16 settling cycles after the release, and the chain's data from 1.0 us.
+     - cal runs with en rising at the reset release at every CI corner, ss_cold and ss_hot included.
+   * - 11
+     - CI time left out the faults and 2-core machines.
+     - Minor
+     - Run time caps on every bench.
+     - One timed CI run, in the design notes.
+   * - 12
+     - Once aurtide_rgc is drawn, a SPICE patch of RD moves no figure.
+     - Blocks a planted fault
+     - rgc_load_short patches the layout script.
+     - Comes with the drawn core and the model.
+   * - 13
+     - A replica loop setting vbg from the difference of I_CG and I_CS reverses its sign at x = gm_cs RD = 1.
+     - Blocks start-up or stability
+     - No such loop is built. vbg is a fixed, filtered replica of the common-gate VSG.
+     - cal prints I_CG and I_CS at every corner.
+   * - 14
+     - With en low and light present, iin rises above vdd and M2's gate oxide is overstressed.
+     - Reliability
+     - A pfet clamp from iin to vdd, on with en low. Its size is open.
+     - Open. The cal bench starts with en low and 50 uA held and shows iin at 1.93 V at tt.
+   * - 15
+     - The landed balun is balanced in DC only (bp 1262 Ohm, bn 278 Ohm at 100 MHz and tt).
+     - Costs 4 dB of transimpedance
+     - Equal gain in both paths.
+     - Open.
+   * - 16
+     - Transimpedance margin is spent on bandwidth (60.48 dBOhm at ss_cold).
+     - Costs margin
+     - Raise the loads, trading bandwidth for gain and noise.
+     - Open.
+   * - 17
+     - The comparator decides wrongly near threshold at ss_hot, ending calibration at +6.6 mV.
+     - Costs margin
+     - Cause to be found.
+     - Open. comp prints the offset without mismatch at every corner.

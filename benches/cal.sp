@@ -11,11 +11,14 @@ Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q_buf outp out
 Iph vdd_pd iin dc 50u
 Vspan span 0 {vdd}
 
+* STOP 90 NS AFTER THE DESIGNED DONE
+.csparam t_stop = {t_release + en_delay + 645n}
+
 .control
 save vdd outp outn clk rst_n done code4 code3 code2 code1 code0 cmp_clk xafe.vbg xafe.bp xafe.bn xafe.rgc_out
 save @m.xafe.xbalun.xmcg.msky130_fd_pr__pfet_01v8[id] @m.xafe.xbalun.xmcs.msky130_fd_pr__pfet_01v8[id]
 save @m.xafe.xbalun.xmcg.msky130_fd_pr__pfet_01v8[vdsat]
-tran 50p 690n 0 100p
+tran 50p $&t_stop 0 100p
 let vd = v(outp) - v(outn)
 let mid = v(vdd)[0]/2
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with the requirements and the plan alone, and each fault below was shown by a concrete case. The plan was then fixed. Later findings come from measuring the first landed circuit and from a second reading of the plan. The last column names the run that covers each case. Runs are ``signoff sim signoff/aurtide.toml BENCH`` on the schematic unless stated, and their results are in the design notes.
+The plan was read by reviewers who had no part in it, with the requirements and the plan alone, and each fault below was shown by a concrete case. The plan was then fixed. Later findings come from a second reading of the plan (13 and 14) and from measuring the first landed circuit (15 to 17). The last column names the run that covers each case. Runs are ``signoff sim signoff/aurtide.toml BENCH`` on the schematic unless stated, and their results are in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -46,22 +46,22 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - With rst_n released while en is low, the search runs on an unbiased comparator and nothing restarts it.
      - Minor
      - The reset synchroniser takes rst_n AND en.
-     - cal with ``en_delay`` of 200 ns at tt, in the design notes.
+     - cal at tt with ``--at en_delay=200n``: done 745 ns after the release, code 21 as without the delay (design notes, review runs).
    * - 8
      - vbg falls to about 0.16 V at ss_cold and 1.71 V, below the saturation of its sink, and bp leaves its window.
      - Costs margin
      - The common-gate pfet sits in its own well tied to its source, and vbg comes from a fixed reference.
-     - cal at ss_cold prints ``vbg_v``, ``bp_v``, ``bn_v`` and ``mcg_margin_v``, in the design notes.
+     - cal prints ``vbg_v``, ``bp_v``, ``bn_v`` and ``mcg_margin_v`` at every CI corner. At ss_cold vbg is 0.173 V from a resistor branch, and the common-gate pfet keeps 0.70 V of saturation margin (design notes, review runs).
    * - 9
      - Transimpedance and noise budgets ignored the common-gate input that shunts RD.
      - Costs margin
      - Budgets rebuilt with Zt = 2 A_sf RL x/(1 + x).
-     - noise prints the largest device contributions at every corner. tt and ss_hot are in the design notes.
+     - noise prints the largest device contributions at every corner. At tt and ss_hot the common-source side leads (design notes, review runs).
    * - 10
      - The search fired its MSB 140 ns after release, before the bias filters settled.
      - Blocks calibration
      - 16 settling cycles after the release, and the chain's data from 1.0 us.
-     - cal runs with en rising at the reset release at every CI corner, ss_cold and ss_hot included.
+     - cal runs with en rising at the reset release at every CI corner. ss_cold and ss_hot end at codes 26 and 16 after 28 cycles (design notes, review runs).
    * - 11
      - CI time left out the faults and 2-core machines.
      - Minor
@@ -95,5 +95,5 @@ The plan was read by reviewers who had no part in it, with the requirements and 
    * - 17
      - The comparator decides wrongly near threshold at ss_hot, ending calibration at +6.6 mV.
      - Costs margin
-     - Cause to be found.
-     - Open. comp prints the offset without mismatch at every corner.
+     - The clock edge kicks the buffer outputs, and the unbalanced balun turns part of that into a differential error. A balanced balun comes first.
+     - Open. comp prints the offset without mismatch at every corner (-0.3 mV at ss_hot), and cal ends at +6.6 mV at ss_hot.

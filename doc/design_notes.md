@@ -13,5 +13,65 @@ The comp bench with 30 mismatch samples at tt gave a sigma of 5.62 mV against th
 | 4/4 | 4/0.5 | 4/0.5 | 4/0.15 | 2.91 |
 | 4/4 | 8/1 | 4/1 | 4/0.15 | 7.41 |
 | 4/4 | 8/0.5 | 4/0.5 | 4/0.15 | 2.35 |
+| 6/4 | 16/0.5, 4 fingers | 4/0.5 | 4/0.15 | 2.00 |
+| 8/4, 2 fingers | 24/0.5, 6 fingers | 4/0.5 | 4/0.15 | 2.15 |
+| 8/4, 2 fingers | 32/0.5, 8 fingers | 6/0.5 | 4/0.15 | 2.81 |
+| 8/4, 2 fingers | 12/0.5, 3 fingers | 4/0.5 | 4/0.15 | 1.84 |
+| 8/3, 2 fingers | 16/0.5, 4 fingers | 4/0.5 | 4/0.15 | 1.76 |
+| 10/3, 2 fingers | 16/0.5, 4 fingers | 4/0.5 | 4/0.15 | 1.72 |
+| 8/4, 2 fingers | 16/0.4, 4 fingers | 4/0.5 | 4/0.15 | 1.76 |
+| 8/4, 2 fingers | 16/0.5, 4 fingers | 4/0.5 | 4/0.15 | 1.62 |
+| 12/4, 2 fingers | 16/0.5, 4 fingers | 4/0.5 | 4/0.15 | 1.49 |
 
-The latch nfets set the offset. They start to conduct when dp and dn have fallen a threshold below vdd, so their threshold mismatch is divided only by the gain that the input pair has built on dp and dn by then. A faster tail or a shorter pair lowers that gain, and a long latch device adds capacitance and slows the regeneration that follows. Wide latch nfets at L 0.5 help, while the pfets and the precharge devices barely matter. The ramp was widened to -20 to +20 mV, at 0.2 mV a decision, so that every sample flips.
+The latch nfets set the offset. They start to conduct when dp and dn have fallen a threshold below vdd, so their threshold mismatch is divided only by the gain that the input pair has built on dp and dn by then. A faster tail or a shorter pair lowers that gain, and a long latch device adds capacitance and slows the regeneration that follows. Wide latch nfets at L 0.5 help, while the pfets and the precharge devices barely matter. The ramp was widened to -20 to +20 mV, at 0.2 mV a decision, so that every sample flips. Rows from 6/4 down use precharge devices of W 2.
+
+Latch nfets wider than 16 um load dp and dn and raise the offset again. The landed cell takes the 8/4 pair (32 um2) with 16/0.5 latch nfets, 1.62 mV at tt (`signoff sim signoff/aurtide.toml comp --corner tt --samples 30`). The 12/4 pair gains only 0.13 mV for 50% more input capacitance on the buffer outputs. Without mismatch the comp bench gives -0.5, -0.3, +2.1 and +0.1 mV at tt, ss_hot, ss_cold and ff_cold, and the decision takes 1.4 to 2.3 ns.
+
+The comp bench first ran with a 200 ps largest step, which put the flip up to 0.4 mV off the ramp. It now takes 10 ps steps.
+
+### Wrong first decision at ss_hot
+At ss_hot without mismatch, calibration ends at code 10000 and +6.6 mV, because the first decision, taken with the outputs at +2.2 mV, comes out low (cal bench, saved nodes around 410 ns). The rising comparator clock kicks dp and dn to 2.5 V through the precharge devices, and the tail's fall pulls the common mode of outp and outn down by 160 mV. The disturbance returns through the followers to bp and bn, whose impedances differ by a factor of about 4, so part of it becomes a differential error of 2 to 4 mV while the pair integrates. The search then keeps the MSB and clears every lower bit. The residue stays inside the 12 mV limit, but a balanced balun is the real fix, and the decision is reopened with it. The resized comparator of the note above gives the same codes at every corner.
+
+A deck copied out of a run folder must be run with `set ngbehavior=hsa` in its .spiceinit. Without it the same ss_hot deck gave +33.5 mV before calibration, against +2.1 mV under signoff.
+
+### Co-simulation stopped at ff_cold
+With `delay=10p` on the d_cosim model, the ff_cold cal run stopped at its first sample with "time reversal in Icarus Shim VPI". The outputs were scheduled closer to the current time than ngspice's step allows. `delay=100p` keeps them clear, and is still small against the 20 ns clock.
+
+### Trim span at ss_cold
+The dac bench gives 89.07 mV at ss_cold against the 100 mV limit, while tt, ss_hot and ff_cold give 118.7, 123.4 and 118.6 mV. The unit current is fixed and the span follows RL, which is 16% low at res low. This is the first recorded attempt. A unit current from a res_high_po V/R branch, which tracks RL, comes with the corner work.
+
+### iin above vdd with en low
+The cal bench starts with en low and 50 uA held, and iin then sits at 1.93 V at tt. The clamp pfet from iin to vdd (W 1 um) cannot carry the photocurrent, so the current returns through the photodiode's 10 kOhm. This is open and listed. The clamp is sized with the corner work, with its capacitance in the ac and noise runs.
+
+## Review runs
+
+Records of the runs that the review table names, on the schematic.
+
+Calibration with en rising at the reset release (`signoff sim signoff/aurtide.toml cal --corner tt,ss_hot,ss_cold,ff_cold --samples 0`):
+
+| Corner | Before (mV) | After (mV) | Code | I_CG (uA) | I_CS (uA) | vbg (V) | bp (V) | bn (V) | MCG margin (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40.4 | +1.74 | 21 | 200.9 | 230.2 | 0.217 | 0.463 | 0.461 | 0.455 |
+| ss_hot | +2.07 | +6.63 | 16 | 197.9 | 197.7 | 0.216 | 0.499 | 0.492 | 0.319 |
+| ss_cold | -58.1 | +2.21 | 26 | 113.0 | 159.1 | 0.173 | 0.260 | 0.257 | 0.705 |
+| ff_cold | -12.4 | -1.03 | 17 | 268.8 | 281.2 | 0.238 | 0.496 | 0.498 | 0.442 |
+
+Every run takes 28 cycles, done comes 545 ns after the reset release, and no code is 00000 or 11111. At ss_cold vbg is 0.173 V, under the 0.25 V of the plan, but vbg is made by a resistor branch and not by a transistor sink, so it has no saturation limit. The margin that counts is the common-gate pfet's, source to drain less its saturation voltage, and it is 0.70 V there. I_CG/I_CS is 0.71 at ss_cold, and balance of the two paths is open.
+
+With en rising 200 ns after the reset release at tt (`--at en_delay=200n`), the search waits for en, done comes 745 ns after the release, and the code (21) and residue (+1.74 mV) are those of the run without the delay.
+
+Largest input-referred noise contributions, pA/rtHz averaged over 10 to 600 MHz (noise bench):
+
+| Device | tt | ss_hot |
+|---|---|---|
+| balun XMCS | 4.00 | 3.63 |
+| balun XMSF | 3.08 | 3.57 |
+| balun XRLP | 3.19 | 3.25 |
+| rgc XRD | 3.09 | 3.12 |
+| balun XRLN | 2.97 | 3.05 |
+| rgc XRS | 2.99 | 3.05 |
+| aux XM2 | 2.41 | 2.96 |
+| total | 9.52 | 9.99 |
+
+The common-source side (XMCS and its level-shift follower XMSF) gives the largest part, because its small gm refers the loads' and its own noise to the input with little gain. Balancing the balun lowers both.
+

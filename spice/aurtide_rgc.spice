@@ -4,10 +4,10 @@
 XM1 out g iin vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=3.63 as=5.08 pd=33.5 ps=40.2  ; lvt for 0.35 V of VDS at iin 0.71 V; W for gm 4.4 mS at 260 uA
 
 * LOADS
-XRD vdd out vss sky130_fd_pr__res_high_po w=5 l=23.3  ; 1.6 kOhm, rgc_out at 1.06 V with M1 and the balun; w=5 for matching
-XRS iin foot vss sky130_fd_pr__res_high_po w=5 l=24.1  ; 1.6 kOhm, sinks M1 plus 160 uA of input at iin 0.71 V; w=5 for matching
+XRD vdd out vss sky130_fd_pr__res_high_po w=5.73 l=26.7  ; 1.6 kOhm, rgc_out at 1.06 V with M1 and the balun; widest drawn width for matching
+XRS iin foot vss sky130_fd_pr__res_high_po w=5.73 l=27.6  ; 1.6 kOhm, sinks M1 plus 160 uA of input at iin 0.71 V; widest drawn width for matching
 
 * ENABLE
 XMF foot en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23 ps=34.8  ; footer, 13 mV drop at 420 uA
-XMC iin en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; holds iin near vdd with en low
+XMC iin en vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.6 ps=23.2  ; returns 100 uA of photocurrent to vdd with en low, under 50 mV at ss_cold
 .ends

@@ -14,7 +14,7 @@ Vc3 code3 0 0
 Vc2 code2 0 0
 Vc1 code1 0 0
 Vc0 code0 0 0
-Vhalf half 0 {vdd}
+Vhalf half 0 0
 Vclk cmp_clk 0 0
 Iph vdd_pd iin dc 50u ac 1
 
@@ -24,6 +24,8 @@ ac dec 40 1e6 1e10
 let zt = db(mag(v(outp)-v(outn)))
 meas ac zt_10m find zt at=1e7
 meas ac zt_at_100m find zt at=1e8
+let path_ratio = mag(v(xafe.bn))/mag(v(xafe.bp))
+meas ac balance find path_ratio at=1e8
 let limit = zt_10m - 3
 meas ac bw_hz when zt=limit fall=1
 meas ac peak_db max zt
@@ -32,5 +34,6 @@ let peaking_db = peak_db - zt_10m
 echo "zt_dbohm = $&zt_at_100m"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
+echo "balance = $&balance"
 .endc
 .end

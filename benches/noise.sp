@@ -14,7 +14,7 @@ Vc3 code3 0 0
 Vc2 code2 0 0
 Vc1 code1 0 0
 Vc0 code0 0 0
-Vhalf half 0 {vdd}
+Vhalf half 0 0
 Vclk cmp_clk 0 0
 Iph vdd_pd iin dc 50u ac 1
 

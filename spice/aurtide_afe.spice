@@ -13,7 +13,7 @@ Xrgc iin rgc_out rgc_g en_int vdd vss aurtide_rgc
 Xaux iin rgc_g vbc vdd vss aurtide_aux
 
 * BALUN AND TRIM
-Xbalun rgc_out bp bn vbg en_int vdd vss aurtide_balun
+Xbalun rgc_out bp bn vbg en_int half vdd vss aurtide_balun
 Xdac code4 code3 code2 code1 code0 half span_int bp bn vbd vdd vss aurtide_dac
 
 * OUTPUT

@@ -1,25 +1,41 @@
-.subckt aurtide_balun in bp bn vbg en vdd vss
+.subckt aurtide_balun in bp bn vbg en hold vdd vss
 
 * COMMON GATE
-XMCG bp vbg in in sky130_fd_pr__pfet_01v8 w=55 l=0.15 nf=11 ad=7.98 as=9.57 pd=63 ps=75  ; gm 2.2 mS at 200 uA sets x = gm RD near 3.5; own well at its source
+XMCG bp vbg in in sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=18 ad=13.05 as=14.5 pd=102.6 ps=116  ; gm 2.2 mS at 175 uA; L of XMCS so that the two gm track over corners; own well at its source
 
 * COMMON SOURCE
-XMSF vdd in csg vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23 ps=34.8  ; level shift of rgc_out for the common-source gate
-XRSF csg sfoot vss sky130_fd_pr__res_high_po w=0.5 l=40  ; 15 uA follower load
-XMCS bn csg vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 nf=1 ad=0.78 as=0.78 pd=5.98 ps=5.98  ; I_CS within 15% of I_CG at tt with VSG 1.37 V
+* The gate is capacitively coupled, so that the device can run at the
+* common-gate device's gm/ID. Its bias copies the common-gate current
+* through a one-finger replica of XMCG and two mirrors, with no loop.
+XMCS bn csg vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.1 pd=91 ps=103  ; gm 2.1 mS; sixteen fingers of XMCR against eighteen of XMCG, since XMCGR runs at a lower VSD
+XCC in csg sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; 2 pF against 0.1 pF of gate, so the coupling loses 5%
+XRB csr csg vss sky130_fd_pr__res_high_po w=0.35 l=110  ; 100 kOhm bias feed, 0.8 MHz corner with XCC
+
+* COMMON-SOURCE BIAS
+XMCGR mir vbg in in sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; one finger of XMCG
+XMND mir mir vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8  ; low VGS keeps XMCGR saturated; L 0.5 for mirror accuracy
+XMNM csr mir vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8  ; copies the replica current 1:1
+XMCR csr csr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; one finger of XMCS
+
+* BIAS HOLD
+* While hold is high (reset and search) XMH ties csg to its replica, so XCC
+* charges in a few ns and the search sees the data-mode bias. After the
+* search XRB alone holds it. An nfet, since csg sits below a pfet's VSG.
+XMH csr hold csg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1.5 kOhm on; small for little charge on XCC at release
 
 * LOADS
-XRLP bp vss vss sky130_fd_pr__res_high_po w=5 l=26.4  ; 1.9 kOhm, bp at 0.44 V; w=5 for matching
-XRLN bn vss vss sky130_fd_pr__res_high_po w=5 l=26.4  ; same as XRLP
+XRLP bp vss vss sky130_fd_pr__res_high_po w=5.73 l=30.2  ; 1.9 kOhm, bp at 0.44 V; wide for matching
+XRLN bn vss vss sky130_fd_pr__res_high_po w=5.73 l=30.2  ; same as XRLP
 
 * VBG REPLICA
-XRDR vdd rep vss sky130_fd_pr__res_high_po w=0.5 l=137.4  ; replica of the RD drop at 8 uA
-XMPR stack stack rep rep sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; replica of the common-gate VSG at 8 uA
-XRR stack sfoot vss sky130_fd_pr__res_high_po w=0.5 l=37.4  ; replica branch drop, vbg near 0.22 V
-XMSFT sfoot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.6 ps=23.2  ; footer of the follower and replica, 1 mV drop
+XRDR vdd rep vss sky130_fd_pr__res_high_po w=0.35 l=96  ; replica of the RD drop at 8 uA
+XMPR stack stack rep rep sky130_fd_pr__pfet_01v8 w=2.3 l=0.25 nf=1 ad=0.67 as=0.67 pd=5.18 ps=5.18  ; replica of the common-gate VSG
+XRR stack sfoot vss sky130_fd_pr__res_high_po w=0.35 l=13  ; replica branch drop, vbg near 0.1 V and I_CG 175 uA at tt
+XMSFT sfoot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.6 ps=23.2  ; footer of the vbg replica
 
 * VBG FILTER
-XRF stack vbg vss sky130_fd_pr__res_high_po w=0.35 l=20  ; vbg filter resistor, 10 MHz pole with CF
+XRF stack vbg vss sky130_fd_pr__res_high_po w=0.35 l=20  ; vbg filter resistor, 10 MHz pole with XCF
 XCF vbg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF vbg filter capacitor
-XMGU vbg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbg to vdd with en low so MCG is off
+XMFH stack hold vbg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; bypasses XRF while hold is high, so vbg settles from en in 50 ns
+XMGU vbg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbg to vdd with en low, so XMCG, XMCGR and the mirrors are off
 .ends

@@ -43,6 +43,21 @@ The dac bench gives 89.07 mV at ss_cold against the 100 mV limit, while tt, ss_h
 ### iin above vdd with en low
 The cal bench starts with en low and 50 uA held, and iin then sits at 1.93 V at tt. The clamp pfet from iin to vdd (W 1 um) cannot carry the photocurrent, so the current returns through the photodiode's 10 kOhm. This is open and listed. The clamp is sized with the corner work, with its capacitance in the ac and noise runs.
 
+### Balun balance
+The common-source side carried a fifth of the signal: at tt and 100 MHz bp gave 1262 Ohm and bn 278 Ohm of the input current, because XMCS ran at a VSG of 1.35 V behind a level-shifting follower, with 0.53 mS against 2.33 mS of the common-gate device. We tried four balun cells, each with the ac bench and the cal bench (without mismatch) at tt, ss_hot, ss_cold and ff_cold.
+
+| Common-source bias | I_CS/I_CG | balance | Result |
+|---|---|---|---|
+| gate AC-coupled, V/R replica diode | 1.08, 0.73, 1.51, 1.38 | 1.03 at tt | DC tracking too loose, ff_cold ends at code 31 |
+| AC-coupled, copy of a one-finger replica of XMCG, both L 0.15 | 1.45 at tt | | DIBL of L 0.15 pfets at unequal VSD |
+| the same, XMCS L 0.25 | 1.01, 1.14, 0.85, 0.98 | 1.21, 1.25, 0.92, 1.35 | gm tracks badly, XMCG velocity-saturated at L 0.15 |
+| the same, XMCS cascoded on vbg | 0.69 at tt | 0.54 at ss_cold | cascode leaves XMCS no VSD at 1.71 V |
+| XMCG and XMCS both L 0.25, replicas one finger each | 1.03, 1.02, 1.09, 1.01 | 1.03, 1.04, 0.98, 1.06 | landed |
+
+The landed cell couples XMCS's gate through 2 pF, and takes its bias from a one-finger replica of XMCG on the same vbg and rgc_out, through an nfet mirror and a one-finger diode of XMCS. No loop is formed. The differential transimpedance rose by 4 dB at tt (66.8 dBOhm), and the project row balun_balance holds the ratio between 0.8 and 1.25 at every corner.
+
+Two faults of the first cut showed in the cal bench. The bias hold was a pfet, which could not conduct with csg near 0.8 V, so csg settled through the 100 kOhm feed while the search ran and the code steps grew from 8 to 15 mV; it is now an nfet. The vbg filter, pulled to vdd while en is low, still moved by 2 mV at the first decision, so a second nfet bypasses its resistor while hold is high. Hold is `half`, which is high from reset until done. With both, calibration without mismatch ends at -2.7, -2.0, -3.3 and -0.2 mV at tt, ss_hot, ss_cold and ff_cold.
+
 ## Review runs
 
 Records of the runs that the review table names, on the schematic.

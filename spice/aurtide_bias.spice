@@ -2,10 +2,16 @@
 
 * REFERENCE
 XMN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; ibias diode, L 1 for mirror accuracy
-XMN1 vbf ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copies 50 uA into the follower reference
+XMN1 vbf ibias nfoot vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copies 50 uA into the follower reference
 
 * FOLLOWER BIAS
 XMPF vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; follower source reference, 1:10 to MSP in W/L
+
+* ENABLE
+* With en low the follower reference is cut and vbf is pulled to vdd, which
+* turns off the buffer sources and the cascode bias behind it.
+XMNS nfoot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.6 ps=23.2  ; footer, 3 mV at 50 uA so the copy errs by 1%
+XMFU vbf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbf to vdd with en low
 
 * CASCODE BIAS
 XMPC vbc vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; cascode bias current, 46 uA

@@ -41,7 +41,9 @@ With `delay=10p` on the d_cosim model, the ff_cold cal run stopped at its first 
 The dac bench gives 89.07 mV at ss_cold against the 100 mV limit, while tt, ss_hot and ff_cold give 118.7, 123.4 and 118.6 mV. The unit current is fixed and the span follows RL, which is 16% low at res low. This is the first recorded attempt. A unit current from a res_high_po V/R branch, which tracks RL, comes with the corner work.
 
 ### iin above vdd with en low
-The cal bench starts with en low and 50 uA held, and iin then sits at 1.93 V at tt. The clamp pfet from iin to vdd (W 1 um) cannot carry the photocurrent, so the current returns through the photodiode's 10 kOhm. This is open and listed. The clamp is sized with the corner work, with its capacitance in the ac and noise runs.
+The cal bench starts with en low and 50 uA held, and iin then sat at 1.93 V at tt. The clamp pfet from iin to vdd (W 1 um) could not carry the photocurrent, so the current returned through the photodiode's 10 kOhm and M2's gate rose above vdd. The clamp is now W 10 um in two fingers. The powerdown bench (en low, 100 uA of light) gives iin 27.6 to 37.2 mV above vdd at the four corners, at 1.71 and 1.89 V, against the project's 50 mV row. Its drain adds about 10 fF to iin, which the ac and noise runs include.
+
+The same bench found 123 to 159 uA of supply current with en low. The buffer sources are now cut through a footer on the follower reference, but the DAC cells still sink 40 uA a side into the balun loads, because the DAC reference has no enable.
 
 ### Balun balance
 The common-source side carried a fifth of the signal: at tt and 100 MHz bp gave 1262 Ohm and bn 278 Ohm of the input current, because XMCS ran at a VSG of 1.35 V behind a level-shifting follower, with 0.53 mS against 2.33 mS of the common-gate device. We tried four balun cells, each with the ac bench and the cal bench (without mismatch) at tt, ss_hot, ss_cold and ff_cold.

@@ -32,6 +32,8 @@ The comp bench first ran with a 200 ps largest step, which put the flip up to 0.
 ### Wrong first decision at ss_hot
 At ss_hot without mismatch, calibration ends at code 10000 and +6.6 mV, because the first decision, taken with the outputs at +2.2 mV, comes out low (cal bench, saved nodes around 410 ns). The rising comparator clock kicks dp and dn to 2.5 V through the precharge devices, and the tail's fall pulls the common mode of outp and outn down by 160 mV. The disturbance returns through the followers to bp and bn, whose impedances differ by a factor of about 4, so part of it becomes a differential error of 2 to 4 mV while the pair integrates. The search then keeps the MSB and clears every lower bit. The residue stays inside the 12 mV limit, but a balanced balun is the real fix, and the decision is reopened with it. The resized comparator of the note above gives the same codes at every corner.
 
+With the balanced balun the cal bench at ss_hot decides every bit right, the first at +9.0 mV and the last at +3.5 mV, and ends at -2.0 mV. The outputs still take a differential kick of -6 to -8 mV within 0.5 ns of each rising comparator clock, always negative, so the kick is the latch's own asymmetry rather than the loads. It comes after the input pair has integrated, and the comp bench (the comparator alone, without mismatch) gives -0.50, -0.30, +2.10 and +0.10 mV at tt, ss_hot, ss_cold and ff_cold. The project row comparator_offset_nominal holds that offset within 2.5 mV at every corner.
+
 A deck copied out of a run folder must be run with `set ngbehavior=hsa` in its .spiceinit. Without it the same ss_hot deck gave +33.5 mV before calibration, against +2.1 mV under signoff.
 
 ### Co-simulation stopped at ff_cold

@@ -32,6 +32,8 @@ The comp bench first ran with a 200 ps largest step, which put the flip up to 0.
 ### Wrong first decision at ss_hot
 At ss_hot without mismatch, calibration ends at code 10000 and +6.6 mV, because the first decision, taken with the outputs at +2.2 mV, comes out low (cal bench, saved nodes around 410 ns). The rising comparator clock kicks dp and dn to 2.5 V through the precharge devices, and the tail's fall pulls the common mode of outp and outn down by 160 mV. The disturbance returns through the followers to bp and bn, whose impedances differ by a factor of about 4, so part of it becomes a differential error of 2 to 4 mV while the pair integrates. The search then keeps the MSB and clears every lower bit. The residue stays inside the 12 mV limit, but a balanced balun is the real fix, and the decision is reopened with it. The resized comparator of the note above gives the same codes at every corner.
 
+With the balanced balun the cal bench at ss_hot decides every bit right, the first at +9.0 mV and the last at +3.5 mV, and ends at -2.0 mV. The outputs still take a differential kick of -6 to -8 mV within 0.5 ns of each rising comparator clock, always negative, so the kick is the latch's own asymmetry rather than the loads. It comes after the input pair has integrated, and the comp bench (the comparator alone, without mismatch) gives -0.50, -0.30, +2.10 and +0.10 mV at tt, ss_hot, ss_cold and ff_cold. The project row comparator_offset_nominal holds that offset within 2.5 mV at every corner.
+
 A deck copied out of a run folder must be run with `set ngbehavior=hsa` in its .spiceinit. Without it the same ss_hot deck gave +33.5 mV before calibration, against +2.1 mV under signoff.
 
 ### Co-simulation stopped at ff_cold
@@ -41,7 +43,24 @@ With `delay=10p` on the d_cosim model, the ff_cold cal run stopped at its first 
 The dac bench gives 89.07 mV at ss_cold against the 100 mV limit, while tt, ss_hot and ff_cold give 118.7, 123.4 and 118.6 mV. The unit current is fixed and the span follows RL, which is 16% low at res low. This is the first recorded attempt. A unit current from a res_high_po V/R branch, which tracks RL, comes with the corner work.
 
 ### iin above vdd with en low
-The cal bench starts with en low and 50 uA held, and iin then sits at 1.93 V at tt. The clamp pfet from iin to vdd (W 1 um) cannot carry the photocurrent, so the current returns through the photodiode's 10 kOhm. This is open and listed. The clamp is sized with the corner work, with its capacitance in the ac and noise runs.
+The cal bench starts with en low and 50 uA held, and iin then sat at 1.93 V at tt. The clamp pfet from iin to vdd (W 1 um) could not carry the photocurrent, so the current returned through the photodiode's 10 kOhm and M2's gate rose above vdd. The clamp is now W 10 um in two fingers. The powerdown bench (en low, 100 uA of light) gives iin 27.6 to 37.2 mV above vdd at the four corners, at 1.71 and 1.89 V, against the project's 50 mV row. Its drain adds about 10 fF to iin, which the ac and noise runs include.
+
+The same bench found 123 to 159 uA of supply current with en low. The buffer sources are now cut through a footer on the follower reference, but the DAC cells still sink 40 uA a side into the balun loads, because the DAC reference has no enable.
+
+### Balun balance
+The common-source side carried a fifth of the signal: at tt and 100 MHz bp gave 1262 Ohm and bn 278 Ohm of the input current, because XMCS ran at a VSG of 1.35 V behind a level-shifting follower, with 0.53 mS against 2.33 mS of the common-gate device. We tried four balun cells, each with the ac bench and the cal bench (without mismatch) at tt, ss_hot, ss_cold and ff_cold.
+
+| Common-source bias | I_CS/I_CG | balance | Result |
+|---|---|---|---|
+| gate AC-coupled, V/R replica diode | 1.08, 0.73, 1.51, 1.38 | 1.03 at tt | DC tracking too loose, ff_cold ends at code 31 |
+| AC-coupled, copy of a one-finger replica of XMCG, both L 0.15 | 1.45 at tt | | DIBL of L 0.15 pfets at unequal VSD |
+| the same, XMCS L 0.25 | 1.01, 1.14, 0.85, 0.98 | 1.21, 1.25, 0.92, 1.35 | gm tracks badly, XMCG velocity-saturated at L 0.15 |
+| the same, XMCS cascoded on vbg | 0.69 at tt | 0.54 at ss_cold | cascode leaves XMCS no VSD at 1.71 V |
+| XMCG and XMCS both L 0.25, replicas one finger each | 1.03, 1.02, 1.09, 1.01 | 1.03, 1.04, 0.98, 1.06 | landed |
+
+The landed cell couples XMCS's gate through 2 pF, and takes its bias from a one-finger replica of XMCG on the same vbg and rgc_out, through an nfet mirror and a one-finger diode of XMCS. No loop is formed. The differential transimpedance rose by 4 dB at tt (66.8 dBOhm), and the project row balun_balance holds the ratio between 0.8 and 1.25 at every corner.
+
+Two faults of the first cut showed in the cal bench. The bias hold was a pfet, which could not conduct with csg near 0.8 V, so csg settled through the 100 kOhm feed while the search ran and the code steps grew from 8 to 15 mV; it is now an nfet. The vbg filter, pulled to vdd while en is low, still moved by 2 mV at the first decision, so a second nfet bypasses its resistor while hold is high. Hold is `half`, which is high from reset until done. With both, calibration without mismatch ends at -2.7, -2.0, -3.3 and -0.2 mV at tt, ss_hot, ss_cold and ff_cold.
 
 ## Review runs
 

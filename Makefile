@@ -23,7 +23,7 @@ rtl-synth: rtl/aurtide_cal.sv
 # Magic exits cleanly after a script error, so a missing GDS is the sign of one.
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-LAYOUT_CELLS := aurtide_rgc aurtide_aux
+LAYOUT_CELLS := aurtide_rgc aurtide_aux aurtide_balun
 
 gds: layout/core.tcl
 	@mkdir -p build/layout

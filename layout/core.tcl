@@ -13,8 +13,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+# The m1 under a via1 is stretched along y (a contact stripe) or x (a gate bar)
+proc via1 {x y {along y}} {
+    if {$along eq "y"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
@@ -31,11 +36,10 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# A wire of the given width along a list of points, turning at right angles
+# A wire of the given width through a list of points, turning at right angles
 proc wire {layer width args} {
     set half [expr {$width / 2.0}]
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        if {$x2 eq ""} break
         rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
             [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
     }
@@ -62,87 +66,139 @@ proc place {name device params x y} {
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
-# A MOS of total width w in nf fingers. The gate contacts are joined on m1 into a
-# strap left of the guard ring. Drains (odd columns) and sources (even columns)
-# are joined by m2 bars that run out to the right. The ring is tied on m1 at the
-# bottom for an nfet and at the top for a pfet.
-proc mos {name device w l nf x y} {
+proc xy {name} {
     global at
+    return $at($name)
+}
+
+proc x {name} {
+    return [lindex [xy $name] 0]
+}
+
+proc y {name} {
+    return [lindex [xy $name] 1]
+}
+
+# A MOS of total width w in nf fingers, with an extra dummy finger at the left
+# or right end if asked. Gate contacts are joined on m1 into a strap left of the
+# guard ring. Drains and sources are joined by m2 bars that run out to the
+# right, the source on every column at a dummy's side. A dummy's gate is tied to
+# the source beside it. The ring is tied on m1 at the bottom for an nfet and at
+# the top for a pfet.
+proc mos {name device w l nf x y {dummy none}} {
+    global at
+    set left [expr {$dummy in {left both}}]
+    set right [expr {$dummy in {right both}}]
+    set fingers [expr {$nf + $left + $right}]
+    set finger_w [expr {double($w) / $nf}]
     set params [sky130::sky130_fd_pr__${device}_defaults]
-    dict set params w [expr {double($w) / $nf}]
+    dict set params w $finger_w
     dict set params l $l
-    dict set params nf $nf
+    dict set params nf $fingers
     set nfet [string match nfet* $device]
     dict set params [expr {$nfet ? "viagb" : "viagt"}] 100
     lassign [place $name sky130_fd_pr__$device $params $x $y] ring_w ring_h
 
     # The generator's pitch and contact offsets, from the guard ring it drew
-    set pitch [expr {($ring_w - 1.14) / $nf}]
-    set first [expr {$x - $nf * $pitch / 2.0}]
+    set pitch [expr {($ring_w - 1.14) / $fingers}]
+    set first [expr {$x - $fingers * $pitch / 2.0}]
     set gate_y [expr {$ring_h / 2.0 - 0.51}]
-    set left [expr {$x - $ring_w / 2.0 - 0.45}]
-    set right [expr {$x + $ring_w / 2.0 + 0.45}]
-    set alternate [expr {$nf > 1 && $l < 0.26}]
+    set strap [expr {$x - $ring_w / 2.0 - 0.45}]
+    set end [expr {$x + $ring_w / 2.0 + 0.45}]
+    set alternate [expr {$fingers > 1 && $l < 0.26}]
+    set real [list $left [expr {$left + $nf - 1}]]
 
     # gate
+    rect m1 [expr {$strap - 0.15}] [expr {$y - $gate_y}] [expr {$strap + 0.15}] [expr {$y + $gate_y}]
     foreach side {1 -1} {
         set yc [expr {$y + $side * $gate_y}]
-        set last $left
-        for {set j 0} {$j < $nf} {incr j} {
+        set pads {}
+        for {set j 0} {$j < $fingers} {incr j} {
             if {$alternate && ($j % 2 == 0) != ($side < 0)} continue
-            set last [expr {$first + ($j + 0.5) * $pitch + 0.145}]
+            set xc [expr {$first + ($j + 0.5) * $pitch}]
+            if {$j >= [lindex $real 0] && $j <= [lindex $real 1]} {
+                lappend pads $xc
+            } else {
+                set outer [expr {$j == 0 ? $first : $first + $fingers * $pitch}]
+                wire m1 0.23 $outer [expr {$y + $side * ($finger_w / 2.0 - 0.1)}] $outer $yc $xc $yc
+            }
         }
-        rect m1 [expr {$left - 0.15}] [expr {$yc - 0.115}] $last [expr {$yc + 0.115}]
+        if {$pads eq {}} continue
+        rect m1 [expr {[lindex $pads 0] - 0.145}] [expr {$yc - 0.115}] [expr {[lindex $pads end] + 0.145}] [expr {$yc + 0.115}]
+        if {$left} {
+            # jump the dummy's tie on m2
+            via1 $strap $yc x
+            via1 [lindex $pads 0] $yc x
+            wire m2 0.26 $strap $yc [lindex $pads 0] $yc
+        } else {
+            rect m1 [expr {$strap - 0.15}] [expr {$yc - 0.115}] [lindex $pads 0] [expr {$yc + 0.115}]
+        }
     }
-    rect m1 [expr {$left - 0.15}] [expr {$y - $gate_y}] [expr {$left + 0.15}] [expr {$y + $gate_y}]
-    set at($name.g) [list $left $y]
+    set at($name.g) [list $strap $y]
 
     # drain and source
-    set finger_w [expr {double($w) / $nf}]
     set offset [expr {min($finger_w / 4.0, 1.5)}]
     set half [expr {$finger_w < 2 ? 0.13 : 0.2}]
-    foreach term {d s} yb [list [expr {$y + $offset}] [expr {$y - $offset}]] column {1 0} {
-        rect m2 [expr {$first - 0.16}] [expr {$yb - $half}] $right [expr {$yb + $half}]
-        for {set k $column} {$k <= $nf} {incr k 2} {
-            via1 [expr {$first + $k * $pitch}] $yb
+    set anchor [expr {$right && !$left ? $left + $nf : $left}]
+    foreach term {d s} yb [list [expr {$y + $offset}] [expr {$y - $offset}]] {
+        rect m2 [expr {$first - 0.16}] [expr {$yb - $half}] $end [expr {$yb + $half}]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set source [expr {($k - $anchor) % 2 == 0 || ($left && $k == 0) || ($right && $k == $fingers)}]
+            if {$source == ($term eq "s")} {
+                via1 [expr {$first + $k * $pitch}] $yb
+            }
         }
-        set at($name.$term) [list [expr {$right - 0.2}] $yb]
+        set at($name.$term) [list [expr {$end - 0.2}] $yb]
     }
     set at($name.ring) [list $x [expr {$nfet ? $y - $ring_h / 2.0 : $y + $ring_h / 2.0}]]
-    set at($name.box) [list [expr {$x - $ring_w / 2.0}] [expr {$y - $ring_h / 2.0}] \
-        [expr {$x + $ring_w / 2.0}] [expr {$y + $ring_h / 2.0}]]
 }
 
-# A high-resistance poly resistor of a drawn width, upright, with a via1 on each end pad
-proc res {name w l x y} {
+# Poly resistors of one drawn width: a row of upright bars in one guard ring.
+# The end pads are kept in at(NAME.K.t) and at(NAME.K.b).
+proc res {name w l x y {bars 1}} {
     global at
     set device sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
     set params [sky130::${device}_defaults]
     dict set params l $l
-    lassign [place $name $device $params $x $y] ring_w ring_h
+    dict set params nx $bars
+    place $name $device $params $x $y
     set end [expr {($l - 0.16) / 2.0 + 1.085}]
-    foreach term {t b} side {1 -1} {
-        set at($name.$term) [list $x [expr {$y + $side * $end}]]
-        via1 $x [expr {$y + $side * $end}]
+    for {set k 0} {$k < $bars} {incr k} {
+        set xk [expr {$x + ($k - ($bars - 1) / 2.0) * ($w + 0.48)}]
+        set at($name.$k.t) [list $xk [expr {$y + $end}]]
+        set at($name.$k.b) [list $xk [expr {$y - $end}]]
     }
-    set at($name.box) [list [expr {$x - $ring_w / 2.0}] [expr {$y - $ring_h / 2.0}] \
-        [expr {$x + $ring_w / 2.0}] [expr {$y + $ring_h / 2.0}]]
+}
+
+# The bars of an array joined in series by m1 between neighbouring pads. The
+# ends, with a via1 each, are kept in at(NAME.a) (bar 0, side first) and at(NAME.b).
+proc chain {name bars first} {
+    global at
+    set other [expr {$first eq "t" ? "b" : "t"}]
+    set at($name.a) [xy $name.0.$first]
+    for {set k 0} {$k < $bars - 1} {incr k} {
+        set side [expr {$k % 2 ? $first : $other}]
+        lassign [xy $name.$k.$side] x1 y1
+        rect m1 $x1 [expr {$y1 - 0.5}] [x $name.[expr {$k + 1}].$side] [expr {$y1 + 0.5}]
+    }
+    set at($name.b) [xy $name.[expr {$bars - 1}].[expr {$bars % 2 ? $other : $first}]]
+    via1 {*}[xy $name.a]
+    via1 {*}[xy $name.b]
+}
+
+# A resistor split into n bars in series, for LVS, which sums their lengths.
+# Every bar brings its own contact heads, so the drawn value is higher than the
+# schematic's by about one um of length a split at w = 0.35 and 1.3 um at 5.73.
+proc segment {l n} {
+    return [grid [expr {double($l) / $n}]]
 }
 
 # A MIM capacitor: top plate on m4 over the cap, bottom plate on m3
 proc mim {name w l x y} {
-    global at
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set params w $w
     dict set params l $l
-    lassign [place $name sky130_fd_pr__cap_mim_m3_1 $params $x $y] outer_w outer_h
-    set at($name.box) [list [expr {$x - $outer_w / 2.0}] [expr {$y - $outer_h / 2.0}] \
-        [expr {$x + $outer_w / 2.0}] [expr {$y + $outer_h / 2.0}]]
-}
-
-proc xy {name} {
-    global at
-    return $at($name)
+    place $name sky130_fd_pr__cap_mim_m3_1 $params $x $y
 }
 
 # INPUT STAGE
@@ -155,48 +211,45 @@ mos XM1 nfet_01v8_lvt 30 0.15 6 10.5 3.685
 mos XMC pfet_01v8 10 0.15 2 17.5 3.685
 res XRS 5.73 27.6 3.5 24.245
 res XRD 5.73 26.7 11.5 23.795
+chain XRS 1 t
+chain XRD 1 t
 
 # vss
-lassign [xy XMF.s] x y
-via1 $x $y
-wire m1 0.26 $x $y $x 0
+via1 {*}[xy XMF.s]
+wire m1 0.26 {*}[xy XMF.s] [x XMF.s] 0
 
 # out
-via2 11.5 [lindex [xy XM1.d] 1]
+via2 11.5 [y XM1.d]
 via2 {*}[xy XRD.b]
-wire m3 0.4 11.5 [lindex [xy XM1.d] 1] {*}[xy XRD.b]
+wire m3 0.4 11.5 [y XM1.d] {*}[xy XRD.b]
 
 # iin
 wire m2 0.4 {*}[xy XM1.s] {*}[xy XMC.s]
-set iin_x 9.2
-via2 $iin_x [lindex [xy XM1.s] 1]
+via2 9.2 [y XM1.s]
 via2 {*}[xy XRS.b]
-wire m3 0.4 $iin_x [lindex [xy XM1.s] 1] $iin_x [lindex [xy XRS.b] 1] {*}[xy XRS.b]
+wire m3 0.4 9.2 [y XM1.s] 9.2 [y XRS.b] {*}[xy XRS.b]
 
 # foot
-set foot_x 2.0
-via2 $foot_x [lindex [xy XMF.d] 1]
-via2 {*}[xy XRS.t]
-wire m3 0.4 $foot_x [lindex [xy XMF.d] 1] $foot_x [lindex [xy XRS.t] 1] {*}[xy XRS.t]
+via2 2.0 [y XMF.d]
+via2 {*}[xy XRS.a]
+wire m3 0.4 2.0 [y XMF.d] 2.0 [y XRS.a] {*}[xy XRS.a]
 
 # en
 foreach device {XMF XMC} {
-    lassign [xy $device.g] x y
-    via1 $x 1.2
-    wire m2 0.3 $x 1.2 $x 0
+    via1 [x $device.g] 1.2
+    wire m2 0.3 [x $device.g] 1.2 [x $device.g] 0
 }
-wire m2 0.3 [lindex [xy XMF.g] 0] 0 [lindex [xy XMC.g] 0] 0
+wire m2 0.3 [x XMF.g] 0 [x XMC.g] 0
 
 # vdd
-set vdd_x 18.3
-via2 $vdd_x [lindex [xy XMC.d] 1]
-via1 $vdd_x [lindex [xy XMC.ring] 1]
-via2 $vdd_x [lindex [xy XMC.ring] 1]
-via2 $vdd_x 41.5
-wire m3 0.4 $vdd_x [lindex [xy XMC.d] 1] $vdd_x 41.5
-wire m2 0.4 {*}[xy XRD.t] [lindex [xy XRD.t] 0] 41.5
+via2 18.3 [y XMC.d]
+via1 18.3 [y XMC.ring]
+via2 18.3 [y XMC.ring]
+via2 18.3 41.5
+wire m3 0.4 18.3 [y XMC.d] 18.3 41.5
+wire m2 0.4 {*}[xy XRD.a] [x XRD.a] 41.5
 
-pin iin m2 14.5 [lindex [xy XM1.s] 1]
+pin iin m2 14.5 [y XM1.s]
 pin out m3 11.5 7.0
 pin g m1 {*}[xy XM1.g]
 pin en m2 8.0 0
@@ -211,28 +264,28 @@ rect m2 -0.5 31.5 27 32.3
 mos XM2 nfet_01v8 80 0.15 16 6.0 3.685
 mos XM3 nfet_01v8 80 0.15 16 6.0 10.255
 res XRB 2.85 11.26 6.0 22.475
+chain XRB 1 t
 mim XCC 12 12 19.5 11.5
 
 # vss
-lassign [xy XM2.s] x y
-via1 $x $y
-wire m1 0.26 $x $y $x 0
+via1 {*}[xy XM2.s]
+wire m1 0.26 {*}[xy XM2.s] [x XM2.s] 0
 wire m3 0.8 19.5 11.5 19.5 0
 via2 19.5 0
 via1 19.5 0
 
 # mid
-wire m2 0.4 {*}[xy XM2.d] [lindex [xy XM2.d] 0] [lindex [xy XM3.s] 1]
+wire m2 0.4 {*}[xy XM2.d] [x XM2.d] [y XM3.s]
 
 # out
-wire m2 0.4 6.0 [lindex [xy XM3.d] 1] {*}[xy XRB.b]
-wire m2 0.4 {*}[xy XM3.d] 12.0 [lindex [xy XM3.d] 1]
-via2 11.8 [lindex [xy XM3.d] 1]
-via3 11.8 [lindex [xy XM3.d] 1]
-wire m4 0.6 11.8 [lindex [xy XM3.d] 1] 15.0 [lindex [xy XM3.d] 1]
+wire m2 0.4 6.0 [y XM3.d] {*}[xy XRB.b]
+wire m2 0.4 {*}[xy XM3.d] 12.0 [y XM3.d]
+via2 11.8 [y XM3.d]
+via3 11.8 [y XM3.d]
+wire m4 0.6 11.8 [y XM3.d] 15.0 [y XM3.d]
 
 # vdd
-wire m2 0.4 {*}[xy XRB.t] [lindex [xy XRB.t] 0] 31.9
+wire m2 0.4 {*}[xy XRB.a] [x XRB.a] 31.9
 
 pin in m1 {*}[xy XM2.g]
 pin vbc m1 {*}[xy XM3.g]
@@ -240,16 +293,222 @@ pin out m2 6.0 13.5
 pin vdd m2 10 31.9
 pin vss m1 10 -0.05
 
+# BALUN
+load aurtide_balun
+rect m1 -1 -0.5 80 0.4
+rect m2 -1 30.3 78 30.9
+
+# bias mirrors, the common-source bias feed and its hold switch
+mos XMND nfet_01v8 20 0.5 2 3.0 6.185
+mos XMNM nfet_01v8 20 0.5 2 7.5 6.185
+res XRB 0.35 [segment 110 7] 13.43 11.3 7
+chain XRB 7 t
+mos XMH nfet_01v8 1 0.15 1 19.5 1.685
+
+# loads, common-centroid: dummy, P, N, N, P, dummy
+res XRL 5.73 [segment 30.2 2] 41.5 11.195 6
+
+# vbg replica and filter
+mos XMSFT nfet_01v8 10 0.15 2 64.0 3.685
+mos XMFH nfet_01v8 1 0.15 1 68.0 1.685
+res XRR 0.35 13 64.0 16.745
+chain XRR 1 b
+res XRF 0.35 [segment 20 2] 67.5 11.645 2
+chain XRF 2 b
+res XRDR 0.35 [segment 96 8] 73.6 20.355 8
+chain XRDR 8 t
+
+# pfet row: the replica XMPR sits between the halves of XMCG, dummies at the row's ends
+mos XMGU pfet_01v8 1 0.15 1 13.5 26.0
+mos XMCR pfet_01v8 5 0.25 1 17.8 26.0
+mos XMCGR pfet_01v8 5 0.25 1 21.4 26.0
+mos XMCGA pfet_01v8 45 0.25 9 26.0 26.0 left
+mos XMPR pfet_01v8 2.3 0.25 1 32.0 26.0
+mos XMCGB pfet_01v8 45 0.25 9 38.0 26.0 right
+mos XMCS pfet_01v8 80 0.25 16 48.0 26.0
+
+# XCC is two caps, since the generator stops at 30 um a side
+mim XCC1 22.57 22.57 12.5 45.0
+mim XCC2 22.57 22.57 38.5 45.0
+mim XCF 22 22 65.5 45.0
+
+# vss
+foreach device {XMND XMNM XMSFT} {
+    via1 {*}[xy $device.s]
+    wire m1 0.26 {*}[xy $device.s] [x $device.s] 0
+}
+foreach k {0 2 4 5} {
+    set x [expr {[x XRL.$k.t] + 1.5}]
+    via1 $x [y XRL.$k.t]
+    via1 $x 0
+    wire m2 0.4 $x [y XRL.$k.t] $x 0
+}
+foreach k {0 5} {
+    via1 [expr {[x XRL.$k.b] + 1.5}] [y XRL.$k.b]
+}
+wire m3 0.8 78.0 45.0 79.0 45.0 79.0 0
+via2 79.0 0
+via1 79.0 0
+
+# load links
+foreach k {1 4} {
+    via1 [expr {[x XRL.$k.b] - 1.5}] [y XRL.$k.b]
+    via2 [expr {[x XRL.$k.b] - 1.5}] [y XRL.$k.b]
+}
+wire m3 0.4 [expr {[x XRL.1.b] - 1.5}] [y XRL.1.b] [expr {[x XRL.4.b] - 1.5}] [y XRL.4.b]
+rect m1 [x XRL.2.b] [expr {[y XRL.2.b] - 0.5}] [x XRL.3.b] [expr {[y XRL.3.b] + 0.5}]
+
+# bp
+wire m2 0.4 [x XMCGA.d] [y XMCGA.d] {*}[xy XMCGB.d]
+via2 27.0 [y XMCGA.d]
+via1 {*}[xy XRL.1.t]
+via2 {*}[xy XRL.1.t]
+wire m3 0.4 27.0 [y XMCGA.d] 27.0 21.0 [x XRL.1.t] 21.0 {*}[xy XRL.1.t]
+
+# bn
+via2 [x XRL.3.t] [y XMCS.d]
+via1 {*}[xy XRL.3.t]
+via2 {*}[xy XRL.3.t]
+wire m3 0.4 [x XRL.3.t] [y XMCS.d] {*}[xy XRL.3.t]
+
+# in
+wire m2 0.4 [x XMCGR.s] [y XMCGR.s] {*}[xy XMCGB.s]
+rect m1 22.1 [expr {[y XMCGR.ring] - 0.115}] 22.9 [expr {[y XMCGR.ring] + 0.115}]
+foreach x {29.0 35.0} {
+    via1 $x [y XMCGA.ring] x
+    via2 $x [y XMCGA.ring]
+    via2 $x [y XMCGA.s]
+}
+wire m3 0.4 29.0 [y XMCGA.s] 29.0 31.9
+wire m3 0.4 35.0 [y XMCGB.s] 35.0 [y XMCGB.ring]
+via3 29.0 31.9
+wire m4 0.6 12.5 36.0 12.5 31.9 29.0 31.9 29.0 36.0
+
+# vbg
+foreach device {XMCGR XMCGA XMCGB} {
+    via1 [x $device.g] 23.4
+    wire m2 0.3 [x $device.g] 23.4 [x $device.g] 21.7
+}
+wire m2 0.4 14.5 21.7 68.3 21.7
+via2 14.5 21.7
+via2 14.5 [y XMGU.d]
+wire m3 0.4 14.5 21.7 14.5 [y XMGU.d]
+via2 52.6 21.7
+via3 52.6 45.0
+wire m3 0.4 52.6 21.7 52.6 45.0
+wire m4 0.6 52.6 45.0 57.0 45.0
+via2 68.3 21.7
+via2 68.3 [y XMFH.s]
+via2 {*}[xy XRF.b]
+wire m3 0.4 68.3 21.7 68.3 [y XMFH.s]
+wire m3 0.4 68.3 [y XRF.b] {*}[xy XRF.b]
+
+# mir
+wire m2 0.4 [x XMND.g] [y XMND.d] [x XMNM.g] [y XMND.d]
+via1 [x XMND.g] [y XMND.d] x
+via1 [x XMNM.g] [y XMND.d] x
+wire m2 0.4 5.2 [y XMND.d] 5.2 10.5 21.9 10.5
+via2 21.9 10.5
+via2 21.9 [y XMCGR.d]
+wire m3 0.4 21.9 10.5 21.9 [y XMCGR.d]
+
+# csr
+wire m2 0.4 {*}[xy XMNM.d] 18.9 [y XMNM.d]
+wire m2 0.4 {*}[xy XRB.b] [x XRB.b] [y XMNM.d]
+wire m2 0.4 {*}[xy XRB.b] 19.4 [y XRB.b] 19.4 [y XMH.d]
+via2 18.9 [y XMNM.d]
+via2 18.9 [y XMCR.d]
+wire m3 0.4 18.9 [y XMNM.d] 18.9 [y XMCR.d]
+wire m2 0.4 [x XMCR.g] [y XMCR.d] {*}[xy XMCR.d]
+via1 [x XMCR.g] [y XMCR.d] x
+
+# csg
+via2 20.5 [y XMH.s]
+via2 20.5 17.0
+wire m3 0.4 20.5 [y XMH.s] 20.5 17.0
+wire m2 0.4 20.5 17.0 [x XRB.a] 17.0 {*}[xy XRB.a]
+via2 {*}[xy XRB.a]
+wire m3 0.4 {*}[xy XRB.a] [x XRB.a] 34.5
+via1 [x XMCS.g] 28.5
+via2 [x XMCS.g] 28.5
+wire m3 0.4 [x XMCS.g] 28.5 [x XMCS.g] 34.5
+wire m3 0.8 24.0 45.0 28.0 45.0
+
+# rep
+via2 31.9 [y XMPR.s]
+via1 31.9 [y XMPR.ring] x
+via2 31.9 [y XMPR.ring]
+via3 31.9 30.8
+via3 [x XRDR.a] 30.8
+via2 {*}[xy XRDR.a]
+wire m3 0.4 31.9 [y XMPR.s] 31.9 30.8
+wire m4 0.4 31.9 30.8 [x XRDR.a] 30.8
+wire m3 0.4 [x XRDR.a] 30.8 {*}[xy XRDR.a]
+
+# stack
+wire m2 0.4 [x XMPR.g] [y XMPR.d] {*}[xy XMPR.d]
+via1 [x XMPR.g] [y XMPR.d] x
+via2 33.09 [y XMPR.d]
+via3 33.09 31.6
+via3 [x XRR.b] 31.6
+via2 {*}[xy XRR.b]
+via2 {*}[xy XRF.a]
+wire m3 0.4 33.09 [y XMPR.d] 33.09 31.6
+wire m4 0.4 33.09 31.6 [x XRR.b] 31.6
+wire m3 0.4 [x XRR.b] 31.6 {*}[xy XRR.b] 66.0 [y XRR.b] 66.0 [y XRF.a] {*}[xy XRF.a]
+wire m2 0.4 {*}[xy XRF.a] [x XRF.a] [y XMFH.d]
+wire m2 0.26 [x XRF.a] [y XMFH.d] 67.75 [y XMFH.d]
+
+# sfoot
+wire m2 0.4 {*}[xy XRR.a] [x XRR.a] [y XMSFT.d]
+
+# vdd
+foreach device {XMGU XMCR XMCS} x {13.6 17.6 47.0} {
+    via2 $x [y $device.s]
+    via1 $x [y $device.ring] x
+    via2 $x [y $device.ring]
+    via2 $x 30.6
+    wire m3 0.4 $x [y $device.s] $x 30.6
+}
+wire m2 0.4 {*}[xy XRDR.b] [x XRDR.b] 30.6
+
+# en and hold, along the bottom edge
+via1 [x XMGU.g] 26.6 x
+via2 [x XMGU.g] 26.6
+via1 [x XMSFT.g] 1.2
+via2 [x XMSFT.g] 1.2
+foreach x [list [x XMGU.g] [x XMSFT.g]] y {26.6 1.2} {
+    via2 $x -2.0
+    wire m3 0.4 $x $y $x -2.0
+}
+wire m2 0.4 [x XMGU.g] -2.0 [x XMSFT.g] -2.0
+foreach device {XMH XMFH} {
+    via1 [x $device.g] 1.1
+    wire m2 0.3 [x $device.g] 1.1 [x $device.g] -1.2
+}
+wire m2 0.4 [x XMH.g] -1.2 [x XMFH.g] -1.2
+
+pin in m2 25.0 [y XMCGA.s]
+pin bp m2 36.5 [y XMCGB.d]
+pin bn m2 50.0 [y XMCS.d]
+pin vbg m2 40.0 21.7
+pin en m2 40.0 -2.0
+pin hold m2 40.0 -1.2
+pin vdd m2 5.0 30.6
+pin vss m1 5.0 -0.05
+
 # FLOORPLAN
 load aurtide_core
 box values 0 0 0 0
 getcell aurtide_rgc
 box values 25 0 25 0
 getcell aurtide_aux
+box values 55 0 55 0
+getcell aurtide_balun
 
 # OUTPUT
 file mkdir build/layout
-foreach cell {aurtide_rgc aurtide_aux aurtide_core} {
+foreach cell {aurtide_rgc aurtide_aux aurtide_balun aurtide_core} {
     load $cell
     select top cell
     drc check

@@ -38,4 +38,10 @@ XRF stack vbg vss sky130_fd_pr__res_high_po w=0.35 l=20  ; vbg filter resistor, 
 XCF vbg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF vbg filter capacitor
 XMFH stack hold vbg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; bypasses XRF while hold is high, so vbg settles from en in 50 ns
 XMGU vbg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbg to vdd with en low, so XMCG, XMCGR and the mirrors are off
+
+* DUMMIES
+XDCGA in in in in sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; end finger of the XMCG row, every terminal on in
+XDCGB in in in in sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; the row's other end finger
+XDRL0 vss vss vss sky130_fd_pr__res_high_po w=5.73 l=15.1  ; end bar of the load array, both ends on vss
+XDRL5 vss vss vss sky130_fd_pr__res_high_po w=5.73 l=15.1  ; the array's other end bar
 .ends

@@ -3,6 +3,12 @@
 .include benches/photodiode.inc
 .include benches/load.inc
 
+* UNDRAWN BLOCKS
+* The drawn core's configuration lists only the drawn cells, so the bias and
+* the buffer come in here. Where they are listed cells, these copies are dropped.
+.include spice/aurtide_bias.spice
+.include spice/aurtide_buffer.spice
+
 Ven en 0 {vdd}
 Iph vdd_pd iin 50u
 Cwire_iin iin 0 30f

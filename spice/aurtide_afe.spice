@@ -21,12 +21,11 @@ Xbuffer bp bn outp outn vbf vdd vss aurtide_buffer
 Xcomp outp outn cmp_clk decision vdd vss aurtide_comp
 
 * WIRE LOADS
-* Estimates for the bump and the routing between cells, until extraction.
-Cwire_iin iin vss 30f
-Cwire_g rgc_g vss 5f
-Cwire_rgc rgc_out vss 10f
-Cwire_bp bp vss 15f
-Cwire_bn bn vss 15f
-Cwire_outp outp vss 10f
-Cwire_outn outn vss 10f
+* rgc_g and rgc_out run inside the drawn core, whose extraction carries them.
+* The rest are estimates for what is not drawn.
+Cwire_iin iin vss 30f  ; bump and the route from the pad
+Cwire_bp bp vss 15f  ; route from the balun to the DAC and the buffer
+Cwire_bn bn vss 15f  ; same as Cwire_bp
+Cwire_outp outp vss 10f  ; route from the buffer to the limiting amplifier
+Cwire_outn outn vss 10f  ; same as Cwire_outp
 .ends

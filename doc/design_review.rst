@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - The two balun loads are identical, so a crosswise wiring fault passes LVS.
      - Blocks CI
      - The layout fault leaves out one load's vss contact instead.
-     - Comes with the drawn core (fault balun_load_open).
+     - Fault balun_load_open in ``signoff run signoff/core.toml``: LVS of the drawn balun fails with port vss short of one res_high_po end (design notes, drawn core).
    * - 7
      - With rst_n released while en is low, the search runs on an unbiased comparator and nothing restarts it.
      - Minor

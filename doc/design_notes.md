@@ -62,6 +62,60 @@ The landed cell couples XMCS's gate through 2 pF, and takes its bias from a one-
 
 Two faults of the first cut showed in the cal bench. The bias hold was a pfet, which could not conduct with csg near 0.8 V, so csg settled through the 100 kOhm feed while the search ran and the code steps grew from 8 to 15 mV; it is now an nfet. The vbg filter, pulled to vdd while en is low, still moved by 2 mV at the first decision, so a second nfet bypasses its resistor while hold is high. Hold is `half`, which is high from reset until done. With both, calibration without mismatch ends at -2.7, -2.0, -3.3 and -0.2 mV at tt, ss_hot, ss_cold and ff_cold.
 
+## Drawn core
+
+The input stage (aurtide_rgc with aurtide_aux) and the balun are drawn by layout/core.tcl, a Magic script that places the PDK's own device generators and wires them by hand. `make gds` runs it and writes build/layout/*.gds, and `make layout` also renders doc/core_layout.png with layout/render.py (KLayout, the PDK's layer colours). The PNG is generated and committed, and shows the three cells side by side as they are placed in the unchecked cell aurtide_core.
+
+Every MOS follows one pattern. Its gate contacts are joined on m1 into a strap left of the guard ring, and drains and sources are joined by m2 bars over the fingers that run out to the right. Nets between devices run on m3, and on m4 under the MIM caps. Each port is labelled on metal in its cell.
+
+| Cell | Size (um) | Floorplan |
+|---|---|---|
+| aurtide_rgc | 20.5 x 42.4 | XMF, M1 and the clamp XMC on the vss rail, RS and RD upright above them, vdd rail on top |
+| aurtide_aux | 27.7 x 32.8 | M2 and M3 stacked in shared guard rings, RB above, the 0.3 pF XCC beside them |
+| aurtide_balun | 81.0 x 58.7 | bias nfets and XRB at the left, the load array in the middle, the vbg replica and filter at the right, the pfet row above, the three MIM caps on top |
+
+### Matching
+- The loads are one generated array of six bars of 5.73 um: dummy, XRLP, XRLN, XRLN, XRLP, dummy. Each load is two bars in series, so both centroids sit at the array's centre. The dummies have both ends on vss.
+- XMCG is drawn as two halves of nine fingers with the replica XMPR between them, in its own well. Each half carries one more finger at its outer end, with every terminal on in.
+- The four dummies are listed in the balun schematic under DUMMIES, so the extracted netlist and the schematic hold the same devices. LVS drops them as shorted.
+
+XCC (2 pF, 32 x 32 um) is drawn as two caps of 22.57 um, since the generator stops at 30 um a side. LVS compares the summed area, 1018.8 against 1024 um2.
+
+### Resistors in bars
+Long resistors are drawn as bars in series: XRB in 7, XRDR in 8, XRF in 2 and each load in 2. LVS sums the bars' lengths and holds them to the schematic within 1%, so each bar is L/n. Every bar brings its own contact head, so the drawn values are higher than the schematic's single devices. With the kit's model at tt:
+
+| Resistor | Schematic (Ohm) | Drawn (Ohm) | Change |
+|---|---|---|---|
+| XRLP, XRLN | 1786 | 1859 | +4.1% |
+| XRB | 110575 | 116357 | +5.2% |
+| XRDR | 96625 | 103370 | +7.0% |
+| XRF | 20893 | 21857 | +4.6% |
+
+XRDR and XRR divide the replica branch, so the higher XRDR lowers vbg by a few mV. The loads raise the transimpedance by 0.3 dB. The schematic keeps single devices.
+
+### Checks
+`signoff run signoff/core.toml` gives SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match for all three cells, and core_stability met on the extracted core. The extracted wiring is 43, 64 and 354 fF in rgc, aux and balun. In the balun 92 fF of it lies between in and csg, in parallel with XCC. The loop bench carries the bias and the buffer as schematics, which signoff notes.
+
+Three failures came up while drawing:
+- LVS first failed on every split resistor. The bars had been shortened to keep the schematic's value, and LVS compares lengths (XRB 104.09 against 110 um). The bars are now L/n, and the value rises as tabled above.
+- Magic reported capm.11 where the via3 pads of in and stack came within 1.34 um of XCC2's MIM. The m4 tracks under the caps were moved down.
+- core_stability first counted as met on the schematic, because core.toml listed the bias and the buffer without a layout. They are now included by benches/loop.sp, and listed only where they are cells (signoff drops the deck's own copies then).
+
+The planted fault balun_load_open (tests/faults/balun_load_open.patch) leaves out the via that ties XRLN's vss end to its strap. In the faults check of `signoff run signoff/core.toml` LVS fails: 15 nets in the layout against 14, and port vss lacks one res_high_po end.
+
+### Extracted figures
+Runs are `signoff sim signoff/aurtide.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold -j 2` with the three drawn cells extracted (capacitance only) and the other blocks as schematics. The phase margin is the core_stability row of `signoff run signoff/core.toml`. The schematic column is the same bench at tt before the core was drawn, with the wire estimates Cwire_g and Cwire_rgc still in aurtide_afe.
+
+| Figure | Schematic, tt | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Transimpedance at 100 MHz (dBOhm) | 66.76 | 67.06 | 68.76 | 63.94 | 65.44 |
+| -3 dB bandwidth (MHz) | 1306.8 | 1087.7 | 822.7 | 966.0 | 1304.8 |
+| Input noise, 10 to 600 MHz (pA/rtHz) | 8.09 | 8.15 | 8.78 | 8.63 | 8.67 |
+| Loop phase margin (deg) | 64.40 | 64.16 | 70.82 | 81.25 | 62.06 |
+| Balun balance | 1.032 | 1.029 | 1.041 | 0.969 | 1.056 |
+
+Every row and the bandwidth stretch are met at every corner. The bandwidth at tt fell from 1307 to 1088 MHz. With only the balun extracted it is 1096 MHz, and with only the input stage 1288 MHz. On the schematic with the present wire loads, the loads split into two series halves give 1321 MHz, and the balun's extracted wiring at bp and bn (23 and 18 fF) added to Cwire_bp and Cwire_bn gives 1169 MHz, so those two nodes take most of the loss, and the rest comes with the balun's other parasitics and junctions.
+
 ## Review runs
 
 Records of the runs that the review table names, on the schematic.

@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aurtide.toml
 
-.PHONY: all rtl rtl-synth sim test check clean
+.PHONY: all rtl rtl-synth sim crossings test check clean
 
 all: rtl
 
@@ -22,6 +22,25 @@ rtl-synth: rtl/aurtide_cal.sv
 # WHOLE CIRCUIT AT TT
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+
+# CROSSINGS, OUTSIDE CI
+CROSSINGS_CONFIG := crossings/aurtide_crossings.toml
+CROSSINGS_BENCHES := ac noise loop dac comp cal
+CROSSINGS_CORNERS := ss_1v71_0c ff_1v71_100c sf fs ss_rc_low ff_rc_high
+CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),build/crossings/$(bench)/$(corner).log))
+CROSSINGS_INPUTS := $(CROSSINGS_CONFIG) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) $(filter-out benches/prbs7.inc,$(wildcard benches/*)) tools/noise_top.py
+
+# A run that misses a row or crashes still leaves its log, which the report reads.
+build/crossings/%.log: $(CROSSINGS_INPUTS)
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1 || true
+	@mv $@.part $@
+
+$(filter build/crossings/cal/%,$(CROSSINGS_RUNS)): build/rtl/aurtide_cal.vvp
+
+crossings: $(CROSSINGS_RUNS)
+	$(PYTHON) tools/crossings_report.py $(CROSSINGS_CONFIG) build/crossings --benches $(CROSSINGS_BENCHES) \
+		--skipped "chain, the whole circuit with calibration and PRBS-7, at up to 180 s a run" --output doc/crossings.md
 
 # TESTS AND SIGN-OFF
 test:

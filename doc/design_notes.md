@@ -75,3 +75,17 @@ Largest input-referred noise contributions, pA/rtHz averaged over 10 to 600 MHz 
 
 The common-source side (XMCS and its level-shift follower XMSF) gives the largest part, because its small gm refers the loads' and its own noise to the input with little gain. Balancing the balun lowers both.
 
+
+## Crossings
+
+We ran each block's shortest bench once at six crossings with `make crossings`: ss at 1.71 V and 0 C, ff at 1.71 V and 100 C, sf and fs at 1.8 V and 27 C, ss with res and cap low and ff with res and cap high (both at 1.8 V and 27 C). The benches are ac, noise, loop, dac, comp and cal, on the schematic and without mismatch, and the whole grid took 66 s on 2 cores. The chain bench was not run, since the whole circuit takes up to 180 s a run. signoff reads the configuration from crossings/ and loads the sf and fs models. The table is doc/crossings.md, generated from the runs.
+
+The input stage and balun hold their binding rows at every crossing (worst zt_100mhz 60.98 dBOhm at ss_rc_low, bandwidth 1276 MHz at ff_1v71_100c, phase margin 59.0 deg at sf), and so do the calibration time (545 ns) and the half step (0.483 to 0.487 LSB). What missed, or came close:
+
+- trim_span misses at ss_1v71_0c with 97.15 mV (tt 118.6 mV). The unit current is v(vbd) over XRD in aurtide_bias, and v(vbd) is what the supply leaves above the VSG of XMD0. An operating point added to the dac deck of that run gives v(vbd) = 0.200 V against 0.267 V at tt, so the unit current falls by 25%. The pfet threshold rises at ss and in the cold while the supply is low, and that takes a large share of a 0.27 V drop. The res corners move the span much less (111.3 mV at ss_rc_low, 120.4 mV at ff_rc_high), since RL and XRD track. The reference needs more voltage across its resistor. Note that the trim_span entry in signoff/pending still blames a fixed unit current.
+- At fs the offset before calibration is 116.4 mV and the search ends at code 30, one code from the end, with I_CG/I_CS at 0.72. The row is met, but Aurtide architecture (Budgets) holds that offset under 70% of the smallest span (68 mV here), and a mismatch sample that adds to it will run out of trim. The balun imbalance is the cause, and sf goes the other way (1.14, code 11).
+- The residue after calibration meets 12 mV everywhere (largest 5.76 mV at ff_rc_high). At sf and ff_rc_high it is 1.7 to 1.9 mV past LSB/2 (3.5 and 3.9 mV), while the comparator's own offset there is -0.1 mV. This points to the clock kickback described under "Wrong first decision at ss_hot".
+- The noise stretch row misses at ff_1v71_100c (12.45 pA/rtHz), ss_rc_low (10.14) and ff_rc_high (10.07). The binding 15 pA/rtHz is met. At ff_1v71_100c the balun's XMCS gives 7.26 pA/rtHz, against 4.00 at tt.
+- The comparator's nominal offset is +2.1 mV at ss_1v71_0c, as at ss_cold, with a 2.3 ns decision. It is quoted, since its row is a sigma over samples.
+
+The first cal run at ff_1v71_100c failed because its residue was 31 uV, which signoff took for a figure missing its unit prefix under a lone max. The crossings row now holds the signed residue between -12 and 12 mV, which is the same bar.

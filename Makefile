@@ -25,7 +25,7 @@ sim: rtl
 
 # CROSSINGS, OUTSIDE CI
 CROSSINGS_CONFIG := crossings/aurtide_crossings.toml
-CROSSINGS_BENCHES := ac noise loop dac comp cal
+CROSSINGS_BENCHES := ac noise loop dac comp cal powerdown
 CROSSINGS_CORNERS := ss_1v71_0c ff_1v71_100c sf fs ss_rc_low ff_rc_high
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),build/crossings/$(bench)/$(corner).log))
 CROSSINGS_INPUTS := $(CROSSINGS_CONFIG) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) $(filter-out benches/prbs7.inc,$(wildcard benches/*)) tools/noise_top.py

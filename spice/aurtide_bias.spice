@@ -13,6 +13,16 @@ XRC vbc cdiode vss sky130_fd_pr__res_high_po w=1 l=20  ; lifts vbc by 0.3 V abov
 XMNC cdiode cdiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; vbc diode, tracks VGS of M3
 
 * DAC REFERENCE
+* The reference current is (vdd - VGS)/R through an nfet diode. A pfet diode
+* at the unit density leaves only 0.18 to 0.29 V across R, and that falls by
+* 30% at ss_cold, taking the trim span with it.
+XRD vdd dref vss sky130_fd_pr__res_high_po w=0.35 l=109  ; 11.1 uA at tt, same material as the balun loads so that the res corner cancels in the span
+XMR0 dref dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; reference diode, L 4 for matching, W 20 narrows the span spread over corners against W 5
+XMR1 dref dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XMR0
+XMR2 dref dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XMR0
+XMR3 dref dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XMR0
+XMM vbd dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; copies a quarter of the XRD current into XMD0
 XMD0 vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; DAC unit reference, L 4 for low gm/ID and matching
-XRD vbd vss vss sky130_fd_pr__res_high_po w=0.35 l=100  ; V/R branch, 2.7 uA unit current
+XMDF dfoot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; en footer, 3 mV drop at 14 uA
+XMDU vbd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbd to vdd with en low and turns every unit off
 .ends

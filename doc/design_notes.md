@@ -37,8 +37,31 @@ A deck copied out of a run folder must be run with `set ngbehavior=hsa` in its .
 ### Co-simulation stopped at ff_cold
 With `delay=10p` on the d_cosim model, the ff_cold cal run stopped at its first sample with "time reversal in Icarus Shim VPI". The outputs were scheduled closer to the current time than ngspice's step allows. `delay=100p` keeps them clear, and is still small against the 20 ns clock.
 
-### Trim span at ss_cold
-The dac bench gives 89.07 mV at ss_cold against the 100 mV limit, while tt, ss_hot and ff_cold give 118.7, 123.4 and 118.6 mV. The unit current is fixed and the span follows RL, which is 16% low at res low. This is the first recorded attempt. A unit current from a res_high_po V/R branch, which tracks RL, comes with the corner work.
+### DAC trim span over corners
+The dac bench gave 89.06 mV at ss_cold against the 100 mV minimum of trim_span, and 118.6, 123.3 and 118.6 mV at tt, ss_hot and ff_cold. The unit current was V/R, with R of the same res_high_po as the balun loads, so the resistor corner cancels and the span follows V. V was vdd less the VSG of the pfet diode XMD0, which must run at the unit density (W 1, L 4, about 2.7 uA) to copy into the units. That leaves 0.27 V across R at tt and 0.18 V at ss_cold, where vdd is 1.71 V and the pfet threshold is highest.
+
+We now take V from vdd less the VGS of an nfet diode, about 1.1 V, and copy a quarter of that current into XMD0 with a fifth nfet of the same size. XMD0 and the unit cells are unchanged, so the units stay long and at a low gm/ID. The nfet copy has its drain on vbd, which is only 0.12 V at ss_cold, and it delivers 7% less there than a quarter of its diodes' current (3% less at tt). That loss sets most of the remaining spread.
+
+Trials, span in mV from `signoff sim signoff/aurtide.toml dac --corner C` on the schematic:
+
+| Trial | DAC reference | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| 1 | pfet diode XMD0 with R (w 0.35, l 100) to vss, as first landed | 118.6 | 123.3 | 89.06 | 118.6 |
+| 2 | R (l 106) from vdd into four nfet diodes of W 5, L 4, a fifth copying into XMD0 | 115.4 | 116.8 | 105.3 | 112.7 |
+| 3 | as 2 with nfets of W 20, L 4 and a wider footer | 123.5 | 126.8 | 114.6 | 120.0 |
+| 4 | as 3 with R of l 109 to centre the span | 120.4 | 123.6 | 112.4 | 116.9 |
+| 5 | as 4 with 33 um of R between the diode gates and drains, so that the diodes see a drain voltage near vbd | 124.2 | 127.5 | 114.7 | 121.1 |
+
+Trial 4 is landed. In trial 5 the copy error fell at every corner by about the same amount, so the spread did not narrow and the extra resistor was dropped. The half-unit step is 0.484 to 0.490 LSB at the four corners.
+
+Further runs of trial 4, outside CI:
+- Mismatch, 10 seeds at each corner (the dac deck that signoff writes, with MC_MM_SWITCH=1 and seeds 1 to 10, run by hand because trim_span has no samples): span 117.2 to 121.2 mV at tt, 120.7 to 124.6 at ss_hot, 110.0 to 113.0 at ss_cold and 113.8 to 117.7 at ff_cold. The half-unit step is 0.480 to 0.499 LSB.
+- Crossings, the same deck with the corner files swapped: 106.0 mV for ff at 1.71 V and 100 C with typical passives, 117.5 for ff at 1.89 V and 0 C with res high, 121.0 for ss at 1.71 V and 100 C with res low, 122.8 for sf and 117.3 for fs at 1.80 V and 27 C. The ff case at 1.71 V and 100 C is the lowest, with a unit current 9% below that at tt.
+- en low, at tt, ss_hot and ff_cold from a transient: the footer XMDF is off and XMDU holds vbd at vdd. XMR0, XMM, XMD0, the footer, the pull-up and the unit sources XU4_0 and XUH_0 each carry under 0.1 nA.
+- Noise at tt: 9.554 pA/rtHz against 9.552 before, with the DAC at 2.18 pA/rtHz of it as before and the new reference devices under 0.07 pA/rtHz each.
+- The reference draws 13.8 uA at tt in place of 2.7 uA.
+
+The calibration and chain rows were run at every corner with this reference, in the clean pass of the fault check (`signoff run signoff/aurtide.toml --only faults`). Offset after calibration is at most 9.40 mV over the 40 samples (tt sample 5), the final codes lie between 12 and 25, and every chain run has 0 bit errors with an eye of at least 104.6 mV (ss_cold). Without mismatch the cal bench ends at +3.81 mV and code 21 at tt, and at +4.74 mV and code 24 at ss_cold.
 
 ### iin above vdd with en low
 The cal bench starts with en low and 50 uA held, and iin then sits at 1.93 V at tt. The clamp pfet from iin to vdd (W 1 um) cannot carry the photocurrent, so the current returns through the photodiode's 10 kOhm. This is open and listed. The clamp is sized with the corner work, with its capacitance in the ac and noise runs.
@@ -51,12 +74,14 @@ Calibration with en rising at the reset release (`signoff sim signoff/aurtide.to
 
 | Corner | Before (mV) | After (mV) | Code | I_CG (uA) | I_CS (uA) | vbg (V) | bp (V) | bn (V) | MCG margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40.4 | +1.74 | 21 | 200.9 | 230.2 | 0.217 | 0.463 | 0.461 | 0.455 |
+| tt | -39.4 | +3.81 | 21 | 201.8 | 229.9 | 0.217 | 0.465 | 0.461 | 0.453 |
 | ss_hot | +2.07 | +6.63 | 16 | 197.9 | 197.7 | 0.216 | 0.499 | 0.492 | 0.319 |
-| ss_cold | -58.1 | +2.21 | 26 | 113.0 | 159.1 | 0.173 | 0.260 | 0.257 | 0.705 |
+| ss_cold | -57.0 | +4.74 | 24 | 112.9 | 158.2 | 0.173 | 0.274 | 0.269 | 0.692 |
 | ff_cold | -12.4 | -1.03 | 17 | 268.8 | 281.2 | 0.238 | 0.496 | 0.498 | 0.442 |
 
-Every run takes 28 cycles, done comes 545 ns after the reset release, and no code is 00000 or 11111. At ss_cold vbg is 0.173 V, under the 0.25 V of the plan, but vbg is made by a resistor branch and not by a transistor sink, so it has no saturation limit. The margin that counts is the common-gate pfet's, source to drain less its saturation voltage, and it is 0.70 V there. I_CG/I_CS is 0.71 at ss_cold, and balance of the two paths is open.
+The tt and ss_cold rows were rerun with the present DAC reference (trial 4 under DAC trim span over corners). The ss_hot and ff_cold rows and the delayed-enable run below are from the first reference and were not rerun without mismatch.
+
+Every run takes 28 cycles, done comes 545 ns after the reset release, and no code is 00000 or 11111. At ss_cold vbg is 0.173 V, under the 0.25 V of the plan, but vbg is made by a resistor branch and not by a transistor sink, so it has no saturation limit. The margin that counts is the common-gate pfet's, source to drain less its saturation voltage, and it is 0.69 V there. I_CG/I_CS is 0.71 at ss_cold, and balance of the two paths is open.
 
 With en rising 200 ns after the reset release at tt (`--at en_delay=200n`), the search waits for en, done comes 745 ns after the release, and the code (21) and residue (+1.74 mV) are those of the run without the delay.
 

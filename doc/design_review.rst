@@ -31,7 +31,7 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - The residue budget used the typical LSB. At ss_hot LSB/2 is 4.8 mV.
      - Costs margin
      - Residue budget taken at ss_hot, comparator sigma target 1.2 mV, span kept under 134 mV.
-     - trim_span at every corner and offset_after_cal with 10 samples at every corner. Open until the corners are closed.
+     - trim_span at every corner (112.4 to 123.6 mV), and the dac deck by hand with 10 mismatch seeds at each corner (110.0 to 124.6 mV, design notes, DAC trim span over corners). offset_after_cal with 10 samples at every corner, at most 9.40 mV.
    * - 5
      - Default adc_bridge thresholds turn a 100 ps clock edge into 0, x, 1, two posedges, so each decision lands on the previous trial.
      - Blocks co-simulation

@@ -20,24 +20,24 @@ Every block is a transistor-level subcircuit in spice/, one block a file, and sp
 
 ## Results
 
-From `signoff run signoff/aurtide.toml` (SIGNOFF OPEN). Every figure is from the schematic, since no block is drawn yet. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 100 C, res and cap high), ss_cold (1.71 V, 0 C, res and cap low) and ff_cold (1.89 V, 0 C, res and cap low).
+From the spec rows of `signoff run signoff/aurtide.toml`, here its clean pass under `--only faults`. Every figure is from the schematic, since no block is drawn yet. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 100 C, res and cap high), ss_cold (1.71 V, 0 C, res and cap low) and ff_cold (1.89 V, 0 C, res and cap low).
 
 | Row | Limit | Worst | Corner | Best | Status |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz | at least 60 dBOhm | 60.48 dBOhm | ss_cold | 64.16 | met |
-| -3 dB bandwidth | at least 600 MHz | 1100 MHz | ss_hot | 2016 | met, stretch 800 met |
-| Input-referred noise, 10 to 600 MHz | at most 15 pA/rtHz | 11.18 pA/rtHz | ff_cold | 9.52 (tt) | met, stretch 10 missed |
-| Phase margin of the local loop | at least 45 deg | 61.3 deg | ff_cold | 79.4 | met |
+| Transimpedance at 100 MHz | at least 60 dBOhm | 60.45 dBOhm | ss_cold | 64.15 | met |
+| -3 dB bandwidth | at least 600 MHz | 1091 MHz | ss_hot | 2007 | met, stretch 800 met |
+| Input-referred noise, 10 to 600 MHz | at most 15 pA/rtHz | 11.20 pA/rtHz | ff_cold | 9.55 (tt) | met, stretch 10 missed |
+| Phase margin of the local loop | at least 45 deg | 61.1 deg | ff_cold | 79.1 | met |
 | PRBS-7 bit errors after calibration | 0 | 0 | every corner | 0 | met |
-| Eye at 1 Gb/s, 100 uA peak to peak | at least 60 mV | 105.0 mV | ss_cold | 159.9 | met |
-| Supply power | at most 20 mW | 3.76 mW | tt | | met |
-| Offset after calibration, 10 samples a corner | at most 12 mV | 9.16 mV | ss_hot, sample 6 | 0.04 | met |
-| Offset before calibration, 10 samples a corner | quoted | 72.9 mV | | 1.2 | quoted |
+| Eye at 1 Gb/s, 100 uA peak to peak | at least 60 mV | 104.6 mV | ss_cold | 159.7 | met |
+| Supply power | at most 20 mW | 3.78 mW | tt | | met |
+| Offset after calibration, 10 samples a corner | at most 12 mV | 9.40 mV | tt, sample 5 | 0.02 | met |
+| Offset before calibration, 10 samples a corner | quoted | 66.4 mV | | 1.1 | quoted |
 | Reset release to done | at most 1000 ns | 545.3 ns | ss_hot | 545.2 | met |
-| Trim span | at least 100 mV | 89.07 mV | ss_cold | 123.4 | missed, listed in signoff/pending |
+| Trim span | at least 100 mV | 112.4 mV | ss_cold | 123.6 | met |
 | Comparator offset sigma, 30 samples | at most 2 mV | 1.62 mV | tt | | met |
 
-The model rows, the logic's bench and flow rows, the drawn core and the planted faults are not built yet, and signoff/pending lists each of them with the rows that are not met.
+The model rows, the logic's bench and flow rows, the drawn core and three of the four planted faults are not built yet, and signoff/pending lists each of them with the rows that are not met.
 
 ## Use
 

@@ -68,7 +68,7 @@ The calibration and chain rows were run at every corner with this reference, in 
 ### iin above vdd with en low
 The cal bench starts with en low and 50 uA held, and iin then sat at 1.93 V at tt. The clamp pfet from iin to vdd (W 1 um) could not carry the photocurrent, so the current returned through the photodiode's 10 kOhm and M2's gate rose above vdd. The clamp is now W 10 um in two fingers. The powerdown bench (en low, 100 uA of light) gives iin 27.6 to 37.2 mV above vdd at the four corners, at 1.71 and 1.89 V, against the project's 50 mV row. Its drain adds about 10 fF to iin, which the ac and noise runs include.
 
-The same bench found 123 to 159 uA of supply current with en low. The buffer sources are now cut through a footer on the follower reference, but the DAC cells still sink 40 uA a side into the balun loads, because the DAC reference has no enable.
+The same bench found 123 to 159 uA of supply current with en low. The buffer sources are now cut through a footer on the follower reference, and the DAC reference has an enable of its own, so the idle current is 50.8 to 51.0 uA at the four corners, of which 50 uA is the external reference.
 
 ### Balun balance
 The common-source side carried a fifth of the signal: at tt and 100 MHz bp gave 1262 Ohm and bn 278 Ohm of the input current, because XMCS ran at a VSG of 1.35 V behind a level-shifting follower, with 0.53 mS against 2.33 mS of the common-gate device. We tried four balun cells, each with the ac bench and the cal bench (without mismatch) at tt, ss_hot, ss_cold and ff_cold.

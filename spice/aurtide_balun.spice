@@ -37,5 +37,5 @@ XMSFT sfoot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 XRF stack vbg vss sky130_fd_pr__res_high_po w=0.35 l=20  ; vbg filter resistor, 10 MHz pole with XCF
 XCF vbg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF vbg filter capacitor
 XMFH stack hold vbg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; bypasses XRF while hold is high, so vbg settles from en in 50 ns
-XMGU vbg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbg to vdd with en low, so XMCG, XMCGR and the mirrors are off
+XMGU stack en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbg to vdd with en low, so XMCG, XMCGR and the mirrors are off; on stack, so that its leakage does not cross XRF
 .ends

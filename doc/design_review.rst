@@ -75,25 +75,25 @@ The plan was read by reviewers who had no part in it, with the requirements and 
    * - 13
      - A replica loop setting vbg from the difference of I_CG and I_CS reverses its sign at x = gm_cs RD = 1.
      - Blocks start-up or stability
-     - No such loop is built. vbg is a fixed, filtered replica of the common-gate VSG.
+     - No such loop is built. vbg is a fixed, filtered replica of the common-gate VSG, and the common-source current is copied from a one-finger replica of the common-gate device through two mirrors, which forms no loop.
      - cal prints I_CG and I_CS at every corner.
    * - 14
      - With en low and light present, iin rises above vdd and M2's gate oxide is overstressed.
      - Reliability
-     - A pfet clamp from iin to vdd, on with en low. Its size is open.
-     - Open. The cal bench starts with en low and 50 uA held and shows iin at 1.93 V at tt.
+     - The clamp pfet from iin to vdd is W 10 um, and en also cuts the follower and DAC references.
+     - powerdown prints ``iin_over_vdd_mv`` (at most 50 mV, at 1.71 and 1.89 V) and ``idle_ua`` (at most 60 uA) at every CI corner, project rows iin_clamp and idle_current. Worst 37.2 mV at ss_hot and 1.71 V, idle 51.0 uA.
    * - 15
      - The landed balun is balanced in DC only (bp 1262 Ohm, bn 278 Ohm at 100 MHz and tt).
      - Costs 4 dB of transimpedance
-     - Equal gain in both paths.
-     - Open.
+     - The common-source gate is AC-coupled and biased from a one-finger replica of the common-gate device, and both devices take L 0.25 so that their gm track.
+     - ac prints ``balance`` at every CI corner, project row balun_balance (0.8 to 1.25): 0.98 to 1.06, and 0.97 to 1.08 at the crossings.
    * - 16
      - Transimpedance margin is spent on bandwidth (60.48 dBOhm at ss_cold).
      - Costs margin
-     - Raise the loads, trading bandwidth for gain and noise.
-     - Open.
+     - The balanced balun adds about 4 dB, and the bandwidth falls to 961 MHz at ss_hot.
+     - ac and noise at every CI corner: 63.65 dBOhm at ss_cold, at most 8.7 pA/rtHz. Extraction comes with the drawn core.
    * - 17
      - The comparator decides wrongly near threshold at ss_hot, ending calibration at +6.6 mV.
      - Costs margin
-     - The clock edge kicks the buffer outputs, and the unbalanced balun turns part of that into a differential error. A balanced balun comes first.
-     - Open. comp prints the offset without mismatch at every corner (-0.3 mV at ss_hot), and cal ends at +6.6 mV at ss_hot.
+     - The error came from the clock kick on the buffer outputs, turned differential by the unbalanced balun. With the balun balanced, every decision at ss_hot is right.
+     - comp prints the offset without mismatch at every corner, project row comparator_offset_nominal (within 2.5 mV). cal at ss_hot without mismatch ends at -2.0 mV.

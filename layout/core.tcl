@@ -319,13 +319,13 @@ res XRDR 0.35 [segment 96 8] 73.6 20.355 8
 chain XRDR 8 t
 
 # pfet row: the replica XMPR sits between the halves of XMCG, dummies at the row's ends
-mos XMGU pfet_01v8 1 0.15 1 13.5 26.0
 mos XMCR pfet_01v8 5 0.25 1 17.8 26.0
 mos XMCGR pfet_01v8 5 0.25 1 21.4 26.0
 mos XMCGA pfet_01v8 45 0.25 9 26.0 26.0 left
 mos XMPR pfet_01v8 2.3 0.25 1 32.0 26.0
 mos XMCGB pfet_01v8 45 0.25 9 38.0 26.0 right
 mos XMCS pfet_01v8 80 0.25 16 48.0 26.0
+mos XMGU pfet_01v8 1 0.15 1 67.5 27.0
 
 # XCC is two caps, since the generator stops at 30 um a side
 mim XCC1 22.57 22.57 12.5 45.0
@@ -389,10 +389,7 @@ foreach device {XMCGR XMCGA XMCGB} {
     via1 [x $device.g] 23.4
     wire m2 0.3 [x $device.g] 23.4 [x $device.g] 21.7
 }
-wire m2 0.4 14.5 21.7 68.3 21.7
-via2 14.5 21.7
-via2 14.5 [y XMGU.d]
-wire m3 0.4 14.5 21.7 14.5 [y XMGU.d]
+wire m2 0.4 [x XMCGR.g] 21.7 68.3 21.7
 via2 52.6 21.7
 via3 52.6 45.0
 wire m3 0.4 52.6 21.7 52.6 45.0
@@ -456,6 +453,8 @@ via2 {*}[xy XRF.a]
 wire m3 0.4 33.09 [y XMPR.d] 33.09 31.6
 wire m4 0.4 33.09 31.6 [x XRR.b] 31.6
 wire m3 0.4 [x XRR.b] 31.6 {*}[xy XRR.b] 66.0 [y XRR.b] 66.0 [y XRF.a] {*}[xy XRF.a]
+via2 67.3 [y XMGU.d]
+wire m3 0.4 66.0 [y XRR.b] 67.3 [y XRR.b] 67.3 [y XMGU.d]
 wire m2 0.4 {*}[xy XRF.a] [x XRF.a] [y XMFH.d]
 wire m2 0.26 [x XRF.a] [y XMFH.d] 67.75 [y XMFH.d]
 
@@ -463,7 +462,7 @@ wire m2 0.26 [x XRF.a] [y XMFH.d] 67.75 [y XMFH.d]
 wire m2 0.4 {*}[xy XRR.a] [x XRR.a] [y XMSFT.d]
 
 # vdd
-foreach device {XMGU XMCR XMCS} x {13.6 17.6 47.0} {
+foreach device {XMCR XMCS} x {17.6 47.0} {
     via2 $x [y $device.s]
     via1 $x [y $device.ring] x
     via2 $x [y $device.ring]
@@ -471,17 +470,21 @@ foreach device {XMGU XMCR XMCS} x {13.6 17.6 47.0} {
     wire m3 0.4 $x [y $device.s] $x 30.6
 }
 wire m2 0.4 {*}[xy XRDR.b] [x XRDR.b] 30.6
+via2 68.5 [y XMGU.s]
+via2 68.5 30.6
+wire m3 0.4 68.5 [y XMGU.s] 68.5 30.6
+via1 68.0 [y XMGU.ring] x
+wire m2 0.4 68.0 [y XMGU.ring] 68.0 30.6
 
-# en and hold, along the bottom edge
-via1 [x XMGU.g] 26.6 x
-via2 [x XMGU.g] 26.6
+# en
+via1 [x XMGU.g] 26.4 x
+via2 [x XMSFT.g] 26.4
 via1 [x XMSFT.g] 1.2
 via2 [x XMSFT.g] 1.2
-foreach x [list [x XMGU.g] [x XMSFT.g]] y {26.6 1.2} {
-    via2 $x -2.0
-    wire m3 0.4 $x $y $x -2.0
-}
-wire m2 0.4 [x XMGU.g] -2.0 [x XMSFT.g] -2.0
+wire m2 0.4 [x XMGU.g] 26.4 [x XMSFT.g] 26.4
+wire m3 0.4 [x XMSFT.g] 26.4 [x XMSFT.g] 1.2
+
+# hold, along the bottom edge
 foreach device {XMH XMFH} {
     via1 [x $device.g] 1.1
     wire m2 0.3 [x $device.g] 1.1 [x $device.g] -1.2
@@ -492,7 +495,7 @@ pin in m2 25.0 [y XMCGA.s]
 pin bp m2 36.5 [y XMCGB.d]
 pin bn m2 50.0 [y XMCS.d]
 pin vbg m2 40.0 21.7
-pin en m2 40.0 -2.0
+pin en m2 63.0 26.4
 pin hold m2 40.0 -1.2
 pin vdd m2 5.0 30.6
 pin vss m1 5.0 -0.05

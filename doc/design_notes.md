@@ -39,13 +39,36 @@ A deck copied out of a run folder must be run with `set ngbehavior=hsa` in its .
 ### Co-simulation stopped at ff_cold
 With `delay=10p` on the d_cosim model, the ff_cold cal run stopped at its first sample with "time reversal in Icarus Shim VPI". The outputs were scheduled closer to the current time than ngspice's step allows. `delay=100p` keeps them clear, and is still small against the 20 ns clock.
 
-### Trim span at ss_cold
-The dac bench gives 89.07 mV at ss_cold against the 100 mV limit, while tt, ss_hot and ff_cold give 118.7, 123.4 and 118.6 mV. The unit current is fixed and the span follows RL, which is 16% low at res low. This is the first recorded attempt. A unit current from a res_high_po V/R branch, which tracks RL, comes with the corner work.
+### DAC trim span over corners
+The dac bench gave 89.06 mV at ss_cold against the 100 mV minimum of trim_span, and 118.6, 123.3 and 118.6 mV at tt, ss_hot and ff_cold. The unit current was V/R, with R of the same res_high_po as the balun loads, so the resistor corner cancels and the span follows V. V was vdd less the VSG of the pfet diode XMD0, which must run at the unit density (W 1, L 4, about 2.7 uA) to copy into the units. That leaves 0.27 V across R at tt and 0.18 V at ss_cold, where vdd is 1.71 V and the pfet threshold is highest.
+
+We now take V from vdd less the VGS of an nfet diode, about 1.1 V, and copy a quarter of that current into XMD0 with a fifth nfet of the same size. XMD0 and the unit cells are unchanged, so the units stay long and at a low gm/ID. The nfet copy has its drain on vbd, which is only 0.12 V at ss_cold, and it delivers 7% less there than a quarter of its diodes' current (3% less at tt). That loss sets most of the remaining spread.
+
+Trials, span in mV from `signoff sim signoff/aurtide.toml dac --corner C` on the schematic:
+
+| Trial | DAC reference | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| 1 | pfet diode XMD0 with R (w 0.35, l 100) to vss, as first landed | 118.6 | 123.3 | 89.06 | 118.6 |
+| 2 | R (l 106) from vdd into four nfet diodes of W 5, L 4, a fifth copying into XMD0 | 115.4 | 116.8 | 105.3 | 112.7 |
+| 3 | as 2 with nfets of W 20, L 4 and a wider footer | 123.5 | 126.8 | 114.6 | 120.0 |
+| 4 | as 3 with R of l 109 to centre the span | 120.4 | 123.6 | 112.4 | 116.9 |
+| 5 | as 4 with 33 um of R between the diode gates and drains, so that the diodes see a drain voltage near vbd | 124.2 | 127.5 | 114.7 | 121.1 |
+
+Trial 4 is landed. In trial 5 the copy error fell at every corner by about the same amount, so the spread did not narrow and the extra resistor was dropped. The half-unit step is 0.484 to 0.490 LSB at the four corners.
+
+Further runs of trial 4, outside CI:
+- Mismatch, 10 seeds at each corner (the dac deck that signoff writes, with MC_MM_SWITCH=1 and seeds 1 to 10, run by hand because trim_span has no samples): span 117.2 to 121.2 mV at tt, 120.7 to 124.6 at ss_hot, 110.0 to 113.0 at ss_cold and 113.8 to 117.7 at ff_cold. The half-unit step is 0.480 to 0.499 LSB.
+- Crossings, the same deck with the corner files swapped: 106.0 mV for ff at 1.71 V and 100 C with typical passives, 117.5 for ff at 1.89 V and 0 C with res high, 121.0 for ss at 1.71 V and 100 C with res low, 122.8 for sf and 117.3 for fs at 1.80 V and 27 C. The ff case at 1.71 V and 100 C is the lowest, with a unit current 9% below that at tt.
+- en low, at tt, ss_hot and ff_cold from a transient: the footer XMDF is off and XMDU holds vbd at vdd. XMR0, XMM, XMD0, the footer, the pull-up and the unit sources XU4_0 and XUH_0 each carry under 0.1 nA.
+- Noise at tt: 9.554 pA/rtHz against 9.552 before, with the DAC at 2.18 pA/rtHz of it as before and the new reference devices under 0.07 pA/rtHz each.
+- The reference draws 13.8 uA at tt in place of 2.7 uA.
+
+The calibration and chain rows were run at every corner with this reference, in the clean pass of the fault check (`signoff run signoff/aurtide.toml --only faults`). Offset after calibration is at most 9.40 mV over the 40 samples (tt sample 5), the final codes lie between 12 and 25, and every chain run has 0 bit errors with an eye of at least 104.6 mV (ss_cold). Without mismatch the cal bench ends at +3.81 mV and code 21 at tt, and at +4.74 mV and code 24 at ss_cold.
 
 ### iin above vdd with en low
 The cal bench starts with en low and 50 uA held, and iin then sat at 1.93 V at tt. The clamp pfet from iin to vdd (W 1 um) could not carry the photocurrent, so the current returned through the photodiode's 10 kOhm and M2's gate rose above vdd. The clamp is now W 10 um in two fingers. The powerdown bench (en low, 100 uA of light) gives iin 27.6 to 37.2 mV above vdd at the four corners, at 1.71 and 1.89 V, against the project's 50 mV row. Its drain adds about 10 fF to iin, which the ac and noise runs include.
 
-The same bench found 123 to 159 uA of supply current with en low. The buffer sources are now cut through a footer on the follower reference, but the DAC cells still sink 40 uA a side into the balun loads, because the DAC reference has no enable.
+The same bench found 123 to 159 uA of supply current with en low. The buffer sources are now cut through a footer on the follower reference, and the DAC reference has an enable of its own, so the idle current is 50.8 to 51.0 uA at the four corners, of which 50 uA is the external reference.
 
 ### Balun balance
 The common-source side carried a fifth of the signal: at tt and 100 MHz bp gave 1262 Ohm and bn 278 Ohm of the input current, because XMCS ran at a VSG of 1.35 V behind a level-shifting follower, with 0.53 mS against 2.33 mS of the common-gate device. We tried four balun cells, each with the ac bench and the cal bench (without mismatch) at tt, ss_hot, ss_cold and ff_cold.
@@ -104,17 +127,17 @@ Three failures came up while drawing:
 The planted fault balun_load_open (tests/faults/balun_load_open.patch) leaves out the via that ties XRLN's vss end to its strap. In the faults check of `signoff run signoff/core.toml` LVS fails: 15 nets in the layout against 14, and port vss lacks one res_high_po end.
 
 ### Extracted figures
-Runs are `signoff sim signoff/aurtide.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold -j 2` with the three drawn cells extracted (capacitance only) and the other blocks as schematics. The phase margin is the core_stability row of `signoff run signoff/core.toml`. The schematic column is the same bench at tt before the core was drawn, with the wire estimates Cwire_g and Cwire_rgc still in aurtide_afe.
+Runs are `signoff sim signoff/aurtide.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold -j 2` with the three drawn cells extracted (capacitance only) and the other blocks as schematics. The phase margin is the core_stability row of `signoff run signoff/core.toml`. The schematic column is the same bench at tt with `--schematic`.
 
 | Figure | Schematic, tt | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz (dBOhm) | 66.76 | 67.06 | 68.76 | 63.94 | 65.44 |
-| -3 dB bandwidth (MHz) | 1306.8 | 1087.7 | 822.7 | 966.0 | 1304.8 |
-| Input noise, 10 to 600 MHz (pA/rtHz) | 8.09 | 8.15 | 8.78 | 8.63 | 8.67 |
+| Transimpedance at 100 MHz (dBOhm) | 66.76 | 67.06 | 68.76 | 63.93 | 65.44 |
+| -3 dB bandwidth (MHz) | 1325.5 | 1087.9 | 822.9 | 963.0 | 1305.7 |
+| Input noise, 10 to 600 MHz (pA/rtHz) | 8.09 | 8.15 | 8.78 | 8.65 | 8.67 |
 | Loop phase margin (deg) | 64.40 | 64.16 | 70.82 | 81.25 | 62.06 |
-| Balun balance | 1.032 | 1.029 | 1.041 | 0.969 | 1.056 |
+| Balun balance | 1.033 | 1.030 | 1.042 | 0.970 | 1.056 |
 
-Every row and the bandwidth stretch are met at every corner. The bandwidth at tt fell from 1307 to 1088 MHz. With only the balun extracted it is 1096 MHz, and with only the input stage 1288 MHz. On the schematic with the present wire loads, the loads split into two series halves give 1321 MHz, and the balun's extracted wiring at bp and bn (23 and 18 fF) added to Cwire_bp and Cwire_bn gives 1169 MHz, so those two nodes take most of the loss, and the rest comes with the balun's other parasitics and junctions.
+Every row and the bandwidth stretch are met at every corner. The bandwidth at tt fell from 1326 to 1088 MHz. With only the balun extracted it is 1096 MHz, and with only the input stage 1288 MHz. On the schematic with the present wire loads, the loads split into two series halves give 1321 MHz, and the balun's extracted wiring at bp and bn (23 and 18 fF) added to Cwire_bp and Cwire_bn gives 1169 MHz, so those two nodes take most of the loss, and the rest comes with the balun's other parasitics and junctions.
 
 ## Review runs
 
@@ -124,12 +147,14 @@ Calibration with en rising at the reset release (`signoff sim signoff/aurtide.to
 
 | Corner | Before (mV) | After (mV) | Code | I_CG (uA) | I_CS (uA) | vbg (V) | bp (V) | bn (V) | MCG margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40.4 | +1.74 | 21 | 200.9 | 230.2 | 0.217 | 0.463 | 0.461 | 0.455 |
+| tt | -39.4 | +3.81 | 21 | 201.8 | 229.9 | 0.217 | 0.465 | 0.461 | 0.453 |
 | ss_hot | +2.07 | +6.63 | 16 | 197.9 | 197.7 | 0.216 | 0.499 | 0.492 | 0.319 |
-| ss_cold | -58.1 | +2.21 | 26 | 113.0 | 159.1 | 0.173 | 0.260 | 0.257 | 0.705 |
+| ss_cold | -57.0 | +4.74 | 24 | 112.9 | 158.2 | 0.173 | 0.274 | 0.269 | 0.692 |
 | ff_cold | -12.4 | -1.03 | 17 | 268.8 | 281.2 | 0.238 | 0.496 | 0.498 | 0.442 |
 
-Every run takes 28 cycles, done comes 545 ns after the reset release, and no code is 00000 or 11111. At ss_cold vbg is 0.173 V, under the 0.25 V of the plan, but vbg is made by a resistor branch and not by a transistor sink, so it has no saturation limit. The margin that counts is the common-gate pfet's, source to drain less its saturation voltage, and it is 0.70 V there. I_CG/I_CS is 0.71 at ss_cold, and balance of the two paths is open.
+The tt and ss_cold rows were rerun with the present DAC reference (trial 4 under DAC trim span over corners). The ss_hot and ff_cold rows and the delayed-enable run below are from the first reference and were not rerun without mismatch.
+
+Every run takes 28 cycles, done comes 545 ns after the reset release, and no code is 00000 or 11111. At ss_cold vbg is 0.173 V, under the 0.25 V of the plan, but vbg is made by a resistor branch and not by a transistor sink, so it has no saturation limit. The margin that counts is the common-gate pfet's, source to drain less its saturation voltage, and it is 0.69 V there. I_CG/I_CS is 0.71 at ss_cold, and balance of the two paths is open.
 
 With en rising 200 ns after the reset release at tt (`--at en_delay=200n`), the search waits for en, done comes 745 ns after the release, and the code (21) and residue (+1.74 mV) are those of the run without the delay.
 
@@ -148,3 +173,17 @@ Largest input-referred noise contributions, pA/rtHz averaged over 10 to 600 MHz 
 
 The common-source side (XMCS and its level-shift follower XMSF) gives the largest part, because its small gm refers the loads' and its own noise to the input with little gain. Balancing the balun lowers both.
 
+
+## Crossings
+
+We ran each block's shortest bench once at six crossings with `make crossings`: ss at 1.71 V and 0 C, ff at 1.71 V and 100 C, sf and fs at 1.8 V and 27 C, ss with res and cap low and ff with res and cap high (both at 1.8 V and 27 C). The benches are ac, noise, loop, dac, comp and cal, on the schematic and without mismatch, and the whole grid took 66 s on 2 cores. The chain bench was not run, since the whole circuit takes up to 180 s a run. signoff reads the configuration from crossings/ and loads the sf and fs models. The table is doc/crossings.md, generated from the runs.
+
+The input stage and balun hold their binding rows at every crossing (worst zt_100mhz 60.98 dBOhm at ss_rc_low, bandwidth 1276 MHz at ff_1v71_100c, phase margin 59.0 deg at sf), and so do the calibration time (545 ns) and the half step (0.483 to 0.487 LSB). What missed, or came close:
+
+- trim_span misses at ss_1v71_0c with 97.15 mV (tt 118.6 mV). The unit current is v(vbd) over XRD in aurtide_bias, and v(vbd) is what the supply leaves above the VSG of XMD0. An operating point added to the dac deck of that run gives v(vbd) = 0.200 V against 0.267 V at tt, so the unit current falls by 25%. The pfet threshold rises at ss and in the cold while the supply is low, and that takes a large share of a 0.27 V drop. The res corners move the span much less (111.3 mV at ss_rc_low, 120.4 mV at ff_rc_high), since RL and XRD track. The reference needs more voltage across its resistor. Note that the trim_span entry in signoff/pending still blames a fixed unit current.
+- At fs the offset before calibration is 116.4 mV and the search ends at code 30, one code from the end, with I_CG/I_CS at 0.72. The row is met, but Aurtide architecture (Budgets) holds that offset under 70% of the smallest span (68 mV here), and a mismatch sample that adds to it will run out of trim. The balun imbalance is the cause, and sf goes the other way (1.14, code 11).
+- The residue after calibration meets 12 mV everywhere (largest 5.76 mV at ff_rc_high). At sf and ff_rc_high it is 1.7 to 1.9 mV past LSB/2 (3.5 and 3.9 mV), while the comparator's own offset there is -0.1 mV. This points to the clock kickback described under "Wrong first decision at ss_hot".
+- The noise stretch row misses at ff_1v71_100c (12.45 pA/rtHz), ss_rc_low (10.14) and ff_rc_high (10.07). The binding 15 pA/rtHz is met. At ff_1v71_100c the balun's XMCS gives 7.26 pA/rtHz, against 4.00 at tt.
+- The comparator's nominal offset is +2.1 mV at ss_1v71_0c, as at ss_cold, with a 2.3 ns decision. It is quoted, since its row is a sigma over samples.
+
+The first cal run at ff_1v71_100c failed because its residue was 31 uV, which signoff took for a figure missing its unit prefix under a lone max. The crossings row now holds the signed residue between -12 and 12 mV, which is the same bar.

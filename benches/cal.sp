@@ -16,8 +16,6 @@ Vspan span 0 {vdd}
 
 .control
 save vdd outp outn clk rst_n done code4 code3 code2 code1 code0 cmp_clk xafe.vbg xafe.bp xafe.bn xafe.rgc_out
-save @m.xafe.xbalun.xmcg.msky130_fd_pr__pfet_01v8[id] @m.xafe.xbalun.xmcs.msky130_fd_pr__pfet_01v8[id]
-save @m.xafe.xbalun.xmcg.msky130_fd_pr__pfet_01v8[vdsat]
 tran 50p $&t_stop 0 100p
 let vd = v(outp) - v(outn)
 let mid = v(vdd)[0]/2
@@ -41,27 +39,23 @@ let offset_before_mv = abs(before)*1e3
 let offset_after_mv = abs(after)*1e3
 let offset_after_signed_mv = after*1e3
 
-* FINAL CODE AND BALUN CURRENTS
+* FINAL CODE AND BALUN LEVELS
+* The drawn balun is simulated from its extraction, which holds XMCG and XMCS
+* finger by finger, so their currents are not probed here.
 meas tran c4 find v(code4) at=$&after_to
 meas tran c3 find v(code3) at=$&after_to
 meas tran c2 find v(code2) at=$&after_to
 meas tran c1 find v(code1) at=$&after_to
 meas tran c0 find v(code0) at=$&after_to
 let final_code = 16*(c4 gt mid) + 8*(c3 gt mid) + 4*(c2 gt mid) + 2*(c1 gt mid) + (c0 gt mid)
-meas tran icg avg @m.xafe.xbalun.xmcg.msky130_fd_pr__pfet_01v8[id] from=$&after_from to=$&after_to
-meas tran ics avg @m.xafe.xbalun.xmcs.msky130_fd_pr__pfet_01v8[id] from=$&after_from to=$&after_to
 meas tran vbg avg v(xafe.vbg) from=$&after_from to=$&after_to
 meas tran bp avg v(xafe.bp) from=$&after_from to=$&after_to
 meas tran bn avg v(xafe.bn) from=$&after_from to=$&after_to
 meas tran rgc_out avg v(xafe.rgc_out) from=$&after_from to=$&after_to
-meas tran mcg_vdsat avg @m.xafe.xbalun.xmcg.msky130_fd_pr__pfet_01v8[vdsat] from=$&after_from to=$&after_to
-let icg_ua = abs(icg)*1e6
-let ics_ua = abs(ics)*1e6
-let icg_over_ics = icg_ua/ics_ua
 let vbg_v = vbg
 let bp_v = bp
 let bn_v = bn
-let mcg_margin_v = rgc_out - bp - abs(mcg_vdsat)
+let mcg_vds_v = rgc_out - bp
 
 echo "offset_before_mv = $&offset_before_mv"
 echo "offset_after_mv = $&offset_after_mv"
@@ -69,12 +63,9 @@ echo "offset_after_signed_mv = $&offset_after_signed_mv"
 echo "cal_time_ns = $&cal_time_ns"
 echo "cal_cycles = $&cal_cycles"
 echo "final_code = $&final_code"
-echo "icg_ua = $&icg_ua"
-echo "ics_ua = $&ics_ua"
-echo "icg_over_ics = $&icg_over_ics"
 echo "vbg_v = $&vbg_v"
 echo "bp_v = $&bp_v"
 echo "bn_v = $&bn_v"
-echo "mcg_margin_v = $&mcg_margin_v"
+echo "mcg_vds_v = $&mcg_vds_v"
 .endc
 .end

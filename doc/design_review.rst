@@ -16,7 +16,7 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - The common-source VSG is RD's drop while I_CG is mirrored, so at ss_cold the common-source current falls several-fold and at sf bp - bn exceeds the trim span.
      - Blocks the specification
      - The common-gate current comes from a fixed reference and the common-source device is sized for equal current at the photodiode's real DC.
-     - cal prints ``final_code``, ``icg_ua``, ``ics_ua`` and ``icg_over_ics`` at every CI corner. The sf and fs runs come with the crossings.
+     - cal prints ``final_code`` at every CI corner, and ac holds the balance (row balun_balance). The currents were recorded on the schematic (design notes, review runs), since the drawn balun holds XMCG and XMCS finger by finger. The sf and fs runs come with the crossings.
    * - 2
      - The input DC ignored the photodiode's 10 kOhm, about 120 uA on top of the 50 uA held, so the balun was off by 175 mV at the reset code.
      - Blocks the specification
@@ -51,7 +51,7 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - vbg falls to about 0.16 V at ss_cold and 1.71 V, below the saturation of its sink, and bp leaves its window.
      - Costs margin
      - The common-gate pfet sits in its own well tied to its source, and vbg comes from a fixed reference.
-     - cal prints ``vbg_v``, ``bp_v``, ``bn_v`` and ``mcg_margin_v`` at every CI corner. At ss_cold vbg is 0.173 V from a resistor branch, and the common-gate pfet keeps 0.70 V of saturation margin (design notes, review runs).
+     - cal prints ``vbg_v``, ``bp_v``, ``bn_v`` and the common-gate pfet's ``mcg_vds_v`` at every CI corner. On the schematic vbg was 0.173 V at ss_cold, from a resistor branch, and the pfet kept 0.70 V of saturation margin (design notes, review runs). On the extracted core its VSD is 0.50 V at ss_hot and 0.89 V at ss_cold.
    * - 9
      - Transimpedance and noise budgets ignored the common-gate input that shunts RD.
      - Costs margin
@@ -76,7 +76,7 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - A replica loop setting vbg from the difference of I_CG and I_CS reverses its sign at x = gm_cs RD = 1.
      - Blocks start-up or stability
      - No such loop is built. vbg is a fixed, filtered replica of the common-gate VSG, and the common-source current is copied from a one-finger replica of the common-gate device through two mirrors, which forms no loop.
-     - cal prints I_CG and I_CS at every corner.
+     - cal prints vbg, bp and bn at every corner, and the ac bench the balance. I_CG and I_CS were recorded on the schematic.
    * - 14
      - With en low and light present, iin rises above vdd and M2's gate oxide is overstressed.
      - Reliability

@@ -139,6 +139,23 @@ Runs are `signoff sim signoff/aurtide.toml BENCH --corner tt,ss_hot,ss_cold,ff_c
 
 Every row and the bandwidth stretch are met at every corner. The bandwidth at tt fell from 1326 to 1088 MHz. With only the balun extracted it is 1096 MHz, and with only the input stage 1288 MHz. On the schematic with the present wire loads, the loads split into two series halves give 1321 MHz, and the balun's extracted wiring at bp and bn (23 and 18 fF) added to Cwire_bp and Cwire_bn gives 1169 MHz, so those two nodes take most of the loss, and the rest comes with the balun's other parasitics and junctions.
 
+### Whole circuit on the drawn core
+With the drawn cells extracted, the cal bench could no longer probe XMCG and XMCS, since the extracted balun holds them finger by finger and has no single device of either name. The probes gave zero and the current ratio divided by zero, so every cal run failed. cal now prints the balun's node levels and the common-gate pfet's VSD (`mcg_vds_v`) in place of the currents and the saturation margin, and the quoted crossings row on the current ratio was taken out. The balance itself is held by the ac bench's row.
+
+The rows that use the whole circuit were run once on the extracted core (`signoff sim signoff/aurtide.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold -j 2`):
+
+| Row | Result |
+|---|---|
+| Offset after calibration, 10 samples a corner | worst 8.24 mV (tt, sample 7), 40 runs |
+| Offset before calibration, quoted | worst 48.0 mV |
+| Reset release to done | 545.2 to 545.3 ns |
+| PRBS-7 bit errors | 0 at every corner |
+| Eye at 1 Gb/s | worst 153.2 mV (ss_cold) |
+| Supply power | 3.62 mW at tt |
+| Trim span, powerdown and comparator rows | met at every corner |
+
+Without mismatch, calibration ends at +5.3, +6.6, +0.6 and -0.6 mV at tt, ss_hot, ss_cold and ff_cold, on codes 15, 15, 14 and 15.
+
 ## Review runs
 
 Records of the runs that the review table names, on the schematic.

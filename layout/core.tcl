@@ -308,7 +308,7 @@ mos XMH nfet_01v8 1 0.15 1 19.5 1.685
 # loads, common-centroid: dummy, P, N, N, P, dummy
 res XRL 5.73 [segment 30.2 2] 41.5 11.195 6
 
-# vbg replica and filter
+# vbg replica, its pull-up and its filter
 mos XMSFT nfet_01v8 10 0.15 2 64.0 3.685
 mos XMFH nfet_01v8 1 0.15 1 68.0 1.685
 res XRR 0.35 13 64.0 16.745
@@ -317,6 +317,7 @@ res XRF 0.35 [segment 20 2] 67.5 11.645 2
 chain XRF 2 b
 res XRDR 0.35 [segment 96 8] 73.6 20.355 8
 chain XRDR 8 t
+mos XMGU pfet_01v8 1 0.15 1 67.5 27.0
 
 # pfet row: the replica XMPR sits between the halves of XMCG, dummies at the row's ends
 mos XMCR pfet_01v8 5 0.25 1 17.8 26.0
@@ -325,7 +326,6 @@ mos XMCGA pfet_01v8 45 0.25 9 26.0 26.0 left
 mos XMPR pfet_01v8 2.3 0.25 1 32.0 26.0
 mos XMCGB pfet_01v8 45 0.25 9 38.0 26.0 right
 mos XMCS pfet_01v8 80 0.25 16 48.0 26.0
-mos XMGU pfet_01v8 1 0.15 1 67.5 27.0
 
 # XCC is two caps, since the generator stops at 30 um a side
 mim XCC1 22.57 22.57 12.5 45.0

@@ -95,7 +95,7 @@ Every MOS follows one pattern. Its gate contacts are joined on m1 into a strap l
 |---|---|---|
 | aurtide_rgc | 20.5 x 42.4 | XMF, M1 and the clamp XMC on the vss rail, RS and RD upright above them, vdd rail on top |
 | aurtide_aux | 27.7 x 32.8 | M2 and M3 stacked in shared guard rings, RB above, the 0.3 pF XCC beside them |
-| aurtide_balun | 81.0 x 58.7 | bias nfets and XRB at the left, the load array in the middle, the vbg replica and filter at the right, the pfet row above, the three MIM caps on top |
+| aurtide_balun | 81.0 x 57.9 | bias nfets and XRB at the left, the load array in the middle, the vbg replica, its pull-up XMGU and its filter at the right, the pfet row above, the three MIM caps on top |
 
 ### Matching
 - The loads are one generated array of six bars of 5.73 um: dummy, XRLP, XRLN, XRLN, XRLP, dummy. Each load is two bars in series, so both centroids sit at the array's centre. The dummies have both ends on vss.
@@ -117,7 +117,7 @@ Long resistors are drawn as bars in series: XRB in 7, XRDR in 8, XRF in 2 and ea
 XRDR and XRR divide the replica branch, so the higher XRDR lowers vbg by a few mV. The loads raise the transimpedance by 0.3 dB. The schematic keeps single devices.
 
 ### Checks
-`signoff run signoff/core.toml` gives SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match for all three cells, and core_stability met on the extracted core. The extracted wiring is 43, 64 and 354 fF in rgc, aux and balun. In the balun 92 fF of it lies between in and csg, in parallel with XCC. The loop bench carries the bias and the buffer as schematics, which signoff notes.
+`signoff run signoff/core.toml` gives SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match for all three cells, and core_stability met on the extracted core. The extracted wiring is 43, 64 and 348 fF in rgc, aux and balun. In the balun 92 fF of it lies between in and csg, in parallel with XCC. The loop bench carries the bias and the buffer as schematics, which signoff notes.
 
 Three failures came up while drawing:
 - LVS first failed on every split resistor. The bars had been shortened to keep the schematic's value, and LVS compares lengths (XRB 104.09 against 110 um). The bars are now L/n, and the value rises as tabled above.

@@ -12,11 +12,13 @@ Vclk cmp_clk 0 0
 Iph vdd_pd iin dc 50u
 
 * CODE SEQUENCE
-* 00000 until 200 ns, 11111 until 300 ns, then 10000 with the half unit
-* on dacn until 400 ns and on dacp after.
-Vlow code_low 0 pwl(0 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0)
-Vhigh code_high 0 pwl(0 0 200n 0 200.1n {vdd})
-Vhalf half_src 0 pwl(0 {vdd} 400n {vdd} 400.1n 0)
+* 00000 until 400 ns, 11111 until 800 ns, then 10000 with the half unit
+* on dacn until 1300 ns and on dacp after. A full-scale step kicks the
+* common-source gate of the balun through its Cgd, and the kick decays with
+* 25 ns while hold is high and 200 ns after, so each level is read late.
+Vlow code_low 0 pwl(0 0 400n 0 400.1n {vdd} 800n {vdd} 800.1n 0)
+Vhigh code_high 0 pwl(0 0 400n 0 400.1n {vdd})
+Vhalf half_src 0 pwl(0 {vdd} 1300n {vdd} 1300.1n 0)
 Rlow code_low code_low_in 50
 Rhigh code_high code_high_in 50
 Rhalf half_src half_in 50
@@ -29,12 +31,12 @@ Xdh half_in 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
 
 .control
 save outp outn
-tran 100p 500n
+tran 100p 2400n
 let vd = v(outp) - v(outn)
-meas tran v_zero avg vd from=150n to=200n
-meas tran v_full avg vd from=250n to=300n
-meas tran v_mid avg vd from=350n to=400n
-meas tran v_half avg vd from=450n to=500n
+meas tran v_zero avg vd from=300n to=400n
+meas tran v_full avg vd from=700n to=800n
+meas tran v_mid avg vd from=1200n to=1300n
+meas tran v_half avg vd from=2300n to=2400n
 let span_mv = (v_full - v_zero)/2*1e3
 let lsb_mv = (v_full - v_zero)/31*1e3
 let half_step_lsb = (v_half - v_mid)*1e3/lsb_mv

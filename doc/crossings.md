@@ -20,24 +20,24 @@ Not run: chain, the whole circuit with calibration and PRBS-7, at up to 180 s a 
 
 | Row | Unit | Limit | ss_1v71_0c | ff_1v71_100c | sf | fs | ss_rc_low | ff_rc_high | Worst |
 |---|---|---|---|---|---|---|---|---|---|
-| zt_100mhz | dBOhm | at least 60 | 65.65 | 66.91 | 66.65 | 66.84 | 64.98 | 67.96 | ss_rc_low |
-| bandwidth | MHz | at least 600 | 1082 | 1126 | 1341 | 1233 | 1408 | 1187 | ss_1v71_0c |
-| bandwidth_stretch | MHz | at least 800 (stretch) | 1082 | 1126 | 1341 | 1233 | 1408 | 1187 | ss_1v71_0c |
-| balun_balance |  | at least 0.8, at most 1.25 | 0.9729 | 1.081 | 1.025 | 1.04 | 1.021 | 1.05 | ff_1v71_100c |
-| noise | pA/rtHz | at most 15 | 7.846 | 9.355 | 7.993 | 8.242 | 8.613 | 7.997 | ff_1v71_100c |
-| noise_stretch | pA/rtHz | at most 10 (stretch) | 7.846 | 9.355 | 7.993 | 8.242 | 8.613 | 7.997 | ff_1v71_100c |
-| stability | deg | at least 45 | 77.5 | 72.51 | 60.5 | 70.62 | 66.67 | 64.53 | sf |
-| trim_span | mV | at least 100 | 116.1 | 105.8 | 121.8 | 119 | 126 | 110.2 | ff_1v71_100c |
-| half_step | LSB | at least 0.45, at most 0.55 | 0.4842 | **0.6837** missed | 0.4589 | 0.5175 | 0.489 | 0.4644 | ff_1v71_100c |
+| zt_100mhz | dBOhm | at least 60 | 65.93 | 67.22 | 66.93 | 67.16 | 65.26 | 68.27 | ss_rc_low |
+| bandwidth | MHz | at least 600 | 884.5 | 960.8 | 1098 | 1033 | 1158 | 1003 | ss_1v71_0c |
+| bandwidth_stretch | MHz | at least 800 (stretch) | 884.5 | 960.8 | 1098 | 1033 | 1158 | 1003 | ss_1v71_0c |
+| balun_balance |  | at least 0.8, at most 1.25 | 0.9671 | 1.084 | 1.02 | 1.04 | 1.014 | 1.052 | ff_1v71_100c |
+| noise | pA/rtHz | at most 15 | 8.027 | 9.39 | 8.044 | 8.319 | 8.695 | 8.017 | ff_1v71_100c |
+| noise_stretch | pA/rtHz | at most 10 (stretch) | 8.027 | 9.39 | 8.044 | 8.319 | 8.695 | 8.017 | ff_1v71_100c |
+| stability | deg | at least 45 | 78.01 | 71.99 | 59.69 | 71.3 | 67.14 | 63.96 | sf |
+| trim_span | mV | at least 100 | 120.6 | 109.2 | 126.2 | 123.5 | 130.9 | 113.8 | ff_1v71_100c |
+| half_step | LSB | at least 0.45, at most 0.55 | 0.4503 | 0.475 | **0.4097** missed | 0.4553 | 0.4532 | **0.388** missed | ff_rc_high |
 | comparator_offset_nominal | mV | at least -2.5, at most 2.5 | 2.098 | -0.102 | -0.102 | 0.098 | -0.302 | -0.102 | ss_1v71_0c |
-| offset_after_cal_nominal | mV | at least -12, at most 12 | 2.926 | -3.006 | 5.492 | -2.132 | -1.067 | 1.05 | sf |
-| cal_time_nominal | ns | at most 1000 | 545.3 | 545.3 | 545.3 | 545.3 | 545.3 | 545.2 | ff_1v71_100c |
-| offset_before_cal_nominal | mV | quoted | 14.65 | 0.3941 | 10.21 | 9.839 | 11.75 | 5.77 |  |
-| final_code | code | at least 1, at most 30 | 14 | 15 | 15 | 14 | 14 | 15 | ss_1v71_0c |
-| balun_current_ratio |  | quoted | 1.09 | 0.997 | 1.031 | 1.028 | 1.047 | 1.009 |  |
-| iin_clamp | mV | at most 50 | 36.53 | 30.9 | 36.36 | 31.33 | 36.79 | 30.49 | ss_rc_low |
+| offset_after_cal_nominal | mV | at least -12, at most 12 | 3.033 | 0.3915 | 5.966 | -3.045 | -1.179 | 6.463 | ff_rc_high |
+| cal_time_nominal | ns | at most 1000 | 545.3 | 545.3 | 545.3 | 545.3 | 545.3 | 545.2 | ss_rc_low |
+| offset_before_cal_nominal | mV | quoted | 15.59 | 0.008928 | 11.32 | 9.489 | 12.53 | 5.92 |  |
+| final_code | code | at least 1, at most 30 | 14 | 16 | 15 | 14 | 14 | 16 | ss_1v71_0c |
+| iin_clamp | mV | at most 50 | 36.56 | 30.88 | 36.48 | 31.25 | 36.82 | 30.47 | ss_rc_low |
 | idle_current | uA | at most 60 | 50.79 | 51.04 | 50.93 | 50.87 | 50.88 | 50.93 | ff_1v71_100c |
 
 ## Misses and failures
 
-- half_step missed at ff_1v71_100c: 0.6837 LSB, at least 0.45, at most 0.55.
+- half_step missed at sf: 0.4097 LSB, at least 0.45, at most 0.55.
+- half_step missed at ff_rc_high: 0.388 LSB, at least 0.45, at most 0.55.

@@ -156,6 +156,9 @@ The rows that use the whole circuit were run once on the extracted core (`signof
 
 Without mismatch, calibration ends at +5.3, +6.6, +0.6 and -0.6 mV at tt, ss_hot, ss_cold and ff_cold, on codes 15, 15, 14 and 15.
 
+### Half-unit step at the crossings
+With the drawn core, `make crossings` gave a half-unit step of 0.41 LSB at sf and 0.39 LSB at ff with res and cap high, against 0.45 to 0.55. The output was still settling when the dac bench read it (saved nodes of the ff_rc_high run). A full-scale code step swings bn by 120 mV, which kicks the common-source gate through XMCS's Cgd by about 1.4 mV. The kick decays with 25 ns while hold ties csg to its replica, and with 200 ns through the 100 kOhm feed after the release, so the mid level read 50 ns after the step was 0.9 mV low and the half level read 50 ns after the release was 1.5 mV short. The bench now holds each level for 400 ns or more and reads the half level 1 us after the release, which gives 0.481 to 0.485 LSB at tt, sf and ff_rc_high. The search itself waits 40 ns a bit, and an 8-LSB trial leaves about 0.6 mV of kick at its decision, which the sampled cal runs include.
+
 ## Review runs
 
 Records of the runs that the review table names, on the schematic.

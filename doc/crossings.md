@@ -27,8 +27,8 @@ Not run: chain, the whole circuit with calibration and PRBS-7, at up to 180 s a 
 | noise | pA/rtHz | at most 15 | 8.027 | 9.39 | 8.044 | 8.319 | 8.695 | 8.017 | ff_1v71_100c |
 | noise_stretch | pA/rtHz | at most 10 (stretch) | 8.027 | 9.39 | 8.044 | 8.319 | 8.695 | 8.017 | ff_1v71_100c |
 | stability | deg | at least 45 | 78.01 | 71.99 | 59.69 | 71.3 | 67.14 | 63.96 | sf |
-| trim_span | mV | at least 100 | 120.6 | 109.2 | 126.2 | 123.5 | 130.9 | 113.8 | ff_1v71_100c |
-| half_step | LSB | at least 0.45, at most 0.55 | 0.4503 | 0.475 | **0.4097** missed | 0.4553 | 0.4532 | **0.388** missed | ff_rc_high |
+| trim_span | mV | at least 100 | 119.9 | 107.3 | 125.8 | 120.8 | 130.3 | 112.9 | ff_1v71_100c |
+| half_step | LSB | at least 0.45, at most 0.55 | 0.487 | 0.4827 | 0.4854 | 0.4854 | 0.489 | 0.481 | ff_rc_high |
 | comparator_offset_nominal | mV | at least -2.5, at most 2.5 | 2.098 | -0.102 | -0.102 | 0.098 | -0.302 | -0.102 | ss_1v71_0c |
 | offset_after_cal_nominal | mV | at least -12, at most 12 | 3.033 | 0.3915 | 5.966 | -3.045 | -1.179 | 6.463 | ff_rc_high |
 | cal_time_nominal | ns | at most 1000 | 545.3 | 545.3 | 545.3 | 545.3 | 545.3 | 545.2 | ss_rc_low |
@@ -39,5 +39,4 @@ Not run: chain, the whole circuit with calibration and PRBS-7, at up to 180 s a 
 
 ## Misses and failures
 
-- half_step missed at sf: 0.4097 LSB, at least 0.45, at most 0.55.
-- half_step missed at ff_rc_high: 0.388 LSB, at least 0.45, at most 0.55.
+None.

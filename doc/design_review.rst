@@ -16,7 +16,7 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - The common-source VSG is RD's drop while I_CG is mirrored, so at ss_cold the common-source current falls several-fold and at sf bp - bn exceeds the trim span.
      - Blocks the specification
      - The common-gate current comes from a fixed reference and the common-source device is sized for equal current at the photodiode's real DC.
-     - cal prints ``final_code`` at every CI corner, and ac holds the balance (row balun_balance). The currents were recorded on the schematic (design notes, review runs), since the drawn balun holds XMCG and XMCS finger by finger. The sf and fs runs come with the crossings.
+     - cal prints ``final_code`` at every CI corner, and ac holds the balance (row balun_balance). The currents were recorded from an operating point of the schematic, I_CS/I_CG 0.92 to 0.99 (design notes, review runs), since the drawn balun holds XMCG and XMCS finger by finger. ``make crossings`` runs cal at sf and fs: codes 15 and 14, balance 1.02 and 1.04 (doc/crossings.md).
    * - 2
      - The input DC ignored the photodiode's 10 kOhm, about 120 uA on top of the 50 uA held, so the balun was off by 175 mV at the reset code.
      - Blocks the specification
@@ -51,7 +51,7 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - vbg falls to about 0.16 V at ss_cold and 1.71 V, below the saturation of its sink, and bp leaves its window.
      - Costs margin
      - The common-gate pfet sits in its own well tied to its source, and vbg comes from a fixed reference.
-     - cal prints ``vbg_v``, ``bp_v``, ``bn_v`` and the common-gate pfet's ``mcg_vds_v`` at every CI corner. On the schematic vbg was 0.173 V at ss_cold, from a resistor branch, and the pfet kept 0.70 V of saturation margin (design notes, review runs). On the extracted core its VSD is 0.50 V at ss_hot and 0.89 V at ss_cold.
+     - cal prints ``vbg_v``, ``bp_v``, ``bn_v`` and the common-gate pfet's ``mcg_vds_v`` at every CI corner. On the extracted core vbg is 76 mV at ss_cold, from a resistor branch with no saturation limit, and the pfet's VSD is 0.50 V at ss_hot and 0.89 V at ss_cold, with bp and bn at 0.208 and 0.207 V there (design notes, review runs).
    * - 9
      - Transimpedance and noise budgets ignored the common-gate input that shunts RD.
      - Costs margin
@@ -61,7 +61,7 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - The search fired its MSB 140 ns after release, before the bias filters settled.
      - Blocks calibration
      - 16 settling cycles after the release, and the chain's data from 1.0 us.
-     - cal runs with en rising at the reset release at every CI corner. ss_cold and ss_hot end at codes 26 and 16 after 28 cycles (design notes, review runs).
+     - cal runs with en rising at the reset release at every CI corner. ss_cold and ss_hot end at codes 14 and 15 after 28 cycles, at +0.63 and +6.57 mV, with vbg bypassed around its filter while hold is high (design notes, review runs).
    * - 11
      - CI time left out the faults and 2-core machines.
      - Minor
@@ -71,7 +71,7 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - Once aurtide_rgc is drawn, a SPICE patch of RD moves no figure.
      - Blocks a planted fault
      - rgc_load_short patches the layout script.
-     - Comes with the drawn core and the model.
+     - Not built yet. aurtide_rgc is drawn now, so the fault will patch layout/core.tcl, and it comes with the model whose eye it must move (signoff/pending, fault_rgc_load_short).
    * - 13
      - A replica loop setting vbg from the difference of I_CG and I_CS reverses its sign at x = gm_cs RD = 1.
      - Blocks start-up or stability
@@ -90,10 +90,10 @@ The plan was read by reviewers who had no part in it, with the requirements and 
    * - 16
      - Transimpedance margin is spent on bandwidth (60.48 dBOhm at ss_cold).
      - Costs margin
-     - The balanced balun adds about 4 dB, and the bandwidth falls to 961 MHz at ss_hot.
-     - ac and noise at every CI corner: 63.65 dBOhm at ss_cold, at most 8.7 pA/rtHz. Extraction comes with the drawn core.
+     - The balanced balun adds about 4 dB, and the bandwidth falls to 823 MHz at ss_hot on the drawn core.
+     - ac and noise at every CI corner on the extracted core: at least 63.93 dBOhm (ss_cold), at most 8.78 pA/rtHz (ss_hot), bandwidth at least 822.9 MHz (ss_hot).
    * - 17
      - The comparator decides wrongly near threshold at ss_hot, ending calibration at +6.6 mV.
      - Costs margin
-     - The error came from the clock kick on the buffer outputs, turned differential by the unbalanced balun. With the balun balanced, every decision at ss_hot is right.
-     - comp prints the offset without mismatch at every corner, project row comparator_offset_nominal (within 2.5 mV). cal at ss_hot without mismatch ends at -2.0 mV.
+     - The clock kick on the buffer outputs was turned differential by the unbalanced balun. With the balun balanced, every decision at ss_hot is right, but a kick of -6 to -8 mV of one sign remains and puts the whole circuit's threshold near +3 mV at tt. Still open, listed in signoff/pending.
+     - comp prints the offset without mismatch at every corner, project row comparator_offset_nominal (within 2.5 mV). cal without mismatch on the extracted core ends within 6.6 mV at every corner, and offset_after_cal within 12 mV over 10 samples a corner.

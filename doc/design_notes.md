@@ -161,49 +161,30 @@ With the drawn core, `make crossings` gave a half-unit step of 0.41 LSB at sf an
 
 ## Review runs
 
-Records of the runs that the review table names, on the schematic.
+Records of the runs that the review table names. The three drawn cells are simulated from their extraction (capacitance only), and the other blocks from their schematics.
 
-Calibration with en rising at the reset release (`signoff sim signoff/aurtide.toml cal --corner tt,ss_hot,ss_cold,ff_cold --samples 0`):
+Calibration with en rising at the reset release, without mismatch (`signoff sim signoff/aurtide.toml cal --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4`):
 
-| Corner | Before (mV) | After (mV) | Code | I_CG (uA) | I_CS (uA) | vbg (V) | bp (V) | bn (V) | MCG margin (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -39.4 | +3.81 | 21 | 201.8 | 229.9 | 0.217 | 0.465 | 0.461 | 0.453 |
-| ss_hot | +2.07 | +6.63 | 16 | 197.9 | 197.7 | 0.216 | 0.499 | 0.492 | 0.319 |
-| ss_cold | -57.0 | +4.74 | 24 | 112.9 | 158.2 | 0.173 | 0.274 | 0.269 | 0.692 |
-| ff_cold | -12.4 | -1.03 | 17 | 268.8 | 281.2 | 0.238 | 0.496 | 0.498 | 0.442 |
+| Corner | Before (mV) | After (mV) | Code | vbg (V) | bp (V) | bn (V) | XMCG VSD (V) |
+|---|---|---|---|---|---|---|---|
+| tt | +10.6 | +5.26 | 15 | 0.095 | 0.406 | 0.400 | 0.678 |
+| ss_hot | +10.6 | +6.57 | 15 | 0.097 | 0.484 | 0.477 | 0.504 |
+| ss_cold | +12.7 | +0.63 | 14 | 0.076 | 0.208 | 0.207 | 0.886 |
+| ff_cold | +4.6 | -0.60 | 15 | 0.103 | 0.435 | 0.436 | 0.695 |
 
-The tt and ss_cold rows were rerun with the present DAC reference (trial 4 under DAC trim span over corners). The ss_hot and ff_cold rows and the delayed-enable run below are from the first reference and were not rerun without mismatch.
+Every run takes 28 cycles, done comes 545 ns after the reset release, and no code is near 00000 or 11111. vbg is made by a resistor branch and not by a transistor sink, so its low value at ss_cold (76 mV) costs no saturation margin. The common-gate pfet keeps at least 0.50 V from source to drain (ss_hot), against a saturation voltage near 0.14 V. The extracted balun holds XMCG and XMCS finger by finger, so the cal bench cannot probe their currents. From an operating point of the schematic (ac bench folders), I_CG is 175, 186, 92 and 222 uA at tt, ss_hot, ss_cold and ff_cold, and I_CS/I_CG is 0.97, 0.98, 0.92 and 0.99.
 
-Every run takes 28 cycles, done comes 545 ns after the reset release, and no code is 00000 or 11111. At ss_cold vbg is 0.173 V, under the 0.25 V of the plan, but vbg is made by a resistor branch and not by a transistor sink, so it has no saturation limit. The margin that counts is the common-gate pfet's, source to drain less its saturation voltage, and it is 0.69 V there. I_CG/I_CS is 0.71 at ss_cold, and balance of the two paths is open.
+With en rising 200 ns after the reset release at tt (`--at en_delay=200n`), the search waits for en, done comes 745 ns after the release, and the code (15) and residue (+5.26 mV) are those of the run without the delay.
 
-With en rising 200 ns after the reset release at tt (`--at en_delay=200n`), the search waits for en, done comes 745 ns after the release, and the code (21) and residue (+1.74 mV) are those of the run without the delay.
+Largest input-referred noise contributions at tt and ss_hot, averaged over 10 to 600 MHz (noise bench): the totals are 8.15 and 8.78 pA/rtHz. RD and RS lead with 3.0 to 3.1 pA/rtHz each. The extracted balun's devices are renumbered (x72, x28 and the like, 1.3 to 1.6 pA/rtHz each), so the balun's share is no longer named device by device, and the cascode bias XMPC gives 1.5 to 1.6. On the schematic at tt, before extraction, XMCS gave 3.56, XRLP 2.21, XRLN 1.89 and XMCG 1.80 pA/rtHz.
 
-Largest input-referred noise contributions, pA/rtHz averaged over 10 to 600 MHz (noise bench):
-
-| Device | tt | ss_hot |
-|---|---|---|
-| balun XMCS | 4.00 | 3.63 |
-| balun XMSF | 3.08 | 3.57 |
-| balun XRLP | 3.19 | 3.25 |
-| rgc XRD | 3.09 | 3.12 |
-| balun XRLN | 2.97 | 3.05 |
-| rgc XRS | 2.99 | 3.05 |
-| aux XM2 | 2.41 | 2.96 |
-| total | 9.52 | 9.99 |
-
-The common-source side (XMCS and its level-shift follower XMSF) gives the largest part, because its small gm refers the loads' and its own noise to the input with little gain. Balancing the balun lowers both.
-
+### Decision threshold in the whole circuit
+Saved nodes of the tt run above show the last decision, taken with the outputs at +2.87 mV, coming out low, although the comparator alone flips at -0.5 mV. The outputs take a differential kick of -6 to -8 mV within 0.5 ns of every rising comparator clock, the same sign whatever the input, so the effective threshold in the whole circuit sits near +3 mV. The residue then ends near +5 mV in place of within LSB/2, which the 12 mV row still covers (worst 8.24 mV over 40 samples). The source of the asymmetric kick is not found yet and is listed in signoff/pending.
 
 ## Crossings
 
-We ran each block's shortest bench once at six crossings with `make crossings`: ss at 1.71 V and 0 C, ff at 1.71 V and 100 C, sf and fs at 1.8 V and 27 C, ss with res and cap low and ff with res and cap high (both at 1.8 V and 27 C). The benches are ac, noise, loop, dac, comp and cal, on the schematic and without mismatch, and the whole grid took 66 s on 2 cores. The chain bench was not run, since the whole circuit takes up to 180 s a run. signoff reads the configuration from crossings/ and loads the sf and fs models. The table is doc/crossings.md, generated from the runs.
+We ran each block's shortest bench once at six crossings with `make crossings`: ss at 1.71 V and 0 C, ff at 1.71 V and 100 C, sf and fs at 1.8 V and 27 C, ss with res and cap low, and ff with res and cap high (both at 1.8 V and 27 C). The benches are ac, noise, loop, dac, comp, cal and powerdown, without mismatch, with the drawn cells extracted. The whole grid took 50 s on 6 cores. The chain bench was not run, since the whole circuit takes up to 180 s a run. The table is doc/crossings.md, generated from the runs.
 
-The input stage and balun hold their binding rows at every crossing (worst zt_100mhz 60.98 dBOhm at ss_rc_low, bandwidth 1276 MHz at ff_1v71_100c, phase margin 59.0 deg at sf), and so do the calibration time (545 ns) and the half step (0.483 to 0.487 LSB). What missed, or came close:
+Every row is met at every crossing. The closest are the transimpedance at ss_rc_low (65.26 dBOhm), the bandwidth at ss_1v71_0c (884.5 MHz), the phase margin at sf (59.7 deg), the trim span at ff_1v71_100c (109.2 mV) and the noise at ff_1v71_100c (9.39 pA/rtHz, under the 10 pA/rtHz stretch). Two earlier grids found faults that are now mended: the trim span missed at ss_1v71_0c (97.15 mV) with the first DAC reference, and fs ended calibration at code 30 with the first balun (I_CS/I_CG 0.72). The half-unit step is covered in its own note above.
 
-- trim_span misses at ss_1v71_0c with 97.15 mV (tt 118.6 mV). The unit current is v(vbd) over XRD in aurtide_bias, and v(vbd) is what the supply leaves above the VSG of XMD0. An operating point added to the dac deck of that run gives v(vbd) = 0.200 V against 0.267 V at tt, so the unit current falls by 25%. The pfet threshold rises at ss and in the cold while the supply is low, and that takes a large share of a 0.27 V drop. The res corners move the span much less (111.3 mV at ss_rc_low, 120.4 mV at ff_rc_high), since RL and XRD track. The reference needs more voltage across its resistor. Note that the trim_span entry in signoff/pending still blames a fixed unit current.
-- At fs the offset before calibration is 116.4 mV and the search ends at code 30, one code from the end, with I_CG/I_CS at 0.72. The row is met, but Aurtide architecture (Budgets) holds that offset under 70% of the smallest span (68 mV here), and a mismatch sample that adds to it will run out of trim. The balun imbalance is the cause, and sf goes the other way (1.14, code 11).
-- The residue after calibration meets 12 mV everywhere (largest 5.76 mV at ff_rc_high). At sf and ff_rc_high it is 1.7 to 1.9 mV past LSB/2 (3.5 and 3.9 mV), while the comparator's own offset there is -0.1 mV. This points to the clock kickback described under "Wrong first decision at ss_hot".
-- The noise stretch row misses at ff_1v71_100c (12.45 pA/rtHz), ss_rc_low (10.14) and ff_rc_high (10.07). The binding 15 pA/rtHz is met. At ff_1v71_100c the balun's XMCS gives 7.26 pA/rtHz, against 4.00 at tt.
-- The comparator's nominal offset is +2.1 mV at ss_1v71_0c, as at ss_cold, with a 2.3 ns decision. It is quoted, since its row is a sigma over samples.
-
-The first cal run at ff_1v71_100c failed because its residue was 31 uV, which signoff took for a figure missing its unit prefix under a lone max. The crossings row now holds the signed residue between -12 and 12 mV, which is the same bar.
+The first cal run at ff_1v71_100c failed because its residue was 31 uV, which signoff took for a figure missing its unit prefix under a lone max. The crossings row holds the signed residue between -12 and 12 mV, which is the same bar.

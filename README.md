@@ -20,24 +20,26 @@ Every block is a transistor-level subcircuit in spice/, one block a file, and sp
 
 ## Results
 
-From the spec rows of `signoff run signoff/aurtide.toml`, here its clean pass under `--only faults`, on the schematic, before the input stage and balun were drawn. Their extracted figures at every corner are in doc/design_notes.md (drawn core). Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 100 C, res and cap high), ss_cold (1.71 V, 0 C, res and cap low) and ff_cold (1.89 V, 0 C, res and cap low).
+From `signoff run signoff/aurtide.toml` in a timed CI run on a clean clone (SIGNOFF OPEN, 8 cores). The regulated cascode, its auxiliary amplifier and the balun are simulated from their extracted layout (capacitance only), and the buffer, DAC, comparator and bias from their schematics, so a row is "extracted" where the drawn cells carry its signal. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 100 C, res and cap high), ss_cold (1.71 V, 0 C, res and cap low) and ff_cold (1.89 V, 0 C, res and cap low).
 
-| Row | Limit | Worst | Corner | Best | Status |
-|---|---|---|---|---|---|
-| Transimpedance at 100 MHz | at least 60 dBOhm | 60.45 dBOhm | ss_cold | 64.15 | met |
-| -3 dB bandwidth | at least 600 MHz | 1091 MHz | ss_hot | 2007 | met, stretch 800 met |
-| Input-referred noise, 10 to 600 MHz | at most 15 pA/rtHz | 11.20 pA/rtHz | ff_cold | 9.55 (tt) | met, stretch 10 missed |
-| Phase margin of the local loop | at least 45 deg | 61.1 deg | ff_cold | 79.1 | met |
-| PRBS-7 bit errors after calibration | 0 | 0 | every corner | 0 | met |
-| Eye at 1 Gb/s, 100 uA peak to peak | at least 60 mV | 104.6 mV | ss_cold | 159.7 | met |
-| Supply power | at most 20 mW | 3.78 mW | tt | | met |
-| Offset after calibration, 10 samples a corner | at most 12 mV | 9.40 mV | tt, sample 5 | 0.02 | met |
-| Offset before calibration, 10 samples a corner | quoted | 66.4 mV | | 1.1 | quoted |
-| Reset release to done | at most 1000 ns | 545.3 ns | ss_hot | 545.2 | met |
-| Trim span | at least 100 mV | 112.4 mV | ss_cold | 123.6 | met |
-| Comparator offset sigma, 30 samples | at most 2 mV | 1.62 mV | tt | | met |
+| Row | Limit | Worst | Corner | Best | From | Status |
+|---|---|---|---|---|---|---|
+| Transimpedance at 100 MHz | at least 60 dBOhm | 63.93 dBOhm | ss_cold | 68.76 | extracted | met |
+| -3 dB bandwidth | at least 600 MHz | 822.9 MHz | ss_hot | 1305.7 | extracted | met, stretch 800 met |
+| Input-referred noise, 10 to 600 MHz | at most 15 pA/rtHz | 8.78 pA/rtHz | ss_hot | 8.15 | extracted | met, stretch 10 met |
+| Phase margin of the local loop | at least 45 deg | 62.1 deg | ff_cold | 81.3 | extracted | met |
+| PRBS-7 bit errors after calibration | 0 | 0 | every corner | 0 | extracted | met |
+| Eye at 1 Gb/s, 100 uA peak to peak | at least 60 mV | 153.2 mV | ss_cold | 263.5 | extracted | met |
+| Supply power | at most 20 mW | 3.62 mW | tt | | extracted | met |
+| Offset after calibration, 10 samples a corner | at most 12 mV | 8.24 mV | tt, sample 7 | 0.34 | extracted | met |
+| Offset before calibration, 10 samples a corner | quoted | 48.0 mV | | 1.2 | extracted | quoted |
+| Reset release to done | at most 1000 ns | 545.3 ns | ss_cold | 545.2 | extracted | met |
+| Trim span | at least 100 mV | 117.6 mV | ss_cold | 123.6 | extracted | met |
+| Comparator offset sigma, 30 samples | at most 2 mV | 1.62 mV | tt | | schematic | met |
 
-The model rows, the logic's bench and flow rows and two of the four planted faults are not built yet, and signoff/pending lists each of them with the rows that are not met. The drawn core passes `signoff run signoff/core.toml` (SIGNOFF PASS).
+The project adds rows of its own, also met at every corner: balun balance |v(bn)/v(bp)| at 100 MHz between 0.8 and 1.25 (0.970 to 1.056, extracted), iin at most 50 mV above vdd with en low and 100 uA of light at 1.71 and 1.89 V (worst 37.3 mV, ss_hot), supply current with en low at most 60 uA (51.0 uA, the 50 uA reference included), and the comparator's offset without mismatch within 2.5 mV (+2.10 mV at ss_cold, schematic).
+
+The drawn core passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, LVS matched on the three cells, phase margin on the extracted core, and the planted fault balun_load_open caught. The model rows, the logic's bench and flow rows and two of the four planted faults are not built yet, and signoff/pending lists each of them with what else is open.
 
 ## Use
 

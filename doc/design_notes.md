@@ -181,6 +181,10 @@ Largest input-referred noise contributions at tt and ss_hot, averaged over 10 to
 ### Decision threshold in the whole circuit
 Saved nodes of the tt run above show the last decision, taken with the outputs at +2.87 mV, coming out low, although the comparator alone flips at -0.5 mV. The outputs take a differential kick of -6 to -8 mV within 0.5 ns of every rising comparator clock, the same sign whatever the input, so the effective threshold in the whole circuit sits near +3 mV. The residue then ends near +5 mV in place of within LSB/2, which the 12 mV row still covers (worst 8.24 mV over 40 samples). The source of the asymmetric kick is not found yet and is listed in signoff/pending.
 
+## CI time
+
+One timed run of `.ci/run` on a clean clone, with an empty HOME, on 8 cores took 3 min 2 s wall clock (19 min of CPU). pytest took 5 s, the GDS build a few seconds, `signoff run signoff/aurtide.toml` 130 s for its spec rows and 35 s for the dac_msb_weight fault, and `signoff run signoff/core.toml` under 15 s, fault included. Both verdicts were as expected: SIGNOFF OPEN for aurtide with only pending items failing, and SIGNOFF PASS for the core. The lock check is not applicable in a clone with nothing beside it. No run on 2 cores has been timed yet.
+
 ## Crossings
 
 We ran each block's shortest bench once at six crossings with `make crossings`: ss at 1.71 V and 0 C, ff at 1.71 V and 100 C, sf and fs at 1.8 V and 27 C, ss with res and cap low, and ff with res and cap high (both at 1.8 V and 27 C). The benches are ac, noise, loop, dac, comp, cal and powerdown, without mismatch, with the drawn cells extracted. The whole grid took 50 s on 6 cores. The chain bench was not run, since the whole circuit takes up to 180 s a run. The table is doc/crossings.md, generated from the runs.

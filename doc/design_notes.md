@@ -179,7 +179,7 @@ With en rising 200 ns after the reset release at tt (`--at en_delay=200n`), the 
 Largest input-referred noise contributions at tt and ss_hot, averaged over 10 to 600 MHz (noise bench): the totals are 8.15 and 8.78 pA/rtHz. RD and RS lead with 3.0 to 3.1 pA/rtHz each. The extracted balun's devices are renumbered (x72, x28 and the like, 1.3 to 1.6 pA/rtHz each), so the balun's share is no longer named device by device, and the cascode bias XMPC gives 1.5 to 1.6. On the schematic at tt, before extraction, XMCS gave 3.56, XRLP 2.21, XRLN 1.89 and XMCG 1.80 pA/rtHz.
 
 ### Decision threshold in the whole circuit
-Saved nodes of the tt run above show the last decision, taken with the outputs at +2.87 mV, coming out low, although the comparator alone flips at -0.5 mV. The outputs take a differential kick of -6 to -8 mV within 0.5 ns of every rising comparator clock, the same sign whatever the input, so the effective threshold in the whole circuit sits near +3 mV. The residue then ends near +5 mV in place of within LSB/2, which the 12 mV row still covers (worst 8.24 mV over 40 samples). To find its source we drove the buffer and comparator from ideal sources through 1.9 kOhm and 60 fF a side, with the comp bench's ramp on bp - bn (a scratch bench, not committed). The threshold was -0.7 mV, so the buffer and comparator are symmetric. With 30 fF more on the bn side it moved to +0.1 mV, and with 2.3 kOhm in place of 1.9 kOhm on the bn side to -4.1 mV. The threshold therefore follows the resistance of the two sources, which the common-mode kick crosses. In the circuit bp is RL with the common-gate drain (1.86 kOhm), while bn is RL in parallel with XMCS's output resistance of about 21 kOhm (1.70 kOhm), and that 9% difference has the sign and roughly the size of the +3 mV seen. Lengthening XRLN by about 9% to balance it needs a separate load array in the drawn balun, so it is open and listed in signoff/pending.
+Saved nodes of the tt run above show the last decision, taken with the outputs at +2.87 mV, coming out low, although the comparator alone flips at -0.5 mV. The outputs take a differential kick of -6 to -8 mV within 0.5 ns of every rising comparator clock, the same sign whatever the input, so the effective threshold in the whole circuit sits near +3 mV. The residue then ends near +5 mV in place of within LSB/2, which the 12 mV row still covers (worst 8.24 mV over 40 samples). To find its source we drove the buffer and comparator from ideal sources through 1.9 kOhm and 60 fF a side, with the comp bench's ramp on bp - bn (a scratch bench, not committed). The threshold was -0.7 mV, so the buffer and comparator are symmetric. With 30 fF more on the bn side it moved to +0.1 mV, and with 2.3 kOhm in place of 1.9 kOhm on the bn side to -4.1 mV. The threshold therefore follows the resistance of the two sources, which the common-mode kick crosses. In the circuit bp is RL with the common-gate drain (1.86 kOhm), while bn is RL in parallel with XMCS's output resistance of about 21 kOhm (1.70 kOhm), and that 9% difference has the sign and roughly the size of the +3 mV seen. A schematic trial with XRLN at L 33.0 in place of 30.2 ended calibration without mismatch at +1.3 mV at tt and +4.3 mV at ss_hot, with every decision right, but no decision fell near the threshold to measure its shift. Lengthening XRLN needs a separate load array in the drawn balun and a new sampled run, so it is open and listed in signoff/pending.
 
 ## CI time
 

@@ -38,8 +38,13 @@ layout: gds
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/aurtide_core.gds doc/core_layout.png
 
 # WHOLE CIRCUIT AT TT
-sim: rtl
+SIM_RUN := build/signoff/aurtide.sim.chain/spec/chain/tt
+
+sim: rtl gds
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+	$(PYTHON) tools/plots.py eye --record $(SIM_RUN)/chain_diff.txt --output build/sim/eye_prbs7.png
+	$(PYTHON) tools/plots.py calibration --record $(SIM_RUN)/cal_trace.txt --output build/sim/calibration_trace.png
+	@echo "plots in build/sim: eye_prbs7.png, calibration_trace.png"
 
 # CROSSINGS, OUTSIDE CI
 CROSSINGS_CONFIG := crossings/aurtide_crossings.toml

@@ -35,5 +35,8 @@ echo "zt_dbohm = $&zt_at_100m"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
 echo "balance = $&balance"
+
+* CURVE FOR THE DATASHEET
+wrdata zt_curve.txt zt
 .endc
 .end

@@ -12,7 +12,7 @@ Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q_buf outp out
 Vspan span 0 {vdd}
 
 .control
-save vdd outp outn done vdd#branch
+save vdd outp outn done vdd#branch code4 code3 code2 code1 code0 cmp_clk
 tran 20p 1.26u 0 100p
 let mid = v(vdd)[0]/2
 meas tran t_done when v(done)=$&mid rise=1
@@ -21,6 +21,31 @@ let power_mw = -supply_a*v(vdd)[0]*1e3
 let done_ns = t_done*1e9
 echo "done_ns = $&done_ns"
 echo "power_mw = $&power_mw"
+
+* CALIBRATION TRACE FOR THE DATASHEET
+* The first microsecond, resampled on a 0.25 ns grid to keep the record small.
+let vd = v(outp) - v(outn)
+let c4 = v(code4)
+let c3 = v(code3)
+let c2 = v(code2)
+let c1 = v(code1)
+let c0 = v(code0)
+let cclk = v(cmp_clk)
+let dn = v(done)
+setplot new
+let time = vector(4001)*0.25n
+settype time time
+setscale time
+let vd = interpolate(tran1.vd)
+let c4 = interpolate(tran1.c4)
+let c3 = interpolate(tran1.c3)
+let c2 = interpolate(tran1.c2)
+let c1 = interpolate(tran1.c1)
+let c0 = interpolate(tran1.c0)
+let cclk = interpolate(tran1.cclk)
+let dn = interpolate(tran1.dn)
+wrdata cal_trace.txt vd c4 c3 c2 c1 c0 cclk dn
+setplot tran1
 
 * EYE RECORD
 * eye.py reads the differential output on a uniform 20 ps grid.

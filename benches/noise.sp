@@ -21,7 +21,12 @@ Iph vdd_pd iin dc 50u ac 1
 .control
 op
 noise v(outp,outn) Iph dec 20 1e7 6e8 1
+
+* SPECTRUM FOR THE DATASHEET
+setplot noise1
+wrdata inoise_spectrum.txt inoise_spectrum
 setplot noise2
+
 * inoise_total is the rms input current over the band
 let in_avg_pa = inoise_total/sqrt(590e6)*1e12
 echo "in_avg_pa = $&in_avg_pa"

@@ -15,7 +15,7 @@ Vspan span 0 {vdd}
 .csparam t_stop = {t_release + en_delay + 645n}
 
 .control
-save vdd outp outn clk rst_n done code4 code3 code2 code1 code0 cmp_clk xafe.vbg xafe.bp xafe.bn xafe.rgc_out
+save vdd iin outp outn clk rst_n done code4 code3 code2 code1 code0 cmp_clk xafe.vbg xafe.bp xafe.bn xafe.rgc_out
 tran 50p $&t_stop 0 100p
 let vd = v(outp) - v(outn)
 let mid = v(vdd)[0]/2
@@ -56,6 +56,11 @@ let vbg_v = vbg
 let bp_v = bp
 let bn_v = bn
 let mcg_vds_v = rgc_out - bp
+meas tran iin avg v(iin) from=$&after_from to=$&after_to
+let vcm = (v(outp) + v(outn))/2
+meas tran out_cm avg vcm from=$&after_from to=$&after_to
+let iin_v = iin
+let out_cm_v = out_cm
 
 echo "offset_before_mv = $&offset_before_mv"
 echo "offset_after_mv = $&offset_after_mv"
@@ -67,5 +72,7 @@ echo "vbg_v = $&vbg_v"
 echo "bp_v = $&bp_v"
 echo "bn_v = $&bn_v"
 echo "mcg_vds_v = $&mcg_vds_v"
+echo "iin_v = $&iin_v"
+echo "out_cm_v = $&out_cm_v"
 .endc
 .end

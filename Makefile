@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aurtide.toml
 
-.PHONY: all rtl rtl-synth gds layout sim crossings test check clean
+.PHONY: all rtl rtl-synth gds layout sim crossings test check datasheet clean
 
 all: rtl
 
@@ -73,6 +73,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: rtl test gds
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# DATASHEET
+# Figures and curves come from the last whole signoff run, which is made again
+# when a source is newer than its report.
+RUN := build/signoff/aurtide
+RUN_INPUTS := $(wildcard spice/*.spice benches/* rtl/*.sv layout/*.tcl tools/*.py) $(CONFIGS) signoff/aurtide.limits.toml
+
+$(RUN)/report.json: $(RUN_INPUTS)
+	$(MAKE) rtl gds
+	$(SIGNOFF) run $(CONFIG)
+
+datasheet: $(RUN)/report.json layout
+	$(PYTHON) tools/plots.py all --run $(RUN) --output doc
+	$(PYTHON) tools/datasheet.py --run $(RUN) --output doc/datasheet.md
 
 benches/prbs7.inc: tools/prbs.py
 	$(PYTHON) tools/prbs.py --patterns 2 --output $@

@@ -12,7 +12,7 @@ Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q_buf outp out
 Vspan span 0 {vdd}
 
 .control
-save vdd outp outn done vdd#branch code4 code3 code2 code1 code0 cmp_clk
+save vdd iin outp outn done vdd#branch code4 code3 code2 code1 code0 cmp_clk
 tran 20p 1.26u 0 100p
 let mid = v(vdd)[0]/2
 meas tran t_done when v(done)=$&mid rise=1
@@ -22,9 +22,22 @@ let done_ns = t_done*1e9
 echo "done_ns = $&done_ns"
 echo "power_mw = $&power_mw"
 
+* LEVELS AFTER CALIBRATION
+let vd = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn))/2
+let settled = t_done + 30n
+meas tran residue avg vd from=$&settled to=0.98u
+meas tran out_cm avg vcm from=$&settled to=0.98u
+meas tran iin_level avg v(iin) from=$&settled to=0.98u
+let residue_mv = residue*1e3
+let out_cm_v = out_cm
+let iin_v = iin_level
+echo "residue_mv = $&residue_mv"
+echo "out_cm_v = $&out_cm_v"
+echo "iin_v = $&iin_v"
+
 * CALIBRATION TRACE FOR THE DATASHEET
 * The first microsecond, resampled on a 0.25 ns grid to keep the record small.
-let vd = v(outp) - v(outn)
 let c4 = v(code4)
 let c3 = v(code3)
 let c2 = v(code2)

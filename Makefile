@@ -78,7 +78,7 @@ check: rtl test gds
 # Figures and curves come from the last whole signoff run, which is made again
 # when a source is newer than its report.
 RUN := build/signoff/aurtide
-RUN_INPUTS := $(wildcard spice/*.spice benches/* rtl/*.sv layout/*.tcl tools/*.py) $(CONFIGS) signoff/aurtide.limits.toml
+RUN_INPUTS := $(filter-out tools/datasheet.py tools/plots.py,$(wildcard spice/*.spice benches/* rtl/*.sv layout/*.tcl tools/*.py)) $(CONFIGS) signoff/aurtide.limits.toml
 
 $(RUN)/report.json: $(RUN_INPUTS)
 	$(MAKE) rtl gds

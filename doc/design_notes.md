@@ -192,3 +192,8 @@ We ran each block's shortest bench once at six crossings with `make crossings`: 
 Every row is met at every crossing. The closest are the transimpedance at ss_rc_low (65.26 dBOhm), the bandwidth at ss_1v71_0c (884.5 MHz), the phase margin at sf (59.7 deg), the trim span at ff_1v71_100c (109.2 mV) and the noise at ff_1v71_100c (9.39 pA/rtHz, under the 10 pA/rtHz stretch). Two earlier grids found faults that are now mended: the trim span missed at ss_1v71_0c (97.15 mV) with the first DAC reference, and fs ended calibration at code 30 with the first balun (I_CS/I_CG 0.72). The half-unit step is covered in its own note above.
 
 The first cal run at ff_1v71_100c failed because its residue was 31 uV, which signoff took for a figure missing its unit prefix under a lone max. The crossings row holds the signed residue between -12 and 12 mV, which is the same bar.
+
+## Fresh clone
+
+### make sim stopped on a fresh clone
+On a fresh clone `make sim` stopped with "there is no file build/layout/aurtide_rgc.gds". The drawn cells are simulated from their extraction, and the sim target depended only on the RTL. It now builds the GDS and the RTL first, runs the chain bench at tt, and writes the eye and the calibration trace to build/sim (tools/plots.py). On a fresh clone with an empty HOME it printed 219.11 mV of eye, 0 bit errors and 3.617 mW, in 45 s.

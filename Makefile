@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aurtide.toml
 
-.PHONY: all rtl rtl-synth gds layout sim crossings test check clean
+.PHONY: all rtl rtl-synth gds layout model sim crossings test check clean
 
 all: rtl
 
@@ -37,6 +37,13 @@ gds: layout/core.tcl
 layout: gds
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/aurtide_core.gds doc/core_layout.png
 
+# BEHAVIOURAL MODEL
+build/model/aurtide_tia.osdi: model/aurtide_tia.va
+	@mkdir -p $(@D)
+	openvaf model/aurtide_tia.va -o $@
+
+model: build/model/aurtide_tia.osdi
+
 # WHOLE CIRCUIT AT TT
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
@@ -66,7 +73,7 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: rtl test gds
+check: rtl test gds model
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 benches/prbs7.inc: tools/prbs.py

@@ -72,23 +72,28 @@ def time_step(times):
     return step
 
 
-def measure(times, values):
+def measure(times, values, bits=None, first=None):
+    """Eye of the given bits, sent one unit apart from the boundary first.
+
+    By default these are the second PRBS-7 pattern of the chain bench.
+    """
+    if bits is None:
+        bits, first = prbs7(PERIOD), START + PERIOD * UNIT
+    bits = np.array(bits, dtype=bool)
     step = time_step(times)
     delays = np.arange(int(math.floor(WINDOW_UNITS * UNIT / step + 1e-6)) + 1) * step
 
     # RECORD COVERAGE
-    first_sample = START + PERIOD * UNIT
-    last_sample = START + (2 * PERIOD - 1) * UNIT + delays[-1]
+    last_sample = first + (len(bits) - 1) * UNIT + delays[-1]
     slack = STEP_TOLERANCE * step
-    if times[0] > first_sample + slack or times[-1] < last_sample - slack:
+    if times[0] > first + slack or times[-1] < last_sample - slack:
         raise RecordError(
             f"record spans {times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns, "
-            f"needs {first_sample * 1e9:.3f} to {last_sample * 1e9:.3f} ns"
+            f"needs {first * 1e9:.3f} to {last_sample * 1e9:.3f} ns"
         )
 
-    # SAMPLE SECOND PATTERN
-    bits = np.array(prbs7(PERIOD), dtype=bool)
-    boundaries = START + (PERIOD + np.arange(PERIOD)) * UNIT
+    # SAMPLE EVERY BIT
+    boundaries = first + np.arange(len(bits)) * UNIT
     instants = boundaries[np.newaxis, :] + delays[:, np.newaxis]
     samples = np.interp(instants, times, values)
 
@@ -98,18 +103,18 @@ def measure(times, values):
     # Take the middle of a flat top, so an ideal eye is not sampled at its opening edge.
     best = float(eyes.max())
     flat = eyes >= best - 1e-9 * max(abs(best), 1e-12)
-    first = int(np.argmax(flat))
-    last = first
-    while last + 1 < len(eyes) and flat[last + 1]:
-        last += 1
-    chosen = (first + last) // 2
+    first_flat = int(np.argmax(flat))
+    last_flat = first_flat
+    while last_flat + 1 < len(eyes) and flat[last_flat + 1]:
+        last_flat += 1
+    chosen = (first_flat + last_flat) // 2
 
     decided = samples[chosen] > 0
     return EyeResult(
         eye=float(eyes[chosen]),
         bit_errors=int(np.count_nonzero(decided != bits)),
         latency=float(delays[chosen]),
-        at_window_edge=first == 0 or last == len(eyes) - 1,
+        at_window_edge=first_flat == 0 or last_flat == len(eyes) - 1,
     )
 
 

@@ -7,6 +7,9 @@ ROOT = Path(__file__).resolve().parent.parent
 ORDER = 7
 PERIOD = 2**ORDER - 1
 
+# x^n + x^m + 1, by order n
+TAPS = {7: 6, 15: 14}
+
 # STIMULUS TIMING (integer picoseconds)
 START_PS = 1_000_000
 UNIT_PS = 1_000
@@ -20,15 +23,23 @@ ZERO_CURRENT = "0"
 LINE_WIDTH = 72
 
 
-def prbs7(length=PERIOD):
-    """Bits of x^7 + x^6 + 1 from an all-ones register, feedback bit first."""
-    register = (1 << ORDER) - 1
+def prbs(order, length):
+    """Bits of x^order + x^tap + 1 from an all-ones register, feedback bit first."""
+    if order not in TAPS:
+        raise ValueError(f"no taps for PRBS-{order}")
+    tap = TAPS[order]
+    mask = (1 << order) - 1
+    register = mask
     bits = []
     for _ in range(length):
-        feedback = ((register >> 6) ^ (register >> 5)) & 1
-        register = ((register << 1) | feedback) & ((1 << ORDER) - 1)
+        feedback = ((register >> (order - 1)) ^ (register >> (tap - 1))) & 1
+        register = ((register << 1) | feedback) & mask
         bits.append(feedback)
     return bits
+
+
+def prbs7(length=PERIOD):
+    return prbs(ORDER, length)
 
 
 def format_time(picoseconds):
@@ -38,15 +49,15 @@ def format_time(picoseconds):
     return f"{whole}.{fraction:03d}".rstrip("0") + "n"
 
 
-def pwl_points(patterns=2):
-    """Corner points (time in ps, current) of the stimulus waveform."""
-    points = [(0, HOLD_CURRENT), (START_PS, HOLD_CURRENT)]
+def bit_points(bits, start_ps=START_PS):
+    """Corner points (time in ps, current) of the hold level, then the bits from start_ps."""
+    points = [(0, HOLD_CURRENT), (start_ps, HOLD_CURRENT)]
     level = HOLD_CURRENT
-    for index, bit in enumerate(prbs7(PERIOD * patterns)):
+    for index, bit in enumerate(bits):
         target = ONE_CURRENT if bit else ZERO_CURRENT
         if target == level:
             continue
-        boundary = START_PS + index * UNIT_PS
+        boundary = start_ps + index * UNIT_PS
         if points[-1][0] != boundary:
             points.append((boundary, level))
         points.append((boundary + EDGE_PS, target))
@@ -54,9 +65,13 @@ def pwl_points(patterns=2):
     return points
 
 
-def source_lines(patterns=2):
-    head = "Iph vdd_pd iin PWL("
-    pairs = [f"{format_time(time)} {current}" for time, current in pwl_points(patterns)]
+def pwl_points(patterns=2):
+    """Corner points (time in ps, current) of the PRBS-7 stimulus waveform."""
+    return bit_points(prbs7(PERIOD * patterns))
+
+
+def pwl_lines(points, head="Iph vdd_pd iin PWL("):
+    pairs = [f"{format_time(time)} {current}" for time, current in points]
     lines = []
     line = head + pairs[0]
     for pair in pairs[1:]:
@@ -67,6 +82,10 @@ def source_lines(patterns=2):
             line += " " + pair
     lines.append(line + ")")
     return lines
+
+
+def source_lines(patterns=2):
+    return pwl_lines(pwl_points(patterns))
 
 
 def command_text(patterns, output):

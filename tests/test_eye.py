@@ -356,3 +356,37 @@ def test_stimulus_through_ngspice(tmp_path):
     assert 300 < eye_mv < 2e3 * 0.25 * (1 - 2 * math.exp(-2))
     assert errors == 0
     assert 1000 <= latency_ps <= 1100
+
+
+# ANY BIT SEQUENCE
+
+
+def test_given_bits_from_a_given_boundary():
+    # Five lead bits, then a run of 40 bits whose worst one is weakened.
+    bits = prbs.prbs(15, 45)
+    levels = bit_levels_of(bits, AMPLITUDE)
+    weak = 5 + bits[5:].index(1)
+    levels[weak] -= WEAKENING
+    times = time_grid(0.99e-6, 1.05e-6)
+    values = nrz(times, LATENCY, levels)
+    result = eye.measure(times, values, bits[5:], START + 5 * UNIT)
+    assert result.eye == pytest.approx(2 * AMPLITUDE - WEAKENING, rel=1e-9)
+    assert result.bit_errors == 0
+
+    # A weak bit in the lead is not sampled.
+    levels[weak] += WEAKENING
+    assert bits[:5] == [0] * 5
+    levels[2] += 3 * AMPLITUDE
+    result = eye.measure(times, nrz(times, LATENCY, levels), bits[5:], START + 5 * UNIT)
+    assert result.eye == pytest.approx(2 * AMPLITUDE)
+
+
+def test_given_bits_beyond_the_record():
+    bits = prbs.prbs(15, 45)
+    times = time_grid(0.99e-6, 1.04e-6)
+    with pytest.raises(eye.RecordError, match="record spans"):
+        eye.measure(times, nrz(times, LATENCY, bit_levels_of(bits, AMPLITUDE)), bits[5:], START + 5 * UNIT)
+
+
+def bit_levels_of(bits, amplitude):
+    return np.where(np.array(bits) == 1, amplitude, -amplitude).astype(float)

@@ -169,3 +169,37 @@ def test_command_line_writes_requested_patterns(tmp_path):
     times, currents = parse_source(text)
     assert times[-1] < 1.127e-6
     assert currents[-1] == pytest.approx(100e-6)
+
+
+# PRBS-15
+
+
+def test_prbs15_matches_recurrence():
+    # a[n] = a[n-14] xor a[n-15], with the fifteen bits before the start all ones
+    bits = [1] * 15
+    for _ in range(500):
+        bits.append(bits[-14] ^ bits[-15])
+    assert prbs.prbs(15, 500) == bits[15:]
+
+
+def test_prbs15_period_balance_and_runs():
+    bits = prbs.prbs(15, 2 * 32767)
+    assert bits[32767:] == bits[:32767]
+    assert bits[:32767].count(1) == 16384
+    runs = cyclic_runs(bits[:32767])
+    assert max(length for bit, length in runs if bit == 1) == 15
+    assert max(length for bit, length in runs if bit == 0) == 14
+
+
+def test_prbs7_unchanged_by_the_general_register():
+    assert prbs.prbs(7, 300) == reference_sequence(300)
+
+
+def test_unknown_order_is_refused():
+    with pytest.raises(ValueError):
+        prbs.prbs(9, 10)
+
+
+def test_bit_points_from_any_start():
+    points = prbs.bit_points([1, 1, 0], start_ps=5_000)
+    assert points == [(0, "50u"), (5_000, "50u"), (5_100, "100u"), (7_000, "100u"), (7_100, "0")]

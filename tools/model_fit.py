@@ -172,6 +172,10 @@ def bandwidth(freqs, response):
     return float(f1 + (limit - l1) * (f2 - f1) / (l2 - l1))
 
 
+def bandwidth_error_pct(model_hz, transistor_hz):
+    return abs(model_hz - transistor_hz) / transistor_hz * 100
+
+
 def fit_band(freqs, response):
     """10 MHz up to the first point 6 dB below the 10 MHz value."""
     reference = level_at(freqs, np.abs(response), REFERENCE_HZ)
@@ -311,13 +315,14 @@ def transistor_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, deck_name, text):
+def run_ngspice(folder, deck_name, text, extra_environment=None):
     """Run one deck in batch and return its log, or fail on any sign of a bad run."""
     deck = Path(folder) / deck_name
     log = deck.with_suffix(".log")
     deck.write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder, capture_output=True, text=True)
+        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | (extra_environment or {}))
     except FileNotFoundError:
         raise FitError("ngspice is not installed") from None
     output = log.read_text() if log.exists() else ""
@@ -463,7 +468,7 @@ def run_bench():
     bw = bandwidth(freqs, response)
     model_bw = bandwidth(model_freqs, model_response)
     figures = {
-        "bw_error_pct": abs(model_bw - bw) / bw * 100,
+        "bw_error_pct": bandwidth_error_pct(model_bw, bw),
         "eye_mv": result.eye * 1e3,
         "bw_mhz": bw / 1e6,
         "model_bw_mhz": model_bw / 1e6,

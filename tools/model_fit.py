@@ -350,8 +350,8 @@ def model_deck(parameters, code, vdd, temperature):
         "Nfront iin outp outn code4 code3 code2 code1 code0 half span vdd 0 front",
         *pin_sources(code, 0, 1, vdd),
         "Iph vdd_pd iin dc 0 ac 1",
-        # ngspice's PWL source searches its points from the first at every step, which
-        # takes minutes over 32767 bits. filesource keeps its place in the record.
+        # A PWL source of 32767 bits takes minutes, since ngspice looks up its segment
+        # in the whole point list at every step. filesource keeps its place in the record.
         "Aprbs %id([vdd_pd iin]) prbs15",
         f'.model prbs15 filesource (file="{STIMULUS_FILE}" amploffset=[0] amplscale=[1] timeoffset=0',
         "+ timescale=1 timerelative=false amplstep=false)",

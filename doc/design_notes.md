@@ -192,3 +192,71 @@ We ran each block's shortest bench once at six crossings with `make crossings`: 
 Every row is met at every crossing. The closest are the transimpedance at ss_rc_low (65.26 dBOhm), the bandwidth at ss_1v71_0c (884.5 MHz), the phase margin at sf (59.7 deg), the trim span at ff_1v71_100c (109.2 mV) and the noise at ff_1v71_100c (9.39 pA/rtHz, under the 10 pA/rtHz stretch). Two earlier grids found faults that are now mended: the trim span missed at ss_1v71_0c (97.15 mV) with the first DAC reference, and fs ended calibration at code 30 with the first balun (I_CS/I_CG 0.72). The half-unit step is covered in its own note above.
 
 The first cal run at ff_1v71_100c failed because its residue was 31 uV, which signoff took for a figure missing its unit prefix under a lone max. The crossings row holds the signed residue between -12 and 12 mV, which is the same bar.
+
+## Behavioural model
+
+model/aurtide_tia.va models the front end from the photodiode current to the buffer outputs. It is compiled by OpenVAF (`make model`) and loaded into every simulation through `[spice] osdi`. With i the current into iin and s and h the smooth logic levels of span and half, the differential output is
+
+    v(outp) - v(outn) = vos + g_span trim + zt H(s) (i - ihold)
+    H(s) = 1 / (1 + s/(q w0) + (s/w0)^2),  w0 = 2 pi f0
+    trim = step_bit4 (code4 - 1) + step_bit3 code3 + ... + step_bit0 code0 + step_half (1 - half)
+    g_span = span_low_ratio + (1 - span_low_ratio) s
+
+so vos is the output at the reset code (10000, half high) with ihold flowing in, which is 50 uA held plus the photodiode resistor's share. Each logic pin is thresholded at vdd/2 with a tanh 20 mV wide. The input sits at vin through 1 Ohm, so the photodiode model adds no pole of its own, and the input-referred white noise current is placed at the input, where it is sensed like the signal. The output common mode is vcm. The model has no delay element, since OpenVAF is continuous-time only.
+
+### The model bench
+The model bench (`python3 tools/model_fit.py`, a command bench) runs the whole front end through signoff's header and netlist, with the drawn cells extracted. One deck takes ten operating points for the trim (the reset code, 00000, each lower bit set on the reset code, the half unit on dacp, and 00000 and 11111 at both spans), then the ac bench's AC sweep and a .noise sweep. The fit takes:
+- zt, f0 and q from the AC response from 10 MHz to 6 dB below the 10 MHz value. The pair is solved by least squares on 1/H, which is linear in its coefficients, together with the delay that fits best (searched in 1 ps steps). The model keeps the pair and drops the delay.
+- in as the white level that gives the transistors' 10 to 600 MHz average, less the photodiode resistor's 4kT/R, which the model's own bench adds back.
+- the steps, span_low_ratio, vos, vin, ihold and vcm from the operating points.
+
+The model then runs in its own deck with the same photodiode, loads and sweeps. The bench prints the model's bandwidth and its error against the transistors' (`bw_error_pct`), and the vertical eye of a PRBS-15 of 0 and 100 uA at 1 Gb/s with 100 ps edges, noiseless, sampled over one whole period after a 64-bit lead-in (`eye_mv`). The trim code of that run is the one the search would reach from the fitted steps with an ideal comparator (`trim_code`, with the residue after the half unit in `residue_mv`). A simulation that fails, a record that is missing or garbled, or a best eye phase at the edge of its window makes the bench exit non-zero.
+
+Fitted parameters from `signoff sim signoff/aurtide.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`, with the input stage and the balun extracted (capacitance only) and the other blocks as schematics:
+
+| Parameter | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| zt_ohm | 2230.4 | 2699.1 | 1557.1 | 1856.7 |
+| f0_mhz | 973.1 | 693.2 | 901.1 | 1253.8 |
+| q | 0.805 | 0.885 | 0.758 | 0.738 |
+| delay_ps (fitted, not in the model) | 133 | 155 | 118 | 107 |
+| in_pa | 8.37 | 9.08 | 8.94 | 8.89 |
+| vin_v | 0.710 | 0.679 | 0.728 | 0.702 |
+| ihold_ua | 158.98 | 153.12 | 148.19 | 168.84 |
+| vcm_v | 1.215 | 1.241 | 1.159 | 1.190 |
+| vos_mv | +10.14 | +10.68 | +12.47 | +4.45 |
+| step_bit4_mv | 127.65 | 127.82 | 121.38 | 124.79 |
+| step_bit3_mv | 63.68 | 63.66 | 60.69 | 62.22 |
+| step_bit2_mv | 31.86 | 31.87 | 30.37 | 31.13 |
+| step_bit1_mv | 15.93 | 15.94 | 15.18 | 15.57 |
+| step_bit0_mv | 7.97 | 7.98 | 7.62 | 7.79 |
+| step_half_mv | 3.88 | 3.87 | 3.72 | 3.80 |
+| span_low_ratio | 0.513 | 0.514 | 0.529 | 0.513 |
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bw_mhz, transistors | 1087.9 | 822.9 | 963.0 | 1305.7 |
+| model_bw_mhz | 1088.4 | 826.8 | 959.8 | 1304.1 |
+| bw_error_pct (limit 10) | 0.04 | 0.47 | 0.34 | 0.12 |
+| eye_mv, PRBS-15 on the model (limit 60) | 223.0 | 264.2 | 155.6 | 185.7 |
+| in_avg_pa, transistors, 10 to 600 MHz | 8.47 | 9.19 | 9.02 | 8.98 |
+| model_in_avg_pa | 8.47 | 9.19 | 9.02 | 8.98 |
+| trim_code | 14 | 14 | 14 | 15 |
+| residue_mv | -2.16 | -1.80 | +1.04 | +0.17 |
+
+Every pair is complex (q above 0.5), so f1 and f2 are not printed. The rms relative error of the fit is 3.2 to 3.3% over its band. The model's eye at ss_cold (155.6 mV) lies within 2% of the chain bench's PRBS-7 eye on the transistors there (153.2 mV). The trim codes differ from the whole circuit's (15 at tt and ss_hot) because the model's search has an ideal comparator, while the circuit's threshold sits near +3 mV (see the review runs).
+
+### Model bandwidth 12% low with a plain pole-pair fit (tt)
+The first fit solved the pole pair alone over the same band and gave f0 712 MHz and q 1.14, with a model bandwidth of 953 MHz against 1088 MHz (-12.4%). The transistors' phase at 1 GHz is -139 deg, well past what a pair with that magnitude gives, since the followers, the balun and the input add poles of their own above the band. The pair bent to match that phase and lost the magnitude. Fitting the pair with a delay, which the model then drops, gave 133 ps and a bandwidth error of 0.04% at tt (and at most 0.47% over the corners). A fit of the magnitude alone also matched the bandwidth, but the delay fit keeps the phase of the pair itself.
+
+### PRBS-15 transient of the model took 151 s (tt)
+The first model deck fed the PRBS-15 from a PWL current source with 33,000 points, and the transient took 151 s, 98 s of it in device loading, against 6 s of loading for the same time steps without it. ngspice's PWL source looks up its segment in the point list at every time step. The stimulus now comes from an XSPICE filesource, which keeps its place in the record, and the model deck takes 13 s. The whole bench takes 19 s at tt.
+
+### Noise average of the noise bench stops at 562 MHz
+`noise ... dec 20 1e7 6e8` has its last point at 562 MHz, because a decade sweep ends on its last point below the stop frequency. The noise bench therefore integrates 10 to 562 MHz and divides by the square root of 590 MHz: 8.15 pA/rtHz at tt, against 8.47 pA/rtHz from a linear sweep that ends at 600 MHz in the model bench. The input noise rises with frequency, so the missing band weighs more than its width. The model bench takes the 600 MHz figure. The noise bench is unchanged, and its rows are met with either figure (9.19 pA/rtHz at ss_hot against 10 for the stretch row).
+
+### Kit cells in a command bench
+The first model run stopped with an unknown subcircuit, sky130_fd_sc_hd__buf_2. A command bench's netlist holds the cells named in `cell` and the kit cells that their schematics use, but not those of aurtide_afe, which the bench includes itself. The afe's boundary buffers are now listed in `cell` too.
+
+### Planted fault rgc_load_short
+tests/faults/rgc_load_short.patch draws RD at 6.7 um in place of 26.7 um, a quarter of its length, as if the leading digit were dropped, and `make gds` rebuilds the layout. With RD at 0.4 kOhm, rgc_out rises near vdd, the balun's common-source path loses its bias and the outputs sit at 1.7 to 1.87 V. The fitted transimpedance falls to 40 to 103 Ohm and the model's eye to 3.95 to 10.25 mV at the four corners, so model_eye fails at every corner. `signoff run signoff/aurtide.toml --only faults -j 2` reported both faults caught: rgc_load_short by spec:model_eye (3.95 mV at tt) and dac_msb_weight by spec:trim_span (87.4 mV at ss_cold). That run took 33 min on 2 cores, because with `--only faults` the clean copy runs the whole spec check once, which a full run already holds. The model bench itself took 17.6, 20.0, 19.5 and 26.1 s at tt, ss_hot, ss_cold and ff_cold in that clean run, with another bench running beside it.

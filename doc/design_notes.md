@@ -259,4 +259,4 @@ The first model deck fed the PRBS-15 from a PWL current source with 33,000 point
 The first model run stopped with an unknown subcircuit, sky130_fd_sc_hd__buf_2. A command bench's netlist holds the cells named in `cell` and the kit cells that their schematics use, but not those of aurtide_afe, which the bench includes itself. The afe's boundary buffers are now listed in `cell` too.
 
 ### Planted fault rgc_load_short
-tests/faults/rgc_load_short.patch draws RD at 6.7 um in place of 26.7 um, a quarter of its length, as if the leading digit were dropped, and `make gds` rebuilds the layout. With RD at 0.4 kOhm, rgc_out rises near vdd, the balun's common-source path loses its bias and the outputs sit at 1.7 to 1.87 V. The fitted transimpedance falls to 40 to 103 Ohm and the model's eye to 3.95 to 10.25 mV at the four corners, so model_eye fails at every corner. `signoff run signoff/aurtide.toml --only faults -j 2` reported both faults caught: rgc_load_short by spec:model_eye (3.95 mV at tt) and dac_msb_weight by spec:trim_span (87.4 mV at ss_cold). That run took 33 min on 2 cores, because with `--only faults` the clean copy runs the whole spec check once, which a full run already holds. The model bench itself took 17.6, 20.0, 19.5 and 26.1 s at tt, ss_hot, ss_cold and ff_cold in that clean run, with another bench running beside it.
+tests/faults/rgc_load_short.patch draws RD at 6.7 um in place of 26.7 um, a quarter of its length, as if the leading digit were dropped, and `make gds` rebuilds the layout. With RD at a quarter of its value, an operating point at tt puts rgc_out at 1.35 V, and the balun's currents rise with it until bp and bn reach 1.26 and 1.61 V, far above their 0.40 to 0.75 V window. The followers' outputs then sit at the rail (1.79 and 1.80 V at tt, a common mode of 1.70 to 1.87 V over the corners). The fitted transimpedance falls to 40 to 103 Ohm and the model's eye to 3.95 to 10.25 mV at the four corners, so model_eye fails at every corner. `signoff run signoff/aurtide.toml --only faults -j 2` reported both faults caught: rgc_load_short by spec:model_eye (3.95 mV at tt) and dac_msb_weight by spec:trim_span (87.4 mV at ss_cold). That run took 33 min on 2 cores, because with `--only faults` the clean copy runs the whole spec check once, which a full run already holds. The model bench itself took 17.6, 20.0, 19.5 and 26.1 s at tt, ss_hot, ss_cold and ff_cold in that clean run, with another bench running beside it.

@@ -45,7 +45,7 @@ build/model/aurtide_tia.osdi: model/aurtide_tia.va
 model: build/model/aurtide_tia.osdi
 
 # WHOLE CIRCUIT AT TT
-sim: rtl
+sim: rtl model
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 
 # CROSSINGS, OUTSIDE CI
@@ -56,7 +56,7 @@ CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSI
 CROSSINGS_INPUTS := $(CROSSINGS_CONFIG) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) $(filter-out benches/prbs7.inc,$(wildcard benches/*)) tools/noise_top.py layout/core.tcl
 
 # A run that misses a row or crashes still leaves its log, which the report reads.
-build/crossings/%.log: $(CROSSINGS_INPUTS) | gds
+build/crossings/%.log: $(CROSSINGS_INPUTS) | gds model
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1 || true
 	@mv $@.part $@

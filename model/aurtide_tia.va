@@ -26,7 +26,7 @@ module aurtide_tia(iin, outp, outn, code4, code3, code2, code1, code0, half, spa
   parameter real step_bit1_mv = 7.5;
   parameter real step_bit0_mv = 3.75;
   parameter real step_half_mv = 1.9;               // output rise when half falls
-  parameter real span_low_ratio = 0.5 from (0:1];  // trim steps with span low against span high
+  parameter real span_low_ratio = 0.5 from (0:inf);  // trim steps with span low against span high
 
   // The input is sensed across 1 Ohm, so the photodiode adds no pole of its own.
   // The fitted pair already holds the input's.

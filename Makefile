@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aurtide.toml
 
-.PHONY: all rtl rtl-synth gds layout sim crossings test check datasheet clean
+.PHONY: all rtl rtl-synth gds layout model sim crossings test check datasheet clean
 
 all: rtl
 
@@ -37,10 +37,17 @@ gds: layout/core.tcl
 layout: gds
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/aurtide_core.gds doc/core_layout.png
 
+# BEHAVIOURAL MODEL
+build/model/aurtide_tia.osdi: model/aurtide_tia.va
+	@mkdir -p $(@D)
+	openvaf model/aurtide_tia.va -o $@
+
+model: build/model/aurtide_tia.osdi
+
 # WHOLE CIRCUIT AT TT
 SIM_RUN := build/signoff/aurtide.sim.chain/spec/chain/tt
 
-sim: rtl gds
+sim: rtl gds model
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 	$(PYTHON) tools/plots.py eye --record $(SIM_RUN)/chain_diff.txt --output build/sim/eye_prbs7.png
 	$(PYTHON) tools/plots.py calibration --record $(SIM_RUN)/cal_trace.txt --output build/sim/calibration_trace.png
@@ -54,7 +61,7 @@ CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSI
 CROSSINGS_INPUTS := $(CROSSINGS_CONFIG) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) $(filter-out benches/prbs7.inc,$(wildcard benches/*)) tools/noise_top.py layout/core.tcl
 
 # A run that misses a row or crashes still leaves its log, which the report reads.
-build/crossings/%.log: $(CROSSINGS_INPUTS) | gds
+build/crossings/%.log: $(CROSSINGS_INPUTS) | gds model
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1 || true
 	@mv $@.part $@
@@ -71,17 +78,17 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: rtl test gds
+check: rtl test gds model
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # DATASHEET
 # Figures and curves come from the last whole signoff run, which is made again
 # when a source is newer than its report.
 RUN := build/signoff/aurtide
-RUN_INPUTS := $(filter-out tools/datasheet.py tools/plots.py,$(wildcard spice/*.spice benches/* rtl/*.sv layout/*.tcl tools/*.py)) $(CONFIGS) signoff/aurtide.limits.toml
+RUN_INPUTS := $(filter-out tools/datasheet.py tools/plots.py,$(wildcard spice/*.spice benches/* rtl/*.sv layout/*.tcl model/*.va tools/*.py)) $(CONFIGS) signoff/aurtide.limits.toml
 
 $(RUN)/report.json: $(RUN_INPUTS)
-	$(MAKE) rtl gds
+	$(MAKE) rtl gds model
 	$(SIGNOFF) run $(CONFIG)
 
 datasheet: $(RUN)/report.json layout

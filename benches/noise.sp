@@ -20,7 +20,7 @@ Iph vdd_pd iin dc 50u ac 1
 
 .control
 op
-noise v(outp,outn) Iph dec 20 1e7 6e8 1
+noise v(outp,outn) Iph lin 591 1e7 6e8 1
 
 * SPECTRUM FOR THE DATASHEET
 setplot noise1

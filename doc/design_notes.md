@@ -253,7 +253,7 @@ The first fit solved the pole pair alone over the same band and gave f0 712 MHz 
 The first model deck fed the PRBS-15 from a PWL current source with 33,000 points, and the transient took 151 s, 98 s of it in device loading, against 6 s of loading for the same time steps without it. ngspice's PWL source looks up its segment in the point list at every time step. The stimulus now comes from an XSPICE filesource, which keeps its place in the record, and the model deck takes 13 s. The whole bench takes 19 s at tt.
 
 ### Noise average of the noise bench stops at 562 MHz
-`noise ... dec 20 1e7 6e8` has its last point at 562 MHz, because a decade sweep ends on its last point below the stop frequency. The noise bench therefore integrates 10 to 562 MHz and divides by the square root of 590 MHz: 8.15 pA/rtHz at tt, against 8.47 pA/rtHz from a linear sweep that ends at 600 MHz in the model bench. The input noise rises with frequency, so the missing band weighs more than its width. The model bench takes the 600 MHz figure. The noise bench is unchanged, and its rows are met with either figure (9.19 pA/rtHz at ss_hot against 10 for the stretch row).
+`noise ... dec 20 1e7 6e8` has its last point at 562 MHz, because a decade sweep ends on its last point below the stop frequency. The noise bench therefore integrates 10 to 562 MHz and divides by the square root of 590 MHz: 8.15 pA/rtHz at tt, against 8.47 pA/rtHz from a linear sweep that ends at 600 MHz in the model bench. The input noise rises with frequency, so the missing band weighs more than its width. The model bench takes the 600 MHz figure. The noise bench now sweeps linearly in 591 points of 1 MHz, from 10 to 600 MHz, and gives 8.47 pA/rtHz at tt (`signoff sim signoff/aurtide.toml noise --corner tt`, extracted core). Its rows were met with either figure (9.19 pA/rtHz at ss_hot in the model bench, against 10 for the stretch row).
 
 ### Kit cells in a command bench
 The first model run stopped with an unknown subcircuit, sky130_fd_sc_hd__buf_2. A command bench's netlist holds the cells named in `cell` and the kit cells that their schematics use, but not those of aurtide_afe, which the bench includes itself. The afe's boundary buffers are now listed in `cell` too.

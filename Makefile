@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aurtide.toml
 
-.PHONY: all rtl rtl-synth gds layout sim crossings test check clean
+.PHONY: all rtl rtl-synth gds layout sim crossings test check clean logic flow
 
 all: rtl
 
@@ -59,6 +59,11 @@ $(filter build/crossings/cal/%,$(CROSSINGS_RUNS)): build/rtl/aurtide_cal.vvp
 crossings: $(CROSSINGS_RUNS)
 	$(PYTHON) tools/crossings_report.py $(CROSSINGS_CONFIG) build/crossings --benches $(CROSSINGS_BENCHES) \
 		--skipped "chain, the whole circuit with calibration and PRBS-7, at up to 180 s a run" --output doc/crossings.md
+
+# SEARCH LOGIC
+# The testbenches compile from source, so the target has no build of its own.
+logic:
+	$(PYTHON) tools/logic_bench.py --work build/logic
 
 # TESTS AND SIGN-OFF
 test:

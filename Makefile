@@ -65,6 +65,10 @@ crossings: $(CROSSINGS_RUNS)
 logic:
 	$(PYTHON) tools/logic_bench.py --work build/logic
 
+# Stock OpenROAD flow on sky130hd, slow and fast corners, work folder under build/flow.
+flow:
+	$(PYTHON) flow/run.py --work build/flow
+
 # TESTS AND SIGN-OFF
 test:
 	$(PYTHON) -m pytest -q tests

@@ -66,17 +66,16 @@ module aurtide_cal_tb;
     end
   endtask
 
-  // FRONT-END ARITHMETIC
-  function automatic real settled_mv(input logic [4:0] code, input logic half_on_dacn, input real offset_mv);
-    return offset_mv + (real'(code) - 16.0) * LSB_MV + (half_on_dacn ? 0.0 : LSB_MV / 2.0);
+  // BEST RESIDUE
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
   endfunction
 
   function automatic real best_residue_mv(input real offset_mv);
-    real best = settled_mv(5'd0, 1'b0, offset_mv);
+    real best = frontend.output_mv(5'd0, 1'b0, offset_mv);
     for (int code = 1; code < 32; code++)
-      if ((settled_mv(code, 1'b0, offset_mv) < 0.0 ? -settled_mv(code, 1'b0, offset_mv) : settled_mv(code, 1'b0, offset_mv))
-          < (best < 0.0 ? -best : best))
-        best = settled_mv(code, 1'b0, offset_mv);
+      if (magnitude(frontend.output_mv(code, 1'b0, offset_mv)) < magnitude(best))
+        best = frontend.output_mv(code, 1'b0, offset_mv);
     return best;
   endfunction
 
@@ -141,10 +140,10 @@ module aurtide_cal_tb;
 
     #(SETTLE_NS);
     final_trim = trim;
-    residue_mv = settled_mv(trim, half, offset_mv);
+    residue_mv = frontend.output_mv(trim, half, offset_mv);
     best_mv = best_residue_mv(offset_mv);
     check(RESIDUE, half === 1'b0 && !$isunknown(trim)
-          && (residue_mv < 0.0 ? -residue_mv : residue_mv) <= (best_mv < 0.0 ? -best_mv : best_mv) + TIE_MV,
+          && magnitude(residue_mv) <= magnitude(best_mv) + TIE_MV,
           $sformatf("%s: offset %0.2f mV ended on trim %b half %b, residue %0.2f mV against %0.2f mV",
                     label, offset_mv, trim, half, residue_mv, best_mv));
 

@@ -192,3 +192,40 @@ We ran each block's shortest bench once at six crossings with `make crossings`: 
 Every row is met at every crossing. The closest are the transimpedance at ss_rc_low (65.26 dBOhm), the bandwidth at ss_1v71_0c (884.5 MHz), the phase margin at sf (59.7 deg), the trim span at ff_1v71_100c (109.2 mV) and the noise at ff_1v71_100c (9.39 pA/rtHz, under the 10 pA/rtHz stretch). Two earlier grids found faults that are now mended: the trim span missed at ss_1v71_0c (97.15 mV) with the first DAC reference, and fs ended calibration at code 30 with the first balun (I_CS/I_CG 0.72). The half-unit step is covered in its own note above.
 
 The first cal run at ff_1v71_100c failed because its residue was 31 uV, which signoff took for a figure missing its unit prefix under a lone max. The crossings row holds the signed residue between -12 and 12 mV, which is the same bar.
+
+## Search logic
+
+The search logic (rtl/aurtide_cal.sv) is checked in Icarus by two testbenches in benches/logic, and taken through the stock OpenROAD flow on sky130hd by flow/run.py. Both are command benches, `logic` and `flow`, whose rows sit at tt because no corner of the analog kit bears on them.
+
+The self-checking testbench drives the logic from a behavioural front end. Its differential output is the reset-code offset plus (code - 16) LSB, with half a step more once the half unit is steered, and the comparator latches (output above zero) 3 ns after the rising cmp_clk. The DAC settles 4 ns after a code change. The step (7.7 mV, the dac bench at tt) and the reset-code offset are parameters in benches/logic/aurtide_frontend_fit.sv, to be replaced by the Verilog-A model's fit at tt. The testbench checks:
+
+- 401 reset-code offsets from -180 to +180 mV in 0.9 mV steps, past the -119 to +127 mV that the codes can null, and 7 offsets that put the comparator exactly at zero. The final code must leave the smallest residue that any code allows with the half unit steered.
+- done on the 28th rising clk edge after the release, exactly five cmp_clk pulses before it, each a full high phase of clk, and none in the 8 cycles after it, with the code held.
+- en falling after done and at 7 points of a search (settling wait, trial and compare cycles), and a low pulse on rst_n at the same points. The outputs must return to code 10000, half high and done low at once, and a fresh search must follow for a new offset.
+- en rising 10 cycles after the reset release, with nothing happening before it.
+
+The reset test starts every input unknown, resets one copy of the logic through rst_n and another through en, and fails on any X or Z on trim, half, done or cmp_clk from the second rising clk edge on, through a whole search. The comparator model powers up unknown, so q is X until its first decision.
+
+| Run | Figure | Value |
+|---|---|---|
+| `signoff sim signoff/aurtide.toml logic --corner tt` | failures | 0 of 8800 checks (8608 self-checking, 192 reset) |
+| the same, with tests/faults/search_sense.patch | failures | 425, every final residue wrong |
+| `signoff sim signoff/aurtide.toml flow --corner tt` | setup_slack_slow_ns, hold_slack_slow_ns | 2.0795, 0.5780 |
+| | setup_slack_fast_ns, hold_slack_fast_ns | 3.4038, 0.1075 |
+| | clock gate setup and hold slack, slow | 8.7642, 0.7293 ns |
+| | clock gate setup and hold slack, fast | 9.5200, 0.1710 ns |
+| | route_violations | 0 |
+| | cells | 52 after synthesis, 71 routed without taps and fill (290 with them), 915 um2 |
+
+The logic bench takes about 0.6 s. The flow took 104 to 117 s on 2 cores from RTL to the timed, routed block, under the 300 s cap.
+
+The flow times the routed block in one OpenSTA session a corner, with the slow (ss_100C_1v60) or fast (ff_n40C_1v95) Liberty alone, the committed SDC and a 5% derate early and late. Both corners use the single parasitic extraction that the flow's RCX rules give, so the RC corner does not move with the Liberty corner. The worst setup path is q, whose input delay of 6 ns after the rising cmp_clk stands for the comparator's decision and buffer against the falling clk that samples it. The worst hold path at the fast corner is the second stage of the reset synchroniser. check_setup lists cmp_clk as an unconstrained endpoint, since the port carries a clock and has no data check of its own.
+
+### The comparator clock gate was left untimed
+The first flow runs reported no check at the AND gate that makes cmp_clk. With gated-clock checks enabled, `report_checks -to` on the gate's enable pin gave only an unconstrained path from gate_en. OpenSTA infers a gating check only where the gated clock reaches a register clock pin further on, and cmp_clk leaves the block by a port to the comparator. We found this in the timer's gated-clock inference, whose condition is a downstream clock pin on the gate's clock input. The SDC now finds the gate from gate_en's load, since synthesis names it, and puts data checks at the gate: the enable must settle before the rising clk at the gate's clock pin and hold past its fall. Data checks are zero-cycle by default, and the first trial timed the setup against the rising edge 10 ns before the enable's launch (-11.07 ns at slow). A multicycle pair moves setup to the next rising edge and holds the hold check on the falling edge that launches the enable. The gate then gives 8.76 and 0.73 ns of setup and hold slack at slow, and 9.52 and 0.17 ns at fast (flow bench above). The generated clock on the gate's output is -combinational and is the master of the one on the port, so neither takes gate_en's register into its latency.
+
+### Slack read as zero
+The first slack script printed 0.0000 for every slack. OpenSTA's worst_slack_cmd returns seconds, which the format turned into zero. The script now converts through sta::format_time, and the reader refuses a log without exactly one value for each slack, or with the 1e30 that the timer gives where no path exists.
+
+### Reset at time zero in Icarus
+The first self-checking run failed one gating check at 10 ns, with cmp_clk rising from X. The testbench dropped rst_n at time zero, which Icarus did not take as a falling edge, so the synchroniser was only cleared at the first rising clk edge, when the AND gate already saw an unknown enable. The testbench now starts with rst_n high and drops it at 1 ns. This is the same trap that the co-simulation avoids by holding rst_n low across two rising edges. In the reset test, `$isunknown` on a concatenation of unpacked-array elements selected by a task argument reported X for outputs that displayed as known. The task now copies the outputs into a packed vector first.

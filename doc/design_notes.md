@@ -209,7 +209,6 @@ The reset test starts every input unknown, resets one copy of the logic through 
 | Run | Figure | Value |
 |---|---|---|
 | `signoff sim signoff/aurtide.toml logic --corner tt` | failures | 0 of 8800 checks (8608 self-checking, 192 reset) |
-| the same, with tests/faults/search_sense.patch | failures | 425, every final residue wrong |
 | `signoff sim signoff/aurtide.toml flow --corner tt` | setup_slack_slow_ns, hold_slack_slow_ns | 2.0795, 0.5780 |
 | | setup_slack_fast_ns, hold_slack_fast_ns | 3.4038, 0.1075 |
 | | clock gate setup and hold slack, slow | 8.7642, 0.7293 ns |
@@ -218,6 +217,8 @@ The reset test starts every input unknown, resets one copy of the logic through 
 | | cells | 52 after synthesis, 71 routed without taps and fill (290 with them), 915 um2 |
 
 The logic bench takes about 0.6 s. The flow took 104 to 117 s on 2 cores from RTL to the timed, routed block, under the 300 s cap.
+
+The planted fault search_sense (tests/faults/search_sense.patch) clears the trial bit on q = 0. `signoff run signoff/aurtide.toml --only faults -j 2`, with the drawn core built, caught it through logic_bench with 425 failed checks, every final residue of the self-checking testbench wrong, and caught dac_msb_weight through trim_span (87.43 mV at ss_cold). Its clean run of every spec row, which the fault check makes for comparison, met the logic and flow rows with the figures above (flow 110 s) and failed only the model rows that are still pending. The whole command took 33 min on 2 cores, most of it in that clean run.
 
 The flow times the routed block in one OpenSTA session a corner, with the slow (ss_100C_1v60) or fast (ff_n40C_1v95) Liberty alone, the committed SDC and a 5% derate early and late. Both corners use the single parasitic extraction that the flow's RCX rules give, so the RC corner does not move with the Liberty corner. The worst setup path is q, whose input delay of 6 ns after the rising cmp_clk stands for the comparator's decision and buffer against the falling clk that samples it. The worst hold path at the fast corner is the second stage of the reset synchroniser. check_setup lists cmp_clk as an unconstrained endpoint, since the port carries a clock and has no data check of its own.
 

@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aurtide.toml
 
-.PHONY: all rtl rtl-synth gds layout model sim crossings test check datasheet clean
+.PHONY: all rtl rtl-synth gds layout model sim crossings test check datasheet clean logic flow
 
 all: rtl
 
@@ -72,6 +72,15 @@ crossings: $(CROSSINGS_RUNS)
 	$(PYTHON) tools/crossings_report.py $(CROSSINGS_CONFIG) build/crossings --benches $(CROSSINGS_BENCHES) \
 		--skipped "chain, the whole circuit with calibration and PRBS-7, at up to 180 s a run" --output doc/crossings.md
 
+# SEARCH LOGIC
+# The testbenches compile from source, so the target has no build of its own.
+logic:
+	$(PYTHON) tools/logic_bench.py --work build/logic
+
+# Stock OpenROAD flow on sky130hd, slow and fast corners, work folder under build/flow.
+flow:
+	$(PYTHON) flow/run.py --work build/flow
+
 # TESTS AND SIGN-OFF
 test:
 	$(PYTHON) -m pytest -q tests
@@ -85,7 +94,7 @@ check: rtl test gds model
 # Figures and curves come from the last whole signoff run, which is made again
 # when a source is newer than its report.
 RUN := build/signoff/aurtide
-RUN_INPUTS := $(filter-out tools/datasheet.py tools/plots.py,$(wildcard spice/*.spice benches/* rtl/*.sv layout/*.tcl model/*.va tools/*.py)) $(CONFIGS) signoff/aurtide.limits.toml
+RUN_INPUTS := $(filter-out tools/datasheet.py tools/plots.py,$(wildcard spice/*.spice benches/* benches/logic/* rtl/*.sv layout/*.tcl model/*.va flow/* tools/*.py)) $(CONFIGS) signoff/aurtide.limits.toml
 
 $(RUN)/report.json: $(RUN_INPUTS)
 	$(MAKE) rtl gds model

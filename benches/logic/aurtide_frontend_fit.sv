@@ -5,10 +5,10 @@
 package aurtide_frontend_fit;
 
   // FIGURES AT TT
-  // The step is the dac bench's figure at tt. Both are to be replaced by the
-  // Verilog-A model's fit at tt once it exists.
-  parameter real LSB_MV          = 7.7;   // output step of one trim code
-  parameter real RESET_OFFSET_MV = 0.0;   // differential output at code 10000, half on dacn
+  // From the model bench's fit at tt on the extracted core (step_bit0_mv and
+  // vos_mv). The half unit is taken as exactly half a step; the fit gives 0.487.
+  parameter real LSB_MV          = 7.97;   // output step of one trim code
+  parameter real RESET_OFFSET_MV = 10.14;  // differential output at code 10000, half on dacn
 
   // BEHAVIOURAL TIMING
   parameter real SETTLE_NS   = 4.0;       // DAC and buffer settling after a code change

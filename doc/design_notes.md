@@ -270,9 +270,9 @@ On a fresh clone `make sim` stopped with "there is no file build/layout/aurtide_
 
 The search logic (rtl/aurtide_cal.sv) is checked in Icarus by two testbenches in benches/logic, and taken through the stock OpenROAD flow on sky130hd by flow/run.py. Both are command benches, `logic` and `flow`, whose rows sit at tt because no corner of the analog kit bears on them.
 
-The self-checking testbench drives the logic from a behavioural front end. Its differential output is the reset-code offset plus (code - 16) LSB, with half a step more once the half unit is steered, and the comparator latches (output above zero) 3 ns after the rising cmp_clk. The DAC settles 4 ns after a code change. The step (7.7 mV, the dac bench at tt) and the reset-code offset are parameters in benches/logic/aurtide_frontend_fit.sv, to be replaced by the Verilog-A model's fit at tt. The testbench checks:
+The self-checking testbench drives the logic from a behavioural front end. Its differential output is the reset-code offset plus (code - 16) LSB, with half a step more once the half unit is steered, and the comparator latches (output above zero) 3 ns after the rising cmp_clk. The DAC settles 4 ns after a code change. The step (7.97 mV) and the reset-code offset (+10.14 mV) are the model bench's fit at tt on the extracted core (step_bit0_mv and vos_mv), kept as parameters in benches/logic/aurtide_frontend_fit.sv. The half unit is taken as exactly half a step, where the fit gives 0.487 of one. The testbench checks:
 
-- 401 reset-code offsets from -180 to +180 mV in 0.9 mV steps, past the -119 to +127 mV that the codes can null, and 7 offsets that put the comparator exactly at zero. The final code must leave the smallest residue that any code allows with the half unit steered.
+- 401 reset-code offsets from -170 to +190 mV in 0.9 mV steps, past the span that the codes can null on both sides, and 7 offsets that put the comparator exactly at zero. The final code must leave the smallest residue that any code allows with the half unit steered.
 - done on the 28th rising clk edge after the release, exactly five cmp_clk pulses before it, each a full high phase of clk, and none in the 8 cycles after it, with the code held.
 - en falling after done and at 7 points of a search (settling wait, trial and compare cycles), and a low pulse on rst_n at the same points. The outputs must return to code 10000, half high and done low at once, and a fresh search must follow for a new offset.
 - en rising 10 cycles after the reset release, with nothing happening before it.

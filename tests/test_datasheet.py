@@ -63,3 +63,26 @@ def test_garbled_pending_and_missing_log_fail():
 def test_unknown_section_fails():
     with pytest.raises(DataError):
         datasheet.fill("{{electrical}} {{nothing}}", {"electrical": ""})
+
+
+def test_linearity_of_ideal_binary_steps():
+    span, lsb, dnl, inl = datasheet.dac_linearity([8.0, 16.0, 32.0, 64.0, 128.0])
+    assert span == pytest.approx(124.0)
+    assert lsb == pytest.approx(8.0)
+    assert dnl == pytest.approx(0.0) and inl == pytest.approx(0.0)
+
+
+def test_linearity_keeps_the_sign_of_the_worst_step():
+    # MSB one unit heavy, then one unit light: the midscale step is 2 or 0 LSB
+    span, lsb, dnl, inl = datasheet.dac_linearity([1.0, 2.0, 4.0, 8.0, 17.0])
+    assert lsb == pytest.approx(32 / 31)
+    assert dnl == pytest.approx(2 / lsb - 1)
+    assert inl == pytest.approx(-0.46875)
+    span, lsb, dnl, inl = datasheet.dac_linearity([1.0, 2.0, 4.0, 8.0, 15.0])
+    assert dnl == pytest.approx(-1.0)
+    assert inl == pytest.approx(0.5)
+
+
+def test_linearity_of_a_falling_code_fails():
+    with pytest.raises(DataError):
+        datasheet.dac_linearity([-1.0, -2.0, -4.0, -8.0, -16.0])

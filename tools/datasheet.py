@@ -117,13 +117,13 @@ def read_figures(path):
     return figures
 
 
-def bench_figures(run, bench, corners=CORNERS):
+def bench_figures(run, bench, corners=CORNERS, logs=("run.log", "post.log")):
     """Figures of each corner's nominal run of a bench, from its logs."""
     table = {}
     for corner in corners:
         folder = Path(run) / "spec" / bench / corner
         figures = {}
-        for log in ("run.log", "post.log"):
+        for log in logs:
             if (folder / log).exists():
                 figures.update(read_figures(folder / log))
         if not figures:
@@ -302,29 +302,91 @@ DAC_FIGURES = [
     ("Half-unit step", "half_step_lsb"),
 ]
 
-CAL_FIGURES = [
-    ("Input (iin) level after calibration, V", "iin_v"),
-    ("Output common mode after calibration, V", "out_cm_v"),
-    ("Common-gate bias vbg, V", "vbg_v"),
-    ("Balun output bp, V", "bp_v"),
-    ("Balun output bn, V", "bn_v"),
-    ("Offset before calibration, signed, mV", "offset_before_mv"),
-    ("Offset after calibration, signed, mV", "offset_after_signed_mv"),
-    ("Final trim code", "final_code"),
-    ("Reset release to done, ns", "cal_time_ns"),
+CHAIN_FIGURES = [
+    ("Input (iin) level, V", "iin_v"),
+    ("Output common mode, V", "out_cm_v"),
+    ("Differential output left after calibration, mV", "residue_mv"),
+    ("Supply power while receiving data, mW", "power_mw"),
+    ("done, ns from the start of the run (reset released at 45 ns)", "done_ns"),
+    ("PRBS-7 eye, mV", "eye_mv"),
 ]
+
+MODEL_FIGURES = [
+    ("Transimpedance at 10 MHz, Ohm", "zt_ohm"),
+    ("Natural frequency of the pole pair, MHz", "f0_mhz"),
+    ("Quality factor of the pole pair", "q"),
+    ("Lower real pole, MHz", "f1_mhz"),
+    ("Upper real pole, MHz", "f2_mhz"),
+    ("Input-referred white noise current, pA/rtHz", "in_pa"),
+    ("Input level, V", "vin_v"),
+    ("Input current at which vos_mv holds, uA", "ihold_ua"),
+    ("Output common mode, V", "vcm_v"),
+    ("Output offset at code 10000, half high, 50 uA held, mV", "vos_mv"),
+    ("Step of bit 4, mV", "step_bit4_mv"),
+    ("Step of bit 3, mV", "step_bit3_mv"),
+    ("Step of bit 2, mV", "step_bit2_mv"),
+    ("Step of bit 1, mV", "step_bit1_mv"),
+    ("Step of bit 0, mV", "step_bit0_mv"),
+    ("Step of the half unit, mV", "step_half_mv"),
+    ("Steps with span low against span high", "span_low_ratio"),
+]
+
+MODEL_CHECKS = [
+    ("Transistor -3 dB bandwidth, MHz", "bw_mhz"),
+    ("Model -3 dB bandwidth, MHz", "model_bw_mhz"),
+    ("Bandwidth error of the model, %", "bw_error_pct"),
+    ("Delay fitted beside the pair and left out of the model, ps", "delay_ps"),
+    ("Transistor input noise, 10 to 600 MHz average, pA/rtHz", "in_avg_pa"),
+    ("Model input noise, 10 to 600 MHz average, pA/rtHz", "model_in_avg_pa"),
+    ("Model PRBS-15 eye, mV", "eye_mv"),
+    ("Code that calibration ends on, from the fitted steps", "trim_code"),
+    ("Offset left at that code, half low, mV", "residue_mv"),
+]
+
+
+def dac_linearity(steps):
+    """Span, mean step and worst DNL and INL, in LSB, of binary-weighted bit steps (bit 0 first)."""
+    levels = [sum(steps[bit] for bit in range(len(steps)) if code >> bit & 1) for code in range(2 ** len(steps))]
+    full_scale = levels[-1] - levels[0]
+    if full_scale <= 0:
+        raise DataError("the trim steps do not rise with the code")
+    lsb = full_scale / (len(levels) - 1)
+    dnl = [(levels[code + 1] - levels[code]) / lsb - 1 for code in range(len(levels) - 1)]
+    inl = [(levels[code] - levels[0]) / lsb - code for code in range(len(levels))]
+    return full_scale / 2, lsb, max(dnl, key=abs), max(inl, key=abs)
+
+
+def dac_table(model):
+    lines = []
+    for corner in CORNERS:
+        figures = model.get(corner, {})
+        try:
+            steps = [figures[f"step_bit{bit}_mv"] for bit in range(5)]
+            ratio = figures["span_low_ratio"]
+            half = figures["step_half_mv"]
+        except KeyError as error:
+            raise DataError(f"model figures at {corner} lack {error}") from None
+        span, lsb, dnl, inl = dac_linearity(steps)
+        lines.append([corner, number(span), number(lsb), number(half / lsb), f"{dnl:+.3f}", f"{inl:+.3f}",
+                      number(span * ratio), number(lsb * ratio)])
+    return table(["Corner", "Span high, mV", "LSB high, mV", "Half unit, LSB", "Worst DNL, LSB",
+                  "Worst INL, LSB", "Span low, mV", "LSB low, mV"], lines)
 
 
 def build(run, config, template, pending):
     rows, benches = read_rows(config)
     values = read_values(Path(run) / "spec" / "values.csv")
+    model = bench_figures(run, "model", logs=("command.log",))
     sections = {
         "run": run_name(run),
         "electrical": electrical_table(rows, benches, values),
         "corners": corner_table(rows, values),
         "pending": pending_table(read_pending(pending)),
         "dac": figure_table(bench_figures(run, "dac"), [(text, name) for text, name in DAC_FIGURES]),
-        "levels": figure_table(bench_figures(run, "chain"), [("Supply power, mW", "power_mw"), ("Done, ns from time zero", "done_ns")]),
+        "levels": figure_table(bench_figures(run, "chain"), CHAIN_FIGURES),
+        "dac_model": dac_table(model),
+        "model": figure_table(model, MODEL_FIGURES),
+        "model_checks": figure_table(model, MODEL_CHECKS),
     }
     return fill(Path(template).read_text(), sections)
 

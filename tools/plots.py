@@ -11,9 +11,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 try:
-    from tools import eye
+    from tools import eye, model_fit, prbs
 except ImportError:
     import eye
+    import model_fit
+    import prbs
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 FIGURE_SIZE = (6.0, 3.4)
@@ -133,6 +135,26 @@ def plot_transistor_eye(path, output):
     plot_eye(path, output, title, eye.START, eye.UNIT, eye.PERIOD, eye.PERIOD, result.latency)
 
 
+def plot_model_eye(path, output):
+    """Every bit of the PRBS-15 period. The record is noiseless, so the distinct traces are few."""
+    times, values = eye.read_wrdata(path)
+    bits = model_fit.stimulus_bits()[model_fit.LEAD_BITS:]
+    start = (model_fit.START_PS + model_fit.LEAD_BITS * prbs.UNIT_PS) * 1e-12
+    result = eye.measure(times, values, bits, start)
+    offsets, traces = fold_eye(times, values, start, eye.UNIT, 0, len(bits), result.latency)
+    distinct = np.unique(np.round(traces, 5), axis=0)
+    figure, axes = new_axes()
+    axes.plot(offsets * 1e12, distinct.T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.25)
+    axes.axvline(0, color="grey", linewidth=0.8)
+    axes.set_xlim(offsets[0] * 1e12, offsets[-1] * 1e12)
+    axes.set_xlabel("Time from the sampling phase (ps)")
+    axes.set_ylabel("outp - outn (mV)")
+    axes.set_title(
+        f"PRBS-15 at 1 Gb/s, 100 uA peak to peak (model fitted at tt, noiseless): eye {result.eye * 1e3:.1f} mV",
+        fontsize=9)
+    save(figure, output)
+
+
 # CALIBRATION TRACE
 def plot_calibration(path, output, source):
     times, values = read_columns(path, 8)
@@ -166,7 +188,7 @@ def run_records(run, bench, name, corners):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from the records of a signoff run.")
-    parser.add_argument("plot", choices=["transimpedance", "noise", "eye", "calibration", "all"])
+    parser.add_argument("plot", choices=["transimpedance", "noise", "eye", "model-eye", "calibration", "all"])
     parser.add_argument("--run", default="build/signoff/aurtide", help="signoff output folder")
     parser.add_argument("--record", help="record for a single eye or calibration plot")
     parser.add_argument("--output", default="doc", help="PNG file, or folder for all")
@@ -182,6 +204,9 @@ def main(argv=None):
         elif options.plot == "eye":
             record = options.record or Path(options.run) / "spec" / "chain" / "tt" / "chain_diff.txt"
             plot_transistor_eye(record, output)
+        elif options.plot == "model-eye":
+            record = options.record or Path(options.run) / "spec" / "model" / "tt" / "model_eye.txt"
+            plot_model_eye(record, output)
         elif options.plot == "calibration":
             record = options.record or Path(options.run) / "spec" / "chain" / "tt" / "cal_trace.txt"
             plot_calibration(record, output, options.source)
@@ -194,6 +219,8 @@ def main(argv=None):
                 output / "noise_density.png", options.source)
             plot_transistor_eye(
                 Path(options.run) / "spec" / "chain" / "tt" / "chain_diff.txt", output / "eye_prbs7.png")
+            plot_model_eye(
+                Path(options.run) / "spec" / "model" / "tt" / "model_eye.txt", output / "eye_model_prbs15.png")
             plot_calibration(
                 Path(options.run) / "spec" / "chain" / "tt" / "cal_trace.txt",
                 output / "calibration_trace.png", options.source)

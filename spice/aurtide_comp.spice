@@ -1,15 +1,15 @@
 .subckt aurtide_comp inp inn clk q vdd vss
 
 * INPUT PAIR AND TAIL
-XM1 dp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9  ; 32 um2, two fingers, about 1 mV of the 1.6 mV sigma
-XM2 dn inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9  ; matched to XM1
+XM1 dp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  ; 32 um2 for about 0.9 mV of sigma; L 2 keeps the triode resistance that degenerates XM3 and XM4 low
+XM2 dn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  ; matched to XM1
 XM0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; tail switch, fast integration at 1.25 V input common mode
 
 * LATCH
 XM3 on op dp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4  ; sets the offset; wider than 16 loads dp and raises it
 XM4 op on dn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4  ; matched to XM3
-XM5 on op vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; L 0.5 like the nfets, width barely moves the offset
-XM6 op on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; L 0.5 like the nfets, width barely moves the offset
+XM5 on op vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; holds the latch common mode above the output inverters' threshold while it regenerates
+XM6 op on vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; matched to XM5
 
 * PRECHARGE
 XM7 on clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; resets on and op within the 2.5 ns low phase
@@ -18,9 +18,9 @@ XM9 dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XM10 dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; resets dn within the low phase
 
 * OUTPUT INVERTERS
-XM19 onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; minimum inverter, light load on the latch
+XM19 onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; weak pfet puts the threshold below the latch's common-mode dip
 XM20 onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum inverter
-XM21 opb op vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; minimum inverter, light load on the latch
+XM21 opb op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; same as XM19
 XM22 opb op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum inverter
 XM23 set_n onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; minimum inverter
 XM24 set_n onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum inverter

@@ -192,3 +192,33 @@ We ran each block's shortest bench once at six crossings with `make crossings`: 
 Every row is met at every crossing. The closest are the transimpedance at ss_rc_low (65.26 dBOhm), the bandwidth at ss_1v71_0c (884.5 MHz), the phase margin at sf (59.7 deg), the trim span at ff_1v71_100c (109.2 mV) and the noise at ff_1v71_100c (9.39 pA/rtHz, under the 10 pA/rtHz stretch). Two earlier grids found faults that are now mended: the trim span missed at ss_1v71_0c (97.15 mV) with the first DAC reference, and fs ended calibration at code 30 with the first balun (I_CS/I_CG 0.72). The half-unit step is covered in its own note above.
 
 The first cal run at ff_1v71_100c failed because its residue was 31 uV, which signoff took for a figure missing its unit prefix under a lone max. The crossings row holds the signed residue between -12 and 12 mV, which is the same bar.
+
+### Comparator latch passing through its forbidden state
+With 1 mV held at the inputs and the search's 50 MHz clock, set_n and reset_n were both low for 1736, 2768, 2813 and 1322 ps at tt, ss_hot, ss_cold and ff_cold, and q settled 3319, 4097, 4912 and 2533 ps after the rising clock (the comp bench below, run by hand on the landed cell). Saved nodes at tt showed dp and dn reaching 0.1 V within 1 ns while on and op fell together to 0.63 V, below the output inverters' threshold, before they parted at an e-folding time near 0.4 ns. Two things held the latch back. The input pair at L 4 sits in triode once dp and dn have fallen, with about 2.5 kOhm that degenerates XM3 and XM4, and it lets through little current. The W 4, L 0.5 pfets conduct only far below vdd, so nothing held the common mode up while the latch regenerated. At the comp bench's former 200 MHz clock (2.4 ns high) a decision near threshold was therefore set by the precharge race.
+
+Trials on a scratch deck with the comparator alone, time from the rising clock to q at 1 mV:
+
+| Change from the landed cell | tt (ps) | ss_hot (ps) | ss_cold (ps) | ff_cold (ps) | Sigma at tt (mV) |
+|---|---|---|---|---|---|
+| none | 3240 | | | | 1.70 |
+| latch pfets W 8, L 0.15 | 1700 | 2200 | 2180 | 1340 | 1.56 |
+| latch pfets W 16, L 0.15 | 1760 | | | | |
+| latch pfets W 32, L 0.15 | 1980 | | | | |
+| pfets W 8, L 0.15, input pair W 16, L 4 | | 2100 | 2100 | | |
+| pfets W 8, L 0.15, input pair W 16, L 2 | | 1340 | 1380 | | 1.43 |
+| pfets W 8, L 0.15, input pair W 24, L 2 | | 1400 | 1440 | | |
+| pfets W 8, L 0.15, input pair W 32, L 1 | | 1060 | 1120 | | |
+
+The sigma column uses the 30 seeds of the comparator_offset row on the new ramp below. Short, wide pfets hold on and op near vdd less a pfet threshold while the latch parts, so neither output inverter switches early, and wider ones only add capacitance. The pair at W 16, L 2 keeps its 32 um2, so its own mismatch is unchanged, and carries four times the current with a quarter of the triode resistance. Its offset is lower as well, since the latch now amplifies more of the integrated difference before the latch devices' mismatch acts. We kept L 2 rather than L 1 to keep the comparator's gate charge, and so its kick, where it was. With these sizes the losing output inverter still rose to 0.52 V at ss_cold, so the first inverters now have a pfet of W 0.42, which lowers their threshold and holds that glitch to 0.09 V at a cost of about 0.1 ns.
+
+The comp bench now holds -1, +1, +1, -1 and -1 mV for five 50 MHz cycles and prints decision_1mv_ps (the slower of the rise in the second cycle and the fall in the fourth) and both_low_ps. Its offset ramp runs at 100 MHz with 5 ns high, from -15 to +15 mV at 0.2 mV a decision, so that every decision is made by the latch. On this ramp the landed cell gives +0.10, +0.10, -0.10 and +0.10 mV without mismatch, so the former -0.5 to +2.1 mV came from the precharge race and not from the circuit. With the new cell (`signoff sim signoff/aurtide.toml comp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2`, schematic):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| decision_1mv_ps | 1159 | 1574 | 1623 | 894 |
+| both_low_ps | 0 | 0 | 0 | 0 |
+| offset_mv, no mismatch | +0.10 | +0.10 | +0.10 | +0.10 |
+
+The offset sigma is 1.40 mV over 30 samples at tt (`--corner tt --samples 30`). A run takes about 8 s. Where mismatch exceeds 1 mV, q does not follow the held input, so the bench leaves out decision_1mv_ps in that sample, and the two measures that then fail are listed in the bench's may_fail.
+
+The clock edge still lifts dp and dn to 2.67 V and on and op to 1.97 V at tt within 0.1 ns (scratch deck). Without XM9 and XM10 dp rose further, to 3.25 V, so the kick does not come through the precharge devices. It is most likely the drain's share of the input pair's channel charge, drawn from dp and dn as the tail falls.

@@ -2,13 +2,13 @@
 Vdd vdd 0 {vdd}
 
 * INPUT
-* Five cycles of the search's 50 MHz clock see -1, +1, +1, -1 and -1 mV, so q
-* must rise in the second and fall in the fourth. The ramp then runs from -15
-* to +15 mV over 1500 ns, 0.2 mV a decision.
+* Five clock cycles see -1, +1, +1, -1 and -1 mV, so q must rise in the
+* second and fall in the fourth. The ramp then runs from -10 to +10 mV over
+* 2 us, 0.2 mV a decision.
 .param t_ramp = 100n
 .csparam t_ramp = {t_ramp}
 Vcm cm 0 1.25
-Bd src_d 0 V = time < 20n ? -1m : time < 60n ? 1m : time < t_ramp ? -1m : -15m + 20e3*(time - t_ramp)
+Bd src_d 0 V = time < 20n ? -1m : time < 60n ? 1m : time < t_ramp ? -1m : -10m + 10e3*(time - t_ramp)
 Bp src_p 0 V = v(cm) + 0.5*v(src_d)
 Bn src_n 0 V = v(cm) - 0.5*v(src_d)
 Rp src_p inp 300
@@ -17,10 +17,9 @@ Cp inp 0 100f
 Cn inn 0 100f
 
 * CLOCK
-* 10 ns high for the held cycles, then 100 MHz with 5 ns high for the ramp,
-* so that every ramp decision is made by the latch, not by the precharge.
-Vclk_held clk_held 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n 5)
-Vclk_ramp clk_src clk_held pulse(0 {vdd} 105n 100p 100p 4.9n 10n)
+* The search's 50 MHz with 10 ns high throughout, so that every decision is
+* made by the latch and the kickback filter recovers between decisions.
+Vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 Rclk clk_src clk_in 50
 Xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
@@ -30,7 +29,7 @@ Cq q 0 5f
 
 .control
 save vdd clk q src_d xcomp.set_n xcomp.reset_n
-tran 10p 1610n 0 100p
+tran 10p 2110n 0 100p
 let mid = v(vdd)[0]/2
 
 * HELD CYCLES
@@ -83,8 +82,8 @@ let both_low_ps = longest*1e12
 
 * RAMP
 meas tran t_flip when v(q)=$&mid rise=last
-meas tran q_end find v(q) at=1605n
-if (t_flip lt t_ramp + 10n) or (q_end lt mid)
+meas tran q_end find v(q) at=2105n
+if (t_flip lt t_ramp + 20n) or (q_end lt mid)
   echo "threshold outside the ramp"
   quit 1
 end

@@ -1,8 +1,19 @@
 .subckt aurtide_comp inp inn clk q vdd vss
 
+* KICKBACK FILTER
+* The tail's fall draws the input pair's channel charge from the inputs. On
+* outp and outn that common-mode kick turns partly differential, because bp
+* drives bn through the balun's common-gate device and coupled common-source
+* gate but not the reverse. Local caps supply the charge, and the series
+* resistors keep its fast part off the buffer outputs.
+XRFP inp filtered_p vss sky130_fd_pr__res_high_po w=1.41 l=40  ; 9.5 kOhm, 2.5 ns with XCFP and the gate; under 2 kOhm it took the data path's bandwidth
+XRFN inn filtered_n vss sky130_fd_pr__res_high_po w=1.41 l=40  ; matched to XRFP
+XCFP filtered_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 210 fF holds the gate through the kick
+XCFN filtered_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; matched to XCFP
+
 * INPUT PAIR AND TAIL
-XM1 dp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  ; 32 um2 for about 0.9 mV of sigma; L 2 keeps the triode resistance that degenerates XM3 and XM4 low
-XM2 dn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  ; matched to XM1
+XM1 dp filtered_p tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  ; 32 um2 for about 0.9 mV of sigma; L 2 keeps the triode resistance that degenerates XM3 and XM4 low
+XM2 dn filtered_n tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  ; matched to XM1
 XM0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; tail switch, fast integration at 1.25 V input common mode
 
 * LATCH

@@ -209,7 +209,7 @@ Trials on a scratch deck with the comparator alone, time from the rising clock t
 | pfets W 8, L 0.15, input pair W 24, L 2 | | 1400 | 1440 | | |
 | pfets W 8, L 0.15, input pair W 32, L 1 | | 1060 | 1120 | | |
 
-The sigma column uses the 30 seeds of the comparator_offset row on the new ramp below. Short, wide pfets hold on and op near vdd less a pfet threshold while the latch parts, so neither output inverter switches early, and wider ones only add capacitance. The pair at W 16, L 2 keeps its 32 um2, so its own mismatch is unchanged, and carries four times the current with a quarter of the triode resistance. Its offset is lower as well, since the latch now amplifies more of the integrated difference before the latch devices' mismatch acts. We kept L 2 rather than L 1 to keep the comparator's gate charge, and so its kick, where it was. With these sizes the losing output inverter still rose to 0.52 V at ss_cold, so the first inverters now have a pfet of W 0.42, which lowers their threshold and holds that glitch to 0.09 V at a cost of about 0.1 ns.
+The sigma column uses the 30 seeds of the comparator_offset row on the new ramp below. Short, wide pfets hold on and op near vdd less a pfet threshold while the latch parts, so neither output inverter switches early, and wider ones only add capacitance. The pair at W 16, L 2 keeps its 32 um2, so its own mismatch is unchanged, and carries four times the current with a quarter of the triode resistance. The sigma also came out lower, 1.43 against 1.56 mV. We kept L 2 rather than L 1 to keep the comparator's gate charge, and so its kick, where it was. With these sizes the losing output inverter still rose to 0.52 V at ss_cold, so the first inverters now have a pfet of W 0.42, which lowers their threshold and holds that glitch to 0.09 V at a cost of about 0.1 ns.
 
 The comp bench now holds -1, +1, +1, -1 and -1 mV for five 50 MHz cycles and prints decision_1mv_ps (the slower of the rise in the second cycle and the fall in the fourth) and both_low_ps. Its offset ramp runs at 100 MHz with 5 ns high, from -15 to +15 mV at 0.2 mV a decision, so that every decision is made by the latch. On this ramp the landed cell gives +0.10, +0.10, -0.10 and +0.10 mV without mismatch, so the former -0.5 to +2.1 mV came from the precharge race and not from the circuit. With the new cell (`signoff sim signoff/aurtide.toml comp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2`, schematic):
 
@@ -222,3 +222,46 @@ The comp bench now holds -1, +1, +1, -1 and -1 mV for five 50 MHz cycles and pri
 The offset sigma is 1.40 mV over 30 samples at tt (`--corner tt --samples 30`). A run takes about 8 s. Where mismatch exceeds 1 mV, q does not follow the held input, so the bench leaves out decision_1mv_ps in that sample, and the two measures that then fail are listed in the bench's may_fail.
 
 The clock edge still lifts dp and dn to 2.67 V and on and op to 1.97 V at tt within 0.1 ns (scratch deck). Without XM9 and XM10 dp rose further, to 3.25 V, so the kick does not come through the precharge devices. It is most likely the drain's share of the input pair's channel charge, drawn from dp and dn as the tail falls.
+
+### Decision threshold of the whole circuit at +5 to +7 mV
+The threshold bench runs the whole front end with the trim code fixed, half high and cmp_clk at 50 MHz (10 ns high), ramps the photocurrent, and prints the differential output just before the clock edge whose decision flips q (threshold_mv), the output's change between the last two decisions (step_mv), the code and the photocurrent at the flip. With the landed comparator it gave +7.02 mV at tt and +7.11 mV at ff_cold, and with the regenerating latch of the note above +5.58, +6.71 and +5.85 mV at tt, ss_hot and ff_cold (`--at centre_mv=3.5`, `5.5` and `7`; the other corners fell outside those ramps). The search therefore ended near +5 mV at tt and ss_hot, as the notes above found.
+
+The photocurrent turned out to be a weak handle. With half high the common-source gate follows its replica through XMH, so at DC the differential output moves by only 0.099 mV/uA at tt and 0.069 mV/uA at ff_cold (a DC sweep of 0 to 200 uA, linear except above 140 uA at ss_hot), against an LSB of 8 mV. A ramp adds b*dI/dt once the replica has caught up, where b is the imaginary part of the differential transimpedance at low frequency over omega (6.6e-5 V s/A at tt, 1.7e-4 at ss_hot, where the output needs some 300 ns to settle onto the ramp). The bench therefore takes a and b from one ac point at 1 kHz, picks the code whose predicted crossing lies at the lowest photocurrent of 30 uA or more, and ramps at 0.1 uA/ns for 1.1 us from the photocurrent that puts that crossing at 500 ns. The flip then lies between 40 and 131 uA, and the output moves 0.11 to 0.22 mV a decision. A run takes about 47 s. With a largest step of 200 ps the same run gave +0.95 mV in place of +0.29 mV, and 50 ps gave the same decision as 100 ps, which the bench uses.
+
+Saved nodes at tt (code 14, 90 uA held) showed why. Within 0.1 ns of the rising clock, outp and outn fall together by 125 mV, while outp - outn falls by 3.0 mV on average over the first 0.4 ns (5.8 mV at its lowest) and bp - bn by 12.6 mV. That is the window in which the input pair integrates. An ac run with equal currents into outp and outn gave a differential response of 0.6% of the common-mode response at 100 MHz and 13% at 1 GHz. With current into one node at a time, 1 mA into bp moved bn by 248 mV at 1 GHz, while 1 mA into bn moved bp by only 32 mV. bp drives bn through the common-gate device, whose drain couples to in, and through XCC and XMCS, while nothing carries bn back to bp. The unequal load resistances (1.86 against 1.70 kOhm) play a smaller part. On the schematic, XRLN at L 33.0 lowered the conversion at 1 GHz only from 13 to 11% and the averaged kick from -2.4 to -1.8 mV, so longer loads could not bring the threshold within 1 mV, and the drawn balun was left as it is.
+
+The kick was taken off the outputs instead. A resistor in series with each comparator input and a MIM cap from the gate to vss supply the pair's charge locally, and the resistor spreads what is drawn from outp and outn over nanoseconds, where the conversion is small. Trials, with the kick averaged over the first 0.4 ns at the comparator's gates (tt, code 14, 90 uA), the threshold bench at each corner and the ac bench's bandwidth:
+
+| Filter | Kick (mV) | Threshold tt, ss_hot, ss_cold, ff_cold (mV) | Bandwidth ss_hot, ff_cold (MHz) | Decision ss_cold (ps) |
+|---|---|---|---|---|
+| none | -3.00 | +5.58, +6.71, below +3, +5.85 | 822.8, 1305.7 | 1623 |
+| 1 kOhm | -0.96 | | | |
+| 2 kOhm | -0.29 | | | |
+| 1 kOhm, 100 fF | -0.25 | | | 1722 |
+| 1 kOhm, 200 fF | -0.08 | | | 1697 |
+| 2 kOhm, 100 fF | +0.06 | +0.29, +0.19, +0.29, +0.44 | | 1768 |
+| 2 kOhm, 200 fF | | +0.13, +0.09, +0.29, +0.19 | 760.7, 1127.5 | 1712 |
+| 4.8 kOhm, 200 fF | | | 798.6, 1246.8 | 1710 |
+| 9.5 kOhm, 210 fF | | +0.29, +0.51, +0.07, +0.06 | 813.5, 1295.3 | 1707 |
+
+The filter loads outp and outn with its resistor above a few hundred MHz, so at 2 kOhm the bandwidth at ss_hot fell below the 800 MHz stretch goal. The landed cell takes 9.5 kOhm (res_high_po W 1.41, L 40) and 210 fF (10 x 10 um), a time constant near 2.5 ns, which settles within the search's 20 ns from a code change to its decision. The filter's kT/C adds an estimated 0.12 mV rms to each comparator input. It is not simulated, since devices are silent in transient.
+
+The filter holds the latch's own differential kick after a decision, which then decays with 2.5 ns. On the comp bench's 100 MHz ramp, with 5 ns low, the offset without mismatch moved to +1.50, +2.50, +1.10 and +1.10 mV at tt, ss_hot, ss_cold and ff_cold, and ss_hot missed comparator_offset_nominal. The ramp now runs at the search's 50 MHz, from -10 to +10 mV at 0.2 mV a decision, and a run still takes about 8 s.
+
+Figures after, all without mismatch unless stated, schematic comparator with the drawn cells extracted (`signoff sim signoff/aurtide.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold -j 2`):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| threshold_mv | +0.29 | +0.51 | +0.07 | +0.06 |
+| step_mv | 0.17 | 0.12 | 0.22 | 0.13 |
+| decision_1mv_ps | 1248 | 1610 | 1707 | 1001 |
+| both_low_ps | 0 | 0 | 0 | 0 |
+| comp offset_mv | +0.30 | +0.50 | +0.10 | +0.10 |
+| Offset after calibration (mV, signed) | -3.09 | -1.80 | +0.63 | -0.60 |
+| Final code | 14 | 14 | 14 | 15 |
+| Transimpedance at 100 MHz (dBOhm) | 66.93 | 68.61 | 63.80 | 65.32 |
+| Bandwidth (MHz) | 1076.8 | 813.5 | 937.4 | 1295.3 |
+
+The offset sigma is 1.14 mV over 30 samples at tt (`comp --corner tt --samples 30`). Noise is 8.16 and 8.79 pA/rtHz at tt and ss_hot, and the trim span 123.5 and 117.6 mV at tt and ss_cold, as before. The calibration residue without mismatch now lies within half an LSB at every corner. Over the 40 sampled calibration runs (`signoff sim signoff/aurtide.toml cal --corner tt,ss_hot,ss_cold,ff_cold -j 2`) the offset after calibration is at most 7.91 mV (tt, sample 3), against 8.24 mV before, with final codes from 9 to 21 and the offset before calibration at most 48.0 mV.
+
+The chain bench at tt (`signoff sim signoff/aurtide.toml chain --corner tt`) gives an eye of 217.4 mV, 0 bit errors and 3.62 mW. The powerdown rows hold at every corner (iin at most 37.3 mV above vdd, idle current at most 51.0 uA), and `signoff run signoff/core.toml` still gives SIGNOFF PASS, since the drawn balun is unchanged. The comparator rows and the threshold rows passed together in one `signoff run` of a scratch configuration that holds only them, and the comp bench meets its rows at the six crossings (decision at most 1676 ps at ss_1v71_0c, offset +0.10 to +0.30 mV). The chain bench was not run at the other corners.

@@ -20,22 +20,24 @@ Not run: chain, the whole circuit with calibration and PRBS-7, at up to 180 s a 
 
 | Row | Unit | Limit | ss_1v71_0c | ff_1v71_100c | sf | fs | ss_rc_low | ff_rc_high | Worst |
 |---|---|---|---|---|---|---|---|---|---|
-| zt_100mhz | dBOhm | at least 60 | 65.93 | 67.22 | 66.93 | 67.16 | 65.26 | 68.27 | ss_rc_low |
-| bandwidth | MHz | at least 600 | 884.5 | 960.8 | 1098 | 1033 | 1158 | 1003 | ss_1v71_0c |
-| bandwidth_stretch | MHz | at least 800 (stretch) | 884.5 | 960.8 | 1098 | 1033 | 1158 | 1003 | ss_1v71_0c |
+| zt_100mhz | dBOhm | at least 60 | 65.8 | 67.07 | 66.8 | 67.03 | 65.13 | 68.14 | ss_rc_low |
+| bandwidth | MHz | at least 600 | 864.1 | 953.8 | 1087 | 1019 | 1143 | 993.5 | ss_1v71_0c |
+| bandwidth_stretch | MHz | at least 800 (stretch) | 864.1 | 953.8 | 1087 | 1019 | 1143 | 993.5 | ss_1v71_0c |
 | balun_balance |  | at least 0.8, at most 1.25 | 0.9671 | 1.084 | 1.02 | 1.04 | 1.014 | 1.052 | ff_1v71_100c |
-| noise | pA/rtHz | at most 15 | 8.027 | 9.39 | 8.044 | 8.319 | 8.695 | 8.017 | ff_1v71_100c |
-| noise_stretch | pA/rtHz | at most 10 (stretch) | 8.027 | 9.39 | 8.044 | 8.319 | 8.695 | 8.017 | ff_1v71_100c |
+| noise | pA/rtHz | at most 15 | 8.034 | 9.397 | 8.05 | 8.326 | 8.703 | 8.023 | ff_1v71_100c |
+| noise_stretch | pA/rtHz | at most 10 (stretch) | 8.034 | 9.397 | 8.05 | 8.326 | 8.703 | 8.023 | ff_1v71_100c |
 | stability | deg | at least 45 | 78.01 | 71.99 | 59.69 | 71.3 | 67.14 | 63.96 | sf |
 | trim_span | mV | at least 100 | 119.9 | 107.3 | 125.8 | 120.8 | 130.3 | 112.9 | ff_1v71_100c |
 | half_step | LSB | at least 0.45, at most 0.55 | 0.487 | 0.4827 | 0.4854 | 0.4854 | 0.489 | 0.481 | ff_rc_high |
-| comparator_offset_nominal | mV | at least -2.5, at most 2.5 | 2.098 | -0.102 | -0.102 | 0.098 | -0.302 | -0.102 | ss_1v71_0c |
-| offset_after_cal_nominal | mV | at least -12, at most 12 | 3.033 | 0.3915 | 5.966 | -3.045 | -1.179 | 6.463 | ff_rc_high |
-| cal_time_nominal | ns | at most 1000 | 545.3 | 545.3 | 545.3 | 545.3 | 545.3 | 545.2 | ss_rc_low |
-| offset_before_cal_nominal | mV | quoted | 15.59 | 0.008928 | 11.32 | 9.489 | 12.53 | 5.92 |  |
-| final_code | code | at least 1, at most 30 | 14 | 16 | 15 | 14 | 14 | 16 | ss_1v71_0c |
+| comparator_offset_nominal | mV | at least -2.5, at most 2.5 | 0.3021 | 0.3017 | 0.3018 | 0.3017 | 0.102 | 0.3016 | ss_1v71_0c |
+| comparator_both_low | ps | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | ss_1v71_0c |
+| comparator_decision | ps | at most 2000 | 1676 | 1211 | 1256 | 1240 | 1485 | 1020 | ss_1v71_0c |
+| offset_after_cal_nominal | mV | at least -12, at most 12 | -4.572 | 0.386 | -2.502 | -3.048 | -1.181 | 0.3619 | ss_1v71_0c |
+| cal_time_nominal | ns | at most 1000 | 545.3 | 545.2 | 545.2 | 545.3 | 545.3 | 545.3 | ss_1v71_0c |
+| offset_before_cal_nominal | mV | quoted | 15.59 | 0.008479 | 11.32 | 9.488 | 12.53 | 5.92 |  |
+| final_code | code | at least 1, at most 30 | 13 | 16 | 14 | 14 | 14 | 15 | ss_1v71_0c |
 | iin_clamp | mV | at most 50 | 36.56 | 30.88 | 36.48 | 31.25 | 36.82 | 30.47 | ss_rc_low |
-| idle_current | uA | at most 60 | 50.79 | 51.04 | 50.93 | 50.87 | 50.88 | 50.93 | ff_1v71_100c |
+| idle_current | uA | at most 60 | 50.79 | 50.97 | 50.93 | 50.87 | 50.88 | 50.92 | ff_1v71_100c |
 
 ## Misses and failures
 

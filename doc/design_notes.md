@@ -265,3 +265,5 @@ Figures after, all without mismatch unless stated, schematic comparator with the
 The offset sigma is 1.14 mV over 30 samples at tt (`comp --corner tt --samples 30`). Noise is 8.16 and 8.79 pA/rtHz at tt and ss_hot, and the trim span 123.5 and 117.6 mV at tt and ss_cold, as before. The calibration residue without mismatch now lies within half an LSB at every corner. Over the 40 sampled calibration runs (`signoff sim signoff/aurtide.toml cal --corner tt,ss_hot,ss_cold,ff_cold -j 2`) the offset after calibration is at most 7.91 mV (tt, sample 3), against 8.24 mV before, with final codes from 9 to 21 and the offset before calibration at most 48.0 mV.
 
 The chain bench at tt (`signoff sim signoff/aurtide.toml chain --corner tt`) gives an eye of 217.4 mV, 0 bit errors and 3.62 mW. The powerdown rows hold at every corner (iin at most 37.3 mV above vdd, idle current at most 51.0 uA), and `signoff run signoff/core.toml` still gives SIGNOFF PASS, since the drawn balun is unchanged. The comparator rows and the threshold rows passed together in one `signoff run` of a scratch configuration that holds only them, and the comp bench meets its rows at the six crossings (decision at most 1676 ps at ss_1v71_0c, offset +0.10 to +0.30 mV). The chain bench was not run at the other corners.
+
+`make crossings` was run again with the new comparator (doc/crossings.md). Every row is met at the six crossings. The calibration residue without mismatch lies between -4.57 mV (ss_1v71_0c, code 13) and +0.39 mV, where it reached +6.46 mV (ff_rc_high) before. The bandwidth at the crossings fell by 7 to 20 MHz, with 864.1 MHz the lowest (ss_1v71_0c). The threshold bench is not part of the crossings.

@@ -20,7 +20,7 @@ Iph vdd_pd iin dc 50u ac 1
 
 .control
 op
-ac dec 40 1e6 1e10
+ac dec 40 1e3 1e10
 let zt = db(mag(v(outp)-v(outn)))
 meas ac zt_10m find zt at=1e7
 meas ac zt_at_100m find zt at=1e8
@@ -28,6 +28,7 @@ let path_ratio = mag(v(xafe.bn))/mag(v(xafe.bp))
 meas ac balance find path_ratio at=1e8
 let limit = zt_10m - 3
 meas ac bw_hz when zt=limit fall=1
+meas ac low_hz when zt=limit rise=1
 meas ac peak_db max zt
 let bw_mhz = bw_hz/1e6
 let peaking_db = peak_db - zt_10m
@@ -35,6 +36,8 @@ echo "zt_dbohm = $&zt_at_100m"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
 echo "balance = $&balance"
+let low_corner_khz = low_hz/1e3
+echo "low_corner_khz = $&low_corner_khz"
 
 * CURVE FOR THE DATASHEET
 wrdata zt_curve.txt zt

@@ -302,6 +302,12 @@ DAC_FIGURES = [
     ("Half-unit step", "half_step_lsb"),
 ]
 
+AC_FIGURES = [
+    ("Transimpedance at 10 MHz, dBOhm", "zt_10m"),
+    ("Peaking above the 10 MHz value, dB", "peaking_db"),
+    ("Lower -3 dB corner, kHz", "low_corner_khz"),
+]
+
 CHAIN_FIGURES = [
     ("Input (iin) level, V", "iin_v"),
     ("Output common mode, V", "out_cm_v"),
@@ -384,6 +390,7 @@ def build(run, config, template, pending):
         "pending": pending_table(read_pending(pending)),
         "dac": figure_table(bench_figures(run, "dac"), [(text, name) for text, name in DAC_FIGURES]),
         "levels": figure_table(bench_figures(run, "chain"), CHAIN_FIGURES),
+        "ac": figure_table(bench_figures(run, "ac"), AC_FIGURES),
         "dac_model": dac_table(model),
         "model": figure_table(model, MODEL_FIGURES),
         "model_checks": figure_table(model, MODEL_CHECKS),

@@ -74,7 +74,7 @@ def plot_transimpedance(records, output, source):
     for corner, path in records:
         frequency, values = read_columns(path, 1)
         axes.semilogx(frequency, values[:, 0], label=corner)
-    axes.set_xlim(1e6, 1e10)
+    axes.set_xlim(1e3, 1e10)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Zt (dBOhm)")
     axes.set_title(f"Differential transimpedance, 0.35 pF source ({source})", fontsize=9)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with the requirements and the plan alone, and each fault below was shown by a concrete case. The plan was then fixed. Later findings come from a second reading of the plan (13 and 14) and from measuring the first landed circuit (15 to 17). The last column names the run that covers each case. Runs are ``signoff sim signoff/aurtide.toml BENCH`` on the schematic unless stated, and their results are in the design notes.
+The plan was read by reviewers who had no part in it, with the requirements and the plan alone, and each fault below was shown by a concrete case. The plan was then fixed. Later findings come from a second reading of the plan (13 and 14), from measuring the first landed circuit (15 to 17), and from measuring the circuit with its core drawn and extracted (18 to 20). The last column names the run that covers each case. Runs are ``signoff sim signoff/aurtide.toml BENCH`` on the schematic unless stated, and their results are in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - Once aurtide_rgc is drawn, a SPICE patch of RD moves no figure.
      - Blocks a planted fault
      - rgc_load_short patches the layout script.
-     - Not built yet. aurtide_rgc is drawn now, so the fault will patch layout/core.tcl, and it comes with the model whose eye it must move (signoff/pending, fault_rgc_load_short).
+     - Fault rgc_load_short (tests/faults/rgc_load_short.patch) draws RD 6.7 um long in place of 26.7 um, and its build remakes the GDS. In ``signoff run signoff/aurtide.toml --only faults -j 2`` the fitted transimpedance fell to 40 to 103 Ohm and model_eye failed at every corner (3.95 mV at tt), so the fault was caught (design notes, planted fault rgc_load_short).
    * - 13
      - A replica loop setting vbg from the difference of I_CG and I_CS reverses its sign at x = gm_cs RD = 1.
      - Blocks start-up or stability
@@ -95,5 +95,20 @@ The plan was read by reviewers who had no part in it, with the requirements and 
    * - 17
      - The comparator decides wrongly near threshold at ss_hot, ending calibration at +6.6 mV.
      - Costs margin
-     - The clock kick on the buffer outputs was turned differential by the unbalanced balun. With the balun balanced, every decision at ss_hot is right, but a kick of -6 to -8 mV of one sign remains and puts the whole circuit's threshold near +3 mV at tt. Still open, listed in signoff/pending.
-     - comp prints the offset without mismatch at every corner, project row comparator_offset_nominal (within 2.5 mV). cal without mismatch on the extracted core ends within 6.6 mV at every corner, and offset_after_cal within 12 mV over 10 samples a corner.
+     - The clock kick on the buffer outputs was turned differential by the unbalanced balun. With the balun balanced, every decision at ss_hot is right. The kick of one sign that remained is finding 19.
+     - comp prints the offset without mismatch at every corner, project row comparator_offset_nominal (within 2.5 mV), now +0.10 to +0.50 mV on a ramp at the search's 50 MHz. cal without mismatch on the extracted core ends within 3.1 mV at every corner, and offset_after_cal within 12 mV over 10 samples a corner.
+   * - 18
+     - The comparator's output latch passes through its forbidden state. With 1 mV in and a 50 MHz clock, on and op fell together to about 0.7 V, set_n and reset_n were both low for 1.3 to 2.8 ns and q settled 2.5 to 4.9 ns after the edge, so at the comp bench's 200 MHz the precharge race decided near threshold.
+     - Bench and circuit measured different comparators
+     - Latch pfets W 8, L 0.15 hold the latch's common mode up while it parts, the input pair is W 16, L 2 at the same 32 um2, and the first output inverters have a pfet of W 0.42, which lowers their threshold. The offset ramp now runs at 50 MHz.
+     - comp prints ``both_low_ps`` and ``decision_1mv_ps`` at every corner, project rows comparator_both_low (0) and comparator_decision (at most 2000 ps): 0 ps and 1001 to 1707 ps. comparator_offset 1.14 mV sigma over 30 samples at tt (design notes, comparator latch).
+   * - 19
+     - The whole circuit's decision threshold sits at +5 to +7 mV, so calibration without mismatch ends at +5.3 (tt) and +6.6 mV (ss_hot), beyond half an LSB.
+     - Costs margin
+     - The tail's fall draws the input pair's charge from outp and outn, and the balun turns part of that common-mode kick differential, since bp drives bn and not the reverse. Longer loads did not cure it. A 9.5 kOhm resistor in series with each comparator input and 210 fF to vss supply the charge locally.
+     - threshold bench at every corner, project rows decision_threshold (within 1 mV) and decision_threshold_step (resolution at most 0.5 mV): +0.06 to +0.51 mV. The ramp is placed from an ac point rather than around 50 uA, because with half high the output moves only 0.07 to 0.1 mV/uA at DC. Calibration without mismatch ends at -3.09 to +0.63 mV, and offset_after_cal is at most 7.91 mV over 40 samples (design notes, decision threshold).
+   * - 20
+     - ``make sim`` stops on a fresh clone with no GDS for the drawn cells, since sim depended only on the RTL.
+     - Minor
+     - sim builds the GDS, the RTL and the model first, and writes the chain's eye and calibration trace to build/sim.
+     - ``make sim`` on a fresh clone with an empty HOME: 219.11 mV of eye, 0 bit errors, 3.617 mW (design notes, fresh clone).

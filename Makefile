@@ -94,15 +94,21 @@ check: rtl test gds model
 # Figures and curves come from the last whole signoff run, which is made again
 # when a source is newer than its report.
 RUN := build/signoff/aurtide
-RUN_INPUTS := $(filter-out tools/datasheet.py tools/plots.py,$(wildcard spice/*.spice benches/* benches/logic/* rtl/*.sv layout/*.tcl model/*.va flow/* tools/*.py)) $(CONFIGS) signoff/aurtide.limits.toml
+RUN_INPUTS := $(filter-out tools/datasheet.py tools/plots.py benches/prbs7.inc,$(wildcard spice/*.spice benches/*.sp benches/*.inc benches/logic/*.sv rtl/*.sv layout/*.tcl model/*.va flow/*.py flow/*.mk flow/*.sdc flow/*.tcl tools/*.py)) $(CONFIGS) signoff/aurtide.limits.toml
 
 $(RUN)/report.json: $(RUN_INPUTS)
 	$(MAKE) rtl gds model
 	$(SIGNOFF) run $(CONFIG)
 
-datasheet: $(RUN)/report.json layout
+CORE_RUN := build/signoff/core
+
+$(CORE_RUN)/report.json: layout/core.tcl $(wildcard spice/*.spice) benches/loop.sp signoff/core.toml signoff/core.limits.toml
+	$(MAKE) gds
+	$(SIGNOFF) run signoff/core.toml
+
+datasheet: $(RUN)/report.json $(CORE_RUN)/report.json layout
 	$(PYTHON) tools/plots.py all --run $(RUN) --output doc
-	$(PYTHON) tools/datasheet.py --run $(RUN) --output doc/datasheet.md
+	$(PYTHON) tools/datasheet.py --run $(RUN) --core-run $(CORE_RUN) --output doc/datasheet.md
 
 benches/prbs7.inc: tools/prbs.py
 	$(PYTHON) tools/prbs.py --patterns 2 --output $@

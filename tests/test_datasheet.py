@@ -25,15 +25,15 @@ def test_summary_takes_least_typical_and_greatest():
     assert datasheet.summary(transimpedance) == (63.9, 67.0, 68.5)
     assert datasheet.summary(list(reversed(transimpedance))) == (63.9, 67.0, 68.5)
     offsets = [value for value in values if value.row == "offset_after_cal"]
-    assert datasheet.summary(offsets) == (1.5, 3.0, 8.0)
+    assert datasheet.summary(offsets) == (1.5, 3.0, 8.25)
 
 
 def test_corner_text_names_samples_and_points():
     values = datasheet.read_values(CASES / "values.csv")
     clamp = [value for value in values if value.row == "iin_clamp"]
-    assert datasheet.corner_text(clamp) == "33.00 (vdd=1.71), 30.00 (vdd=1.89)"
+    assert datasheet.corner_text(clamp) == "33.10 (vdd=1.71), 30.20 (vdd=1.89)"
     offsets = [value for value in values if value.row == "offset_after_cal"]
-    assert datasheet.corner_text(offsets) == "1.500 to 8.000 (3 samples)"
+    assert datasheet.corner_text(offsets) == "1.500 to 8.250 (3 samples)"
 
 
 def test_bench_figures_keep_the_last_and_skip_measure_lines():
@@ -86,3 +86,24 @@ def test_linearity_keeps_the_sign_of_the_worst_step():
 def test_linearity_of_a_falling_code_fails():
     with pytest.raises(DataError):
         datasheet.dac_linearity([-1.0, -2.0, -4.0, -8.0, -16.0])
+
+
+def test_figure_table_looks_up_each_name_by_corner():
+    figures = {"tt": {"span_mv": 123.5}, "ss_cold": {"span_mv": 117.6}}
+    text = datasheet.figure_table(figures, [("Trim span, mV", "span_mv"), ("Absent", "lsb_mv")])
+    assert "| Trim span, mV | span_mv | 123.5 |  | 117.6 |  |" in text
+    assert "Absent" not in text
+
+
+def test_signoff_table_lists_each_fault_with_its_status():
+    report = datasheet.read_report(CASES / "report_pass")
+    text = datasheet.signoff_table([("signoff/x.toml", report)])
+    assert "| `signoff/x.toml` | faults | pass | 1 of 2 items passed |" in text
+    assert "|  | faults: early_fault | fail | not caught |" in text
+    assert "lock" not in text
+
+
+@pytest.mark.parametrize("folder", ["report_garbled", "report_missing"])
+def test_garbled_or_missing_report_fails(folder):
+    with pytest.raises(DataError):
+        datasheet.read_report(CASES / folder)

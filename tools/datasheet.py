@@ -163,8 +163,8 @@ def read_rows(config):
 
 # FORMATTING
 def number(value):
-    if value == 0:
-        return "0"
+    if float(value).is_integer() and abs(value) < 1e6:
+        return str(int(value))
     if not math.isfinite(value):
         return str(value)
     digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
@@ -260,7 +260,7 @@ def corner_table(rows, values, corners=CORNERS):
 def figure_table(figures, names, corners=CORNERS):
     """Named figures of a bench by corner, each with its description."""
     lines = []
-    for name, description in names:
+    for description, name in names:
         cells = []
         for corner in corners:
             value = figures.get(corner, {}).get(name)
@@ -271,6 +271,8 @@ def figure_table(figures, names, corners=CORNERS):
 
 
 def pending_table(items):
+    if not items:
+        return "Nothing is pending."
     return table(["Item", "Reason"], [[f"`{key}`", reason] for key, reason in items])
 
 
@@ -285,7 +287,7 @@ def fill(template, sections):
     return PLACEHOLDER.sub(replace, template)
 
 
-def run_name(run):
+def read_report(run):
     report = Path(run) / "report.json"
     try:
         data = json.loads(report.read_text())
@@ -293,7 +295,30 @@ def run_name(run):
         raise DataError(f"{report}: no such file") from None
     except json.JSONDecodeError as error:
         raise DataError(f"{report}: {error}") from None
-    return f"`signoff run signoff/aurtide.toml` (signoff {data.get('version', '?')}, SIGNOFF {data.get('verdict', '?')})"
+    if "verdict" not in data or "checks" not in data:
+        raise DataError(f"{report}: no verdict or checks")
+    return data
+
+
+def run_name(report, config):
+    return f"`signoff run {config}` (signoff {report.get('version', '?')}, SIGNOFF {report['verdict']})"
+
+
+def signoff_table(reports):
+    """Each check of each configuration's run, and each item of its fault and layout checks."""
+    lines = []
+    for config, report in reports:
+        for name, check in report["checks"].items():
+            status = check.get("status", "?")
+            if status == "n/a":
+                continue
+            items = check.get("items", [])
+            passed = sum(item.get("status") == "pass" for item in items)
+            lines.append([f"`{config}`", name, status, f"{passed} of {len(items)} items passed"])
+            if name in ("faults", "drc", "lvs"):
+                for item in items:
+                    lines.append(["", f"{name}: {item['name']}", item.get("status", "?"), item.get("text", "")])
+    return table(["Run", "Check", "Status", "Result"], lines)
 
 
 DAC_FIGURES = [
@@ -379,16 +404,20 @@ def dac_table(model):
                   "Worst INL, LSB", "Span low, mV", "LSB low, mV"], lines)
 
 
-def build(run, config, template, pending):
+def build(run, config, template, pending, core_run, core_config):
+    report = read_report(run)
+    core_report = read_report(core_run)
     rows, benches = read_rows(config)
     values = read_values(Path(run) / "spec" / "values.csv")
     model = bench_figures(run, "model", logs=("command.log",))
     sections = {
-        "run": run_name(run),
+        "run": run_name(report, config),
+        "core_run": run_name(core_report, core_config),
+        "signoff": signoff_table([(config, report), (core_config, core_report)]),
         "electrical": electrical_table(rows, benches, values),
         "corners": corner_table(rows, values),
         "pending": pending_table(read_pending(pending)),
-        "dac": figure_table(bench_figures(run, "dac"), [(text, name) for text, name in DAC_FIGURES]),
+        "dac": figure_table(bench_figures(run, "dac"), DAC_FIGURES),
         "levels": figure_table(bench_figures(run, "chain"), CHAIN_FIGURES),
         "ac": figure_table(bench_figures(run, "ac"), AC_FIGURES),
         "dac_model": dac_table(model),
@@ -404,10 +433,13 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/aurtide.toml")
     parser.add_argument("--template", default="tools/datasheet.md.in")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--core-run", default="build/signoff/core")
+    parser.add_argument("--core-config", default="signoff/core.toml")
     parser.add_argument("--output", default="doc/datasheet.md")
     options = parser.parse_args(argv)
     try:
-        text = build(options.run, options.config, options.template, options.pending)
+        text = build(options.run, options.config, options.template, options.pending,
+                     options.core_run, options.core_config)
     except DataError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

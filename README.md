@@ -20,35 +20,44 @@ Every block is a transistor-level subcircuit in spice/, one block a file, and sp
 
 ## Results
 
-From `signoff run signoff/aurtide.toml` in a timed CI run on a clean clone (SIGNOFF OPEN, 8 cores). The regulated cascode, its auxiliary amplifier and the balun are simulated from their extracted layout (capacitance only), and the buffer, DAC, comparator and bias from their schematics, so a row is "extracted" where the drawn cells carry its signal. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 100 C, res and cap high), ss_cold (1.71 V, 0 C, res and cap low) and ff_cold (1.89 V, 0 C, res and cap low).
+From `signoff run signoff/aurtide.toml` and `signoff run signoff/core.toml` in a timed CI run on a clean clone, 8 cores: SIGNOFF PASS for both, with nothing pending. The regulated cascode, its auxiliary amplifier and the balun are simulated from their extracted layout (capacitance only), and the buffer, DAC, comparator and bias from their schematics, so a row is "extracted" where the drawn cells carry its signal. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 100 C, res and cap high), ss_cold (1.71 V, 0 C, res and cap low) and ff_cold (1.89 V, 0 C, res and cap low). The datasheet (doc/datasheet.md, section "Electrical characteristics") holds every row at every corner, the model's parameters and the curves.
 
-| Row | Limit | Worst | Corner | Best | From | Status |
-|---|---|---|---|---|---|---|
-| Transimpedance at 100 MHz | at least 60 dBOhm | 63.93 dBOhm | ss_cold | 68.76 | extracted | met |
-| -3 dB bandwidth | at least 600 MHz | 822.9 MHz | ss_hot | 1305.7 | extracted | met, stretch 800 met |
-| Input-referred noise, 10 to 600 MHz | at most 15 pA/rtHz | 8.78 pA/rtHz | ss_hot | 8.15 | extracted | met, stretch 10 met |
-| Phase margin of the local loop | at least 45 deg | 62.1 deg | ff_cold | 81.3 | extracted | met |
-| PRBS-7 bit errors after calibration | 0 | 0 | every corner | 0 | extracted | met |
-| Eye at 1 Gb/s, 100 uA peak to peak | at least 60 mV | 153.2 mV | ss_cold | 263.5 | extracted | met |
-| Supply power | at most 20 mW | 3.62 mW | tt | | extracted | met |
-| Offset after calibration, 10 samples a corner | at most 12 mV | 8.24 mV | tt, sample 7 | 0.34 | extracted | met |
-| Offset before calibration, 10 samples a corner | quoted | 48.0 mV | | 1.2 | extracted | quoted |
-| Reset release to done | at most 1000 ns | 545.3 ns | ss_cold | 545.2 | extracted | met |
-| Trim span | at least 100 mV | 117.6 mV | ss_cold | 123.6 | extracted | met |
-| Comparator offset sigma, 30 samples | at most 2 mV | 1.62 mV | tt | | schematic | met |
+| Row | Limit | Worst | Corner | From | Status |
+|---|---|---|---|---|---|
+| Transimpedance at 100 MHz | at least 60 dBOhm | 63.80 dBOhm | ss_cold | extracted | met |
+| -3 dB bandwidth | at least 600 MHz | 813.5 MHz | ss_hot | extracted | met, stretch 800 met |
+| Input-referred noise, 10 to 600 MHz | at most 15 pA/rtHz | 9.19 pA/rtHz | ss_hot | extracted | met, stretch 10 met |
+| Phase margin of the local loop | at least 45 deg | 62.1 deg | ff_cold | extracted | met |
+| PRBS-7 bit errors after calibration | 0 | 0 | every corner | extracted | met |
+| Eye at 1 Gb/s, 100 uA peak to peak | at least 60 mV | 152.2 mV | ss_cold | extracted | met |
+| Supply power | at most 20 mW | 3.62 mW | tt | extracted | met |
+| Offset after calibration, 10 samples a corner | at most 12 mV | 7.91 mV | tt, sample 3 | extracted | met |
+| Offset before calibration, 10 samples a corner | quoted | 48.0 mV | ss_hot | extracted | quoted |
+| Reset release to done | at most 1000 ns | 545.3 ns | ss_cold | extracted | met |
+| Trim span | at least 100 mV | 117.6 mV | ss_cold | extracted | met |
+| Comparator offset sigma, 30 samples | at most 2 mV | 1.14 mV | tt | schematic | met |
+| Model bandwidth error | at most 10% | 0.97% | ff_cold | model against extracted | met |
+| Model PRBS-15 eye, noiseless | at least 60 mV | 154.3 mV | ss_cold | model | met |
+| Logic testbench and reset test failures | 0 | 0 of 8800 checks | | RTL, Icarus | met |
+| Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.108 ns (hold, fast) | | routed netlist | met |
+| Route violations | 0 | 0 | | routed netlist | met |
 
-The project adds rows of its own, also met at every corner: balun balance |v(bn)/v(bp)| at 100 MHz between 0.8 and 1.25 (0.970 to 1.056, extracted), iin at most 50 mV above vdd with en low and 100 uA of light at 1.71 and 1.89 V (worst 37.3 mV, ss_hot), supply current with en low at most 60 uA (51.0 uA, the 50 uA reference included), and the comparator's offset without mismatch within 2.5 mV (+2.10 mV at ss_cold, schematic).
+The project adds rows of its own, all met at every corner: balun balance |v(bn)/v(bp)| at 100 MHz between 0.8 and 1.25 (0.970 to 1.056), iin at most 50 mV above vdd with en low and 100 uA of light (37.3 mV, ss_hot at 1.71 V), supply current with en low at most 60 uA (51.0 uA, the 50 uA reference included), the comparator's offset without mismatch within 2.5 mV (+0.10 to +0.50 mV), the comparator's latch never with both outputs high (0 ps) and deciding 1 mV within 2000 ps (1707 ps, ss_cold), and the whole circuit's decision threshold within 1 mV of zero (+0.06 to +0.51 mV) at a resolution of 0.5 mV or better.
 
-The drawn core passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, LVS matched on the three cells, phase margin on the extracted core, and the planted fault balun_load_open caught. The model rows, the logic's bench and flow rows and two of the four planted faults are not built yet, and signoff/pending lists each of them with what else is open.
+The drawn core passes `signoff run signoff/core.toml`: zero DRC errors, LVS matched on the three cells, phase margin on the extracted core. The four planted faults are caught: dac_msb_weight by trim_span, rgc_load_short by model_eye, search_sense by logic_bench, and balun_load_open by the core's LVS.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Icarus Verilog, Yosys and the sky130A PDK under $PDK_ROOT. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, OpenVAF, Icarus Verilog, Yosys, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. Python needs NumPy, pytest and Matplotlib. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending).
 
 ```
-make sim        # whole circuit at tt: calibration, then PRBS-7, with its figures
+make sim        # whole circuit at tt: calibration, then PRBS-7, with its figures and plots in build/sim
+make check      # what CI runs: pytest, the builds, then signoff run on every configuration in signoff/
+make datasheet  # doc/datasheet.md and its plots, from a signoff run that is made again when a source is newer
 make layout     # the drawn core's GDS in build/layout, and doc/core_layout.png
-make check      # what CI runs: pytest, the core's GDS, then signoff run on every configuration in signoff/
+make model      # the Verilog-A model, compiled by OpenVAF to build/model
+make logic      # the search logic's self-checking testbench and reset test in Icarus
+make flow       # the search logic through the stock OpenROAD flow on sky130_fd_sc_hd
 make crossings  # each block's shortest bench at the crossings, outside CI, writes doc/crossings.md
 ```
 
@@ -60,3 +69,4 @@ make crossings  # each block's shortest bench at the crossings, outside CI, writ
 - doc/design_notes.md keeps each design failure with its cause and fix, the drawn core, and the records of the review runs.
 - doc/core_layout.png shows the drawn core. It is generated by `make layout` (layout/render.py).
 - doc/crossings.md is generated by `make crossings` and holds every row at the crossings of process, supply, temperature and passives.
+- doc/datasheet.md is generated by `make datasheet` (tools/datasheet.py, tools/datasheet.md.in and tools/plots.py), with its PNG plots in doc/.

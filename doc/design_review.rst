@@ -66,7 +66,7 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - CI time left out the faults and 2-core machines.
      - Minor
      - Run time caps on every bench.
-     - One timed CI run, in the design notes.
+     - Timed CI runs on 8 cores, in the design notes: 3 min 2 s before the model, logic and threshold benches, 10 min 35 s with them. No run on 2 cores has been timed.
    * - 12
      - Once aurtide_rgc is drawn, a SPICE patch of RD moves no figure.
      - Blocks a planted fault
@@ -111,4 +111,4 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - ``make sim`` stops on a fresh clone with no GDS for the drawn cells, since sim depended only on the RTL.
      - Minor
      - sim builds the GDS, the RTL and the model first, and writes the chain's eye and calibration trace to build/sim.
-     - ``make sim`` on a fresh clone with an empty HOME: 219.11 mV of eye, 0 bit errors, 3.617 mW (design notes, fresh clone).
+     - ``make sim`` on a fresh clone with an empty HOME: 217.41 mV of eye, 0 bit errors, 3.618 mW (design notes, fresh clone).

@@ -185,6 +185,8 @@ Saved nodes of the tt run above show the last decision, taken with the outputs a
 
 One timed run of `.ci/run` on a clean clone, with an empty HOME, on 8 cores took 3 min 2 s wall clock (19 min of CPU). pytest took 5 s, the GDS build a few seconds, `signoff run signoff/aurtide.toml` 130 s for its spec rows and 35 s for the dac_msb_weight fault, and `signoff run signoff/core.toml` under 15 s, fault included. Both verdicts were as expected: SIGNOFF OPEN for aurtide with only pending items failing, and SIGNOFF PASS for the core. The lock check is not applicable in a clone with nothing beside it. No run on 2 cores has been timed yet.
 
+With the model, the logic bench, the flow and the threshold bench added, one timed run of `.ci/run` on a clean clone, with an empty HOME, on 8 cores took 10 min 35 s wall clock (58 min of CPU). `signoff run signoff/aurtide.toml` took 458 s for its 28 spec rows and 147 s for its three faults, and `signoff run signoff/core.toml` under 20 s, fault included. Both ended in SIGNOFF PASS with nothing pending. `make datasheet` in the same clone ran `signoff run signoff/aurtide.toml` once more, because the rule that regenerates benches/prbs7.inc made that file newer than the report, and got the same figures and verdict. The datasheet's inputs now leave the generated stimulus out. No run on 2 cores has been timed.
+
 ## Crossings
 
 We ran each block's shortest bench once at six crossings with `make crossings`: ss at 1.71 V and 0 C, ff at 1.71 V and 100 C, sf and fs at 1.8 V and 27 C, ss with res and cap low, and ff with res and cap high (both at 1.8 V and 27 C). The benches are ac, noise, loop, dac, comp, cal and powerdown, without mismatch, with the drawn cells extracted. The whole grid took 50 s on 6 cores. The chain bench was not run, since the whole circuit takes up to 180 s a run. The table is doc/crossings.md, generated from the runs.
@@ -264,7 +266,7 @@ tests/faults/rgc_load_short.patch draws RD at 6.7 um in place of 26.7 um, a quar
 ## Fresh clone
 
 ### make sim stopped on a fresh clone
-On a fresh clone `make sim` stopped with "there is no file build/layout/aurtide_rgc.gds". The drawn cells are simulated from their extraction, and the sim target depended only on the RTL. It now builds the GDS and the RTL first, runs the chain bench at tt, and writes the eye and the calibration trace to build/sim (tools/plots.py). On a fresh clone with an empty HOME it printed 219.11 mV of eye, 0 bit errors and 3.617 mW, in 45 s.
+On a fresh clone `make sim` stopped with "there is no file build/layout/aurtide_rgc.gds". The drawn cells are simulated from their extraction, and the sim target depended only on the RTL. It now builds the GDS, the RTL and the model first, runs the chain bench at tt, and writes the eye and the calibration trace to build/sim (tools/plots.py). On a fresh clone with an empty HOME, with the comparator's kickback filter in place, it printed 217.41 mV of eye, 0 bit errors and 3.618 mW, in 53 s.
 
 ## Search logic
 

@@ -362,7 +362,7 @@ def test_stimulus_through_ngspice(tmp_path):
 
 
 def test_given_bits_from_a_given_boundary():
-    # Five lead bits, then a run of 40 bits whose worst one is weakened.
+    # Five lead-in bits, then a run of 40 bits whose worst one is weakened.
     bits = prbs.prbs(15, 45)
     levels = bit_levels_of(bits, AMPLITUDE)
     weak = 5 + bits[5:].index(1)
@@ -373,7 +373,7 @@ def test_given_bits_from_a_given_boundary():
     assert result.eye == pytest.approx(2 * AMPLITUDE - WEAKENING, rel=1e-9)
     assert result.bit_errors == 0
 
-    # A weak bit in the lead is not sampled.
+    # A weak bit in the lead-in is not sampled.
     levels[weak] += WEAKENING
     assert bits[:5] == [0] * 5
     levels[2] += 3 * AMPLITUDE

@@ -373,7 +373,7 @@ def test_given_bits_from_a_given_boundary():
     assert result.eye == pytest.approx(2 * AMPLITUDE - WEAKENING, rel=1e-9)
     assert result.bit_errors == 0
 
-    # A weak bit in the lead-in is not sampled.
+    # A weak bit ahead of the sampled bits does not count.
     levels[weak] += WEAKENING
     assert bits[:5] == [0] * 5
     levels[2] += 3 * AMPLITUDE

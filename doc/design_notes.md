@@ -185,7 +185,7 @@ Saved nodes of the tt run above show the last decision, taken with the outputs a
 
 One timed run of `.ci/run` on a clean clone, with an empty HOME, on 8 cores took 3 min 2 s wall clock (19 min of CPU). pytest took 5 s, the GDS build a few seconds, `signoff run signoff/aurtide.toml` 130 s for its spec rows and 35 s for the dac_msb_weight fault, and `signoff run signoff/core.toml` under 15 s, fault included. Both verdicts were as expected: SIGNOFF OPEN for aurtide with only pending items failing, and SIGNOFF PASS for the core. The lock check is not applicable in a clone with nothing beside it. No run on 2 cores has been timed yet.
 
-With the model, the logic bench, the flow and the threshold bench added, one timed run of `.ci/run` on a clean clone, with an empty HOME, on 8 cores took 10 min 35 s wall clock (58 min of CPU). `signoff run signoff/aurtide.toml` took 458 s for its 28 spec rows and 147 s for its three faults, and `signoff run signoff/core.toml` under 20 s, fault included. Both ended in SIGNOFF PASS with nothing pending. `make datasheet` in the same clone ran `signoff run signoff/aurtide.toml` once more, because the rule that regenerates benches/prbs7.inc made that file newer than the report, and got the same figures and verdict. The datasheet's inputs now leave the generated stimulus out. No run on 2 cores has been timed.
+With the model, the logic bench, the flow and the threshold bench added, one timed run of `.ci/run` on a clean clone, with an empty HOME, on 8 cores took 10 min 35 s wall clock (58 min of CPU). `signoff run signoff/aurtide.toml` took 458 s for its 28 spec rows and 147 s for its three faults, and `signoff run signoff/core.toml` under 20 s, fault included. Both ended in SIGNOFF PASS with nothing pending. `make datasheet` in the same clone ran `signoff run signoff/aurtide.toml` once more, because the rule that regenerates benches/prbs7.inc made that file newer than the report, and got the same figures and verdict. The datasheet's inputs now leave the generated stimulus out. A second run of `.ci/run` on a clean clone, after the datasheet landed, took 9 min 49 s on 8 cores, ended in SIGNOFF PASS for both configurations with nothing pending, and wrote the same values.csv, figure for figure. No run on 2 cores has been timed.
 
 ## Crossings
 

@@ -16,6 +16,7 @@ Vspan span 0 {vdd}
 
 .control
 save vdd iin outp outn clk rst_n done code4 code3 code2 code1 code0 cmp_clk xafe.vbg xafe.bp xafe.bn xafe.rgc_out
++ xafe.xbalun.stack xafe.xbalun.sfoot @m.xafe.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
 tran 50p $&t_stop 0 100p
 let vd = v(outp) - v(outn)
 let mid = v(vdd)[0]/2
@@ -53,6 +54,18 @@ meas tran bp avg v(xafe.bp) from=$&after_from to=$&after_to
 meas tran bn avg v(xafe.bn) from=$&after_from to=$&after_to
 meas tran rgc_out avg v(xafe.rgc_out) from=$&after_from to=$&after_to
 let vbg_v = vbg
+
+* VBG HEADROOM AND SETTLING
+* The replica's sink runs at the density and length of the ibias diode, so the
+* diode's saturation voltage stands for the sink's.
+let sink_vds = v(xafe.xbalun.stack) - v(xafe.xbalun.sfoot)
+meas tran sink_vds_avg avg sink_vds from=$&after_from to=$&after_to
+meas tran sink_vdsat avg @m.xafe.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat] from=$&after_from to=$&after_to
+let sink_margin_v = sink_vds_avg - sink_vdsat
+meas tran vbg_first find v(xafe.vbg) at=$&t_first_cmp
+meas tran vbg_done find v(xafe.vbg) at=$&t_done
+let vbg_first_mv = (vbg_first - vbg)*1e3
+let vbg_done_mv = (vbg_done - vbg)*1e3
 let bp_v = bp
 let bn_v = bn
 let mcg_vds_v = rgc_out - bp
@@ -69,6 +82,9 @@ echo "cal_time_ns = $&cal_time_ns"
 echo "cal_cycles = $&cal_cycles"
 echo "final_code = $&final_code"
 echo "vbg_v = $&vbg_v"
+echo "sink_margin_v = $&sink_margin_v"
+echo "vbg_first_mv = $&vbg_first_mv"
+echo "vbg_done_mv = $&vbg_done_mv"
 echo "bp_v = $&bp_v"
 echo "bn_v = $&bn_v"
 echo "mcg_vds_v = $&mcg_vds_v"

@@ -204,7 +204,7 @@ proc mim {name w l x y} {
 # INPUT STAGE
 load aurtide_rgc
 rect m1 -0.5 -0.5 20 0.4
-rect m2 -0.5 41.1 20 41.9
+rect m2 -0.5 41.1 32 41.9
 
 mos XMF nfet_01v8 20 0.15 4 3.0 3.685
 mos XM1 nfet_01v8_lvt 30 0.15 6 10.5 3.685
@@ -213,6 +213,7 @@ res XRS 5.73 27.6 3.5 24.245
 res XRD 5.73 26.7 11.5 23.795
 chain XRS 1 t
 chain XRD 1 t
+mos XMB pfet_01v8 80 0.5 8 25.0 24.0
 
 # vss
 via1 {*}[xy XMF.s]
@@ -249,54 +250,74 @@ via2 18.3 41.5
 wire m3 0.4 18.3 [y XMC.d] 18.3 41.5
 wire m2 0.4 {*}[xy XRD.a] [x XRD.a] 41.5
 
+# bleed
+set bleed_d [expr {[x XMB.d] - 0.9}]
+via2 $bleed_d [y XMB.d]
+via3 $bleed_d [y XMB.d]
+wire m4 0.6 $bleed_d [y XMB.d] $bleed_d 7.5 11.5 7.5
+via3 11.5 7.5
+via2 [x XMB.s] [y XMB.s]
+via1 {*}[xy XMB.ring] x
+wire m2 0.4 {*}[xy XMB.ring] [x XMB.ring] 41.5
+via2 [x XMB.s] 41.5
+wire m3 0.4 [x XMB.s] [y XMB.s] [x XMB.s] 41.5
+
 pin iin m2 14.5 [y XM1.s]
 pin out m3 11.5 7.0
 pin g m1 {*}[xy XM1.g]
+pin vbp m1 {*}[xy XMB.g]
 pin en m2 8.0 0
 pin vdd m2 10 41.5
 pin vss m1 10 -0.05
 
 # CASCODE AUXILIARY AMPLIFIER
 load aurtide_aux
-rect m1 -0.5 -0.5 27 0.4
-rect m2 -0.5 31.5 27 32.3
+rect m1 -0.5 -0.5 32 0.4
+rect m2 -0.5 31.5 32 32.3
 
 mos XM2 nfet_01v8 80 0.15 16 6.0 3.685
 mos XM3 nfet_01v8 80 0.15 16 6.0 10.255
-res XRB 2.85 11.26 6.0 22.475
-chain XRB 1 t
-mim XCC 12 12 19.5 11.5
+mos XMPL pfet_01v8 100 0.5 10 7.5 23.0
+mim XCC 12 12 24.5 11.5
 
 # vss
 via1 {*}[xy XM2.s]
 wire m1 0.26 {*}[xy XM2.s] [x XM2.s] 0
-wire m3 0.8 19.5 11.5 19.5 0
-via2 19.5 0
-via1 19.5 0
+wire m3 0.8 24.5 11.5 24.5 0
+via2 24.5 0
+via1 24.5 0
 
 # mid
 wire m2 0.4 {*}[xy XM2.d] [x XM2.d] [y XM3.s]
 
 # out
-wire m2 0.4 6.0 [y XM3.d] {*}[xy XRB.b]
 wire m2 0.4 {*}[xy XM3.d] 12.0 [y XM3.d]
 via2 11.8 [y XM3.d]
 via3 11.8 [y XM3.d]
-wire m4 0.6 11.8 [y XM3.d] 15.0 [y XM3.d]
+wire m4 0.6 11.8 [y XM3.d] 20.0 [y XM3.d]
+set load_d [expr {[x XMPL.d] - 0.9}]
+via2 $load_d [y XMPL.d]
+via2 $load_d [y XM3.d]
+wire m3 0.4 $load_d [y XMPL.d] $load_d [y XM3.d]
 
 # vdd
-wire m2 0.4 {*}[xy XRB.a] [x XRB.a] 31.9
+via2 [x XMPL.s] [y XMPL.s]
+via2 [x XMPL.s] 31.9
+wire m3 0.4 [x XMPL.s] [y XMPL.s] [x XMPL.s] 31.9
+via1 {*}[xy XMPL.ring] x
+wire m2 0.4 {*}[xy XMPL.ring] [x XMPL.ring] 31.9
 
 pin in m1 {*}[xy XM2.g]
 pin vbc m1 {*}[xy XM3.g]
-pin out m2 6.0 13.5
+pin vbp m1 {*}[xy XMPL.g]
+pin out m3 $load_d 16.0
 pin vdd m2 10 31.9
 pin vss m1 10 -0.05
 
 # BALUN
 load aurtide_balun
-rect m1 -1 -0.5 80 0.4
-rect m2 -1 30.3 78 30.9
+rect m1 -1 -0.5 118 0.4
+rect m2 -1 30.3 118 30.9
 
 # bias mirrors, the common-source bias feed and its hold switch
 mos XMND nfet_01v8 20 0.5 2 3.0 6.185
@@ -308,29 +329,35 @@ mos XMH nfet_01v8 1 0.15 1 19.5 1.685
 # loads, common-centroid: dummy, P, N, N, P, dummy
 res XRL 5.73 [segment 30.2 2] 41.5 11.195 6
 
-# vbg replica, its pull-up and its filter
+# vbg footer, pull-up and filter
 mos XMSFT nfet_01v8 10 0.15 2 64.0 3.685
 mos XMFH nfet_01v8 1 0.15 1 68.0 1.685
-res XRR 0.35 13 64.0 16.745
-chain XRR 1 b
-res XRF 0.35 [segment 20 2] 67.5 11.645 2
-chain XRF 2 b
-res XRDR 0.35 [segment 96 8] 73.6 20.355 8
-chain XRDR 8 t
+res XRF 0.35 [segment 100 10] 73.8 17.0 10
+chain XRF 10 b
 mos XMGU pfet_01v8 1 0.15 1 67.5 27.0
 
-# pfet row: the replica XMPR sits between the halves of XMCG, dummies at the row's ends
-mos XMCR pfet_01v8 5 0.25 1 17.8 26.0
+# vbg replica and the cascode bias, right of the filter
+mos XMSK nfet_01v8 80 2 8 96.0 8.0
+mos XMCK nfet_01v8 8 2 1 113.0 8.0
+mos XMPR pfet_01v8 30 0.25 6 92.0 22.0
+res XRDR 0.35 3.8 100.0 22.0
+chain XRDR 1 t
+mos XMCB pfet_01v8 2 2 1 108.0 22.0
+
+# cascode of XMCS
+mos XMCC pfet_01v8 40 0.15 8 60.5 25.5
+
+# pfet row: XMCG in two halves with its replica finger, dummies at the row's ends
+mos XMCR pfet_01v8 3.5 0.25 1 17.8 26.0
 mos XMCGR pfet_01v8 5 0.25 1 21.4 26.0
 mos XMCGA pfet_01v8 45 0.25 9 26.0 26.0 left
-mos XMPR pfet_01v8 2.3 0.25 1 32.0 26.0
 mos XMCGB pfet_01v8 45 0.25 9 38.0 26.0 right
 mos XMCS pfet_01v8 80 0.25 16 48.0 26.0
 
 # XCC is two caps, since the generator stops at 30 um a side
 mim XCC1 22.57 22.57 12.5 45.0
 mim XCC2 22.57 22.57 38.5 45.0
-mim XCF 22 22 65.5 45.0
+mim XCF 30 30 69.5 52.0
 
 # vss
 foreach device {XMND XMNM XMSFT} {
@@ -346,9 +373,8 @@ foreach k {0 2 4 5} {
 foreach k {0 5} {
     via1 [expr {[x XRL.$k.b] + 1.5}] [y XRL.$k.b]
 }
-wire m3 0.8 78.0 45.0 79.0 45.0 79.0 0
-via2 79.0 0
-via1 79.0 0
+wire m3 0.8 86.0 52.0 87.0 52.0 87.0 30.6
+via2 87.0 30.6
 
 # load links
 foreach k {1 4} {
@@ -366,10 +392,33 @@ via2 {*}[xy XRL.1.t]
 wire m3 0.4 27.0 [y XMCGA.d] 27.0 21.0 [x XRL.1.t] 21.0 {*}[xy XRL.1.t]
 
 # bn
-via2 [x XRL.3.t] [y XMCS.d]
 via1 {*}[xy XRL.3.t]
 via2 {*}[xy XRL.3.t]
-wire m3 0.4 [x XRL.3.t] [y XMCS.d] {*}[xy XRL.3.t]
+wire m3 0.4 [x XRL.3.t] 23.0 {*}[xy XRL.3.t]
+via3 [x XRL.3.t] 23.0
+set bn_x [expr {[x XMCC.d] + 0.3}]
+via2 $bn_x [y XMCC.d]
+via3 $bn_x [y XMCC.d]
+wire m4 0.4 $bn_x [y XMCC.d] $bn_x 23.0 [x XRL.3.t] 23.0
+
+# cas
+wire m2 0.4 {*}[xy XMCS.d] 55.5 [y XMCS.d] 55.5 [y XMCC.s] {*}[xy XMCC.s]
+
+# vcas
+set vcas_y [expr {[y XMCC.g] + 2.8}]
+via1 [x XMCC.g] $vcas_y x
+via2 [x XMCC.g] $vcas_y
+wire m3 0.4 [x XMCC.g] $vcas_y [x XMCC.g] 33.0
+via3 [x XMCC.g] 33.0
+set vcas_x [expr {[x XMCB.d] - 0.9}]
+wire m4 0.4 [x XMCC.g] 33.0 $vcas_x 33.0
+via3 $vcas_x 33.0
+via2 $vcas_x [y XMCB.d]
+wire m3 0.4 $vcas_x 33.0 $vcas_x [y XMCB.d]
+wire m2 0.4 [x XMCB.g] [y XMCB.d] {*}[xy XMCB.d]
+via1 [x XMCB.g] [y XMCB.d] x
+wire m3 0.4 $vcas_x [y XMCB.d] $vcas_x 12.5 [expr {[x XMCK.d] - 0.9}] 12.5 [expr {[x XMCK.d] - 0.9}] [y XMCK.d]
+via2 [expr {[x XMCK.d] - 0.9}] [y XMCK.d]
 
 # in
 wire m2 0.4 [x XMCGR.s] [y XMCGR.s] {*}[xy XMCGB.s]
@@ -431,35 +480,44 @@ via2 [x XMCS.g] 28.5
 wire m3 0.4 [x XMCS.g] 28.5 [x XMCS.g] 34.5
 wire m3 0.8 24.0 45.0 28.0 45.0
 
-# rep
-via2 31.9 [y XMPR.s]
-via1 31.9 [y XMPR.ring] x
-via2 31.9 [y XMPR.ring]
-via3 31.9 30.8
-via3 [x XRDR.a] 30.8
-via2 {*}[xy XRDR.a]
-wire m3 0.4 31.9 [y XMPR.s] 31.9 30.8
-wire m4 0.4 31.9 30.8 [x XRDR.a] 30.8
-wire m3 0.4 [x XRDR.a] 30.8 {*}[xy XRDR.a]
-
 # stack
+wire m2 0.4 {*}[xy XRF.a] [x XRF.a] [y XMFH.d] 69.0 [y XMFH.d]
+wire m2 0.4 {*}[xy XRF.a] [x XRF.a] 29.0
+wire m2 0.26 [x XRF.a] [y XMGU.d] {*}[xy XMGU.d]
+via2 [x XRF.a] 29.0
+via3 [x XRF.a] 29.0
+set stack_x [expr {[x XMPR.d] - 0.2}]
+wire m4 0.4 [x XRF.a] 29.0 $stack_x 29.0
+via3 $stack_x 29.0
+wire m3 0.4 $stack_x 29.0 $stack_x [y XMSK.d]
+via2 $stack_x [y XMPR.d]
+via2 $stack_x [y XMSK.d]
 wire m2 0.4 [x XMPR.g] [y XMPR.d] {*}[xy XMPR.d]
 via1 [x XMPR.g] [y XMPR.d] x
-via2 33.09 [y XMPR.d]
-via3 33.09 31.6
-via3 [x XRR.b] 31.6
-via2 {*}[xy XRR.b]
-via2 {*}[xy XRF.a]
-wire m3 0.4 33.09 [y XMPR.d] 33.09 31.6
-wire m4 0.4 33.09 31.6 [x XRR.b] 31.6
-wire m3 0.4 [x XRR.b] 31.6 {*}[xy XRR.b] 66.0 [y XRR.b] 66.0 [y XRF.a] {*}[xy XRF.a]
-via2 67.3 [y XMGU.d]
-wire m3 0.4 66.0 [y XRR.b] 67.3 [y XRR.b] 67.3 [y XMGU.d]
-wire m2 0.4 {*}[xy XRF.a] [x XRF.a] [y XMFH.d]
-wire m2 0.26 [x XRF.a] [y XMFH.d] 67.75 [y XMFH.d]
+
+# rep
+wire m2 0.4 {*}[xy XMPR.s] [x XRDR.b] [y XMPR.s] {*}[xy XRDR.b]
+via1 {*}[xy XMPR.ring] x
+wire m2 0.4 {*}[xy XMPR.ring] 97.5 [y XMPR.ring] 97.5 [y XMPR.s]
 
 # sfoot
-wire m2 0.4 {*}[xy XRR.a] [x XRR.a] [y XMSFT.d]
+via2 {*}[xy XMSFT.d]
+via3 {*}[xy XMSFT.d]
+wire m4 0.4 {*}[xy XMSFT.d] 90.0 [y XMSFT.d] 90.0 [y XMSK.s]
+via3 90.0 [y XMSK.s]
+via2 90.0 [y XMSK.s]
+wire m2 0.4 {*}[xy XMSK.s] [x XMCK.s] [y XMCK.s]
+
+# vbn
+foreach device {XMSK XMCK} {
+    via1 [x $device.g] 10.5 x
+}
+wire m2 0.4 [x XMSK.g] 10.5 [x XMCK.g] 10.5
+
+# vss under the replica
+foreach device {XMSK XMCK} {
+    wire m1 0.26 {*}[xy $device.ring] [x $device.ring] 0
+}
 
 # vdd
 foreach device {XMCR XMCS} x {17.6 47.0} {
@@ -469,7 +527,14 @@ foreach device {XMCR XMCS} x {17.6 47.0} {
     via2 $x 30.6
     wire m3 0.4 $x [y $device.s] $x 30.6
 }
-wire m2 0.4 {*}[xy XRDR.b] [x XRDR.b] 30.6
+wire m2 0.4 {*}[xy XRDR.a] [x XRDR.a] 30.6
+foreach device {XMCB XMCC} {
+    via1 {*}[xy $device.ring] x
+    wire m2 0.4 {*}[xy $device.ring] [x $device.ring] 30.6
+}
+via2 [x XMCB.s] [y XMCB.s]
+via2 [x XMCB.s] 30.6
+wire m3 0.4 [x XMCB.s] [y XMCB.s] [x XMCB.s] 30.6
 via2 68.5 [y XMGU.s]
 via2 68.5 30.6
 wire m3 0.4 68.5 [y XMGU.s] 68.5 30.6
@@ -477,12 +542,12 @@ via1 68.0 [y XMGU.ring] x
 wire m2 0.4 68.0 [y XMGU.ring] 68.0 30.6
 
 # en
-via1 [x XMGU.g] 26.4 x
-via2 [x XMSFT.g] 26.4
+via1 [x XMGU.g] 27.6 x
+via2 [x XMSFT.g] 27.6
 via1 [x XMSFT.g] 1.2
 via2 [x XMSFT.g] 1.2
-wire m2 0.4 [x XMGU.g] 26.4 [x XMSFT.g] 26.4
-wire m3 0.4 [x XMSFT.g] 26.4 [x XMSFT.g] 1.2
+wire m2 0.4 [x XMGU.g] 27.6 [x XMSFT.g] 27.6
+wire m3 0.4 [x XMSFT.g] 27.6 [x XMSFT.g] 1.2
 
 # hold, along the bottom edge
 foreach device {XMH XMFH} {
@@ -493,20 +558,21 @@ wire m2 0.4 [x XMH.g] -1.2 [x XMFH.g] -1.2
 
 pin in m2 25.0 [y XMCGA.s]
 pin bp m2 36.5 [y XMCGB.d]
-pin bn m2 50.0 [y XMCS.d]
+pin bn m3 [x XRL.3.t] 21.5
 pin vbg m2 40.0 21.7
-pin en m2 63.0 26.4
+pin en m2 63.0 27.6
 pin hold m2 40.0 -1.2
 pin vdd m2 5.0 30.6
 pin vss m1 5.0 -0.05
+pin vbn m2 100.0 10.5
 
 # FLOORPLAN
 load aurtide_core
 box values 0 0 0 0
 getcell aurtide_rgc
-box values 25 0 25 0
+box values 36 0 36 0
 getcell aurtide_aux
-box values 55 0 55 0
+box values 72 0 72 0
 getcell aurtide_balun
 
 # OUTPUT

@@ -1,4 +1,4 @@
-.subckt aurtide_balun in bp bn vbg en hold vdd vss
+.subckt aurtide_balun in bp bn vbg vbn en hold vdd vss
 
 * COMMON GATE
 XMCG bp vbg in in sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=18 ad=13.05 as=14.5 pd=102.6 ps=116  ; gm 2.2 mS at 175 uA; L of XMCS so that the two gm track over corners; own well at its source
@@ -7,15 +7,20 @@ XMCG bp vbg in in sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=18 ad=13.05 as=14.5 pd=
 * The gate is capacitively coupled, so that the device can run at the
 * common-gate device's gm/ID. Its bias copies the common-gate current
 * through a one-finger replica of XMCG and two mirrors, with no loop.
-XMCS bn csg vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.1 pd=91 ps=103  ; gm 2.1 mS; sixteen fingers of XMCR against eighteen of XMCG, since XMCGR runs at a lower VSD
+XMCS cas csg vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.1 pd=91 ps=103  ; gm 2.1 mS; sixteen fingers of XMCR against eighteen of XMCG, since XMCGR runs at a lower VSD
+XMCC bn vcas cas vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=45.5 ps=56.9  ; cascode, holds XMCS's VSD when vdd moves; short and at 4 uA/um for a pole near 3 GHz
 XCC in csg sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; 2 pF against 0.1 pF of gate, so the coupling loses 5%
 XRB csr csg vss sky130_fd_pr__res_high_po w=0.35 l=110  ; 100 kOhm bias feed, 0.8 MHz corner with XCC
+
+* CASCODE BIAS
+XMCB vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; VSG near 1.3 V at 10 uA, leaves XMCS 0.4 V or more of VSD
+XMCK vcas vbn sfoot vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; 10 uA from the ibias diode
 
 * COMMON-SOURCE BIAS
 XMCGR mir vbg in in sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; one finger of XMCG
 XMND mir mir vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8  ; low VGS keeps XMCGR saturated; L 0.5 for mirror accuracy
 XMNM csr mir vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8  ; copies the replica current 1:1
-XMCR csr csr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; one finger of XMCS
+XMCR csr csr vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58  ; 3.5 um against XMCS's 5 um fingers, since XMCS runs at a lower VSD under its cascode
 
 * BIAS HOLD
 * While hold is high (reset and search) XMH ties csg to its replica, so XCC
@@ -28,15 +33,15 @@ XRLP bp vss vss sky130_fd_pr__res_high_po w=5.73 l=30.2  ; 1.9 kOhm, bp at 0.44 
 XRLN bn vss vss sky130_fd_pr__res_high_po w=5.73 l=30.2  ; same as XRLP
 
 * VBG REPLICA
-XRDR vdd rep vss sky130_fd_pr__res_high_po w=0.35 l=96  ; replica of the RD drop at 8 uA
-XMPR stack stack rep rep sky130_fd_pr__pfet_01v8 w=2.3 l=0.25 nf=1 ad=0.67 as=0.67 pd=5.18 ps=5.18  ; replica of the common-gate VSG
-XRR stack sfoot vss sky130_fd_pr__res_high_po w=0.35 l=13  ; replica branch drop, vbg near 0.1 V and I_CG 175 uA at tt
-XMSFT sfoot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.6 ps=23.2  ; footer of the vbg replica
+XRDR vdd rep vss sky130_fd_pr__res_high_po w=0.35 l=3.8  ; replica of the RD drop at 100 uA, same material as RD
+XMPR stack stack rep rep sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=34.1 ps=45.5  ; replica of the common-gate VSG, fingers of XMCG
+XMSK stack vbn sfoot vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=85.5 ps=107  ; 100 uA sink, 1.25 uA/um as the ibias diode; L 2 so that stack follows vdd
+XMSFT sfoot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.6 ps=23.2  ; footer of the replica and cascode bias, 7 mV at 110 uA
 
 * VBG FILTER
-XRF stack vbg vss sky130_fd_pr__res_high_po w=0.35 l=20  ; vbg filter resistor, 10 MHz pole with XCF
-XCF vbg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF vbg filter capacitor
-XMFH stack hold vbg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; bypasses XRF while hold is high, so vbg settles from en in 50 ns
+XRF stack vbg vss sky130_fd_pr__res_high_po w=0.35 l=100  ; 91 kOhm, 1 MHz pole with XCF
+XCF vbg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF to vdd, holds vbg a fixed VSG below vdd above the pole
+XMFH stack hold vbg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; bypasses XRF while hold is high, so vbg settles from en in 20 ns
 XMGU stack en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbg to vdd with en low, so XMCG, XMCGR and the mirrors are off; on stack, so that its leakage does not cross XRF
 
 * DUMMIES

@@ -1,8 +1,8 @@
-.subckt aurtide_bias ibias en vbc vbf vbd vdd vss
+.subckt aurtide_bias ibias en vbc vbf vbd vbp vdd vss
 
 * REFERENCE
-XMN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; ibias diode, L 1 for mirror accuracy
-XMN1 vbf ibias nfoot vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copies 50 uA into the follower reference
+XMN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1  ; ibias diode at 1.25 uA/um, so that the balun's replica sink copies it saturated at 0.15 V; L 2 for output resistance
+XMN1 vbf ibias nfoot vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1  ; copies 50 uA into the follower reference
 
 * FOLLOWER BIAS
 XMPF vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; follower source reference, 1:10 to MSP in W/L
@@ -12,6 +12,16 @@ XMPF vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=
 * turns off the buffer sources and the cascode bias behind it.
 XMNS nfoot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.6 ps=23.2  ; footer, 3 mV at 50 uA so the copy errs by 1%
 XMFU vbf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbf to vdd with en low
+
+* SUPPLY-REFERRED SOURCE BIAS
+* vbp sits a fixed VSG below vdd, so that the sources it biases carry the same
+* current whatever vdd does.
+* Its copies carry 18 times the reference current, so the reference's noise
+* is filtered by XRVP against their own gate capacitance, which is mostly to vdd.
+XMN2 vbpd ibias nfoot vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1  ; copies 50 uA into the source reference
+XMPB vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.4 ps=42.8  ; reference diode at 2.5 uA/um, so that its copies saturate near 0.17 V
+XRVP vbpd vbp vss sky130_fd_pr__res_high_po w=0.35 l=44  ; 40 kOhm, 5 MHz pole with the 0.8 pF of the copies' gates
+XMBU vbpd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbp to vdd with en low
 
 * CASCODE BIAS
 XMPC vbc vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; cascode bias current, 46 uA

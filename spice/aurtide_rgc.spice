@@ -1,11 +1,16 @@
-.subckt aurtide_rgc iin out g en vdd vss
+.subckt aurtide_rgc iin out g en vbp vdd vss
 
 * INPUT DEVICE
 XM1 out g iin vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=3.63 as=5.08 pd=33.5 ps=40.2  ; lvt for 0.35 V of VDS at iin 0.71 V; W for gm 4.4 mS at 260 uA
 
 * LOADS
-XRD vdd out vss sky130_fd_pr__res_high_po w=5.73 l=26.7  ; 1.6 kOhm, rgc_out at 1.06 V with M1 and the balun; widest drawn width for matching
+XRD vdd out vss sky130_fd_pr__res_high_po w=5.73 l=26.7  ; 1.6 kOhm, rgc_out at 1.37 V with M1, the balun and the bleed; widest drawn width for matching
 XRS iin foot vss sky130_fd_pr__res_high_po w=5.73 l=27.6  ; 1.6 kOhm, sinks M1 plus 160 uA of input at iin 0.71 V; widest drawn width for matching
+
+* BLEED
+* Supplies 160 uA of M1's current from a supply-referred source, so that RD's
+* drop leaves room under the common-gate device for vbg's sink.
+XMB out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=85.5 ps=107  ; 8 copies of the vbp diode, 0.4 V of VSD at ss_hot against 0.17 V of saturation
 
 * ENABLE
 XMF foot en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23 ps=34.8  ; footer, 13 mV drop at 420 uA

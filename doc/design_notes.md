@@ -382,3 +382,45 @@ The offset sigma is 1.14 mV over 30 samples at tt (`comp --corner tt --samples 3
 The chain bench at tt (`signoff sim signoff/aurtide.toml chain --corner tt`) gives an eye of 217.4 mV, 0 bit errors and 3.62 mW. The powerdown rows hold at every corner (iin at most 37.3 mV above vdd, idle current at most 51.0 uA), and `signoff run signoff/core.toml` still gives SIGNOFF PASS, since the drawn balun is unchanged. The comparator rows and the threshold rows passed together in one `signoff run` of a scratch configuration that holds only them, and the comp bench meets its rows at the six crossings (decision at most 1676 ps at ss_1v71_0c, offset +0.10 to +0.30 mV). The chain bench was not run at the other corners.
 
 `make crossings` was run again with the new comparator (doc/crossings.md). Every row is met at the six crossings. The calibration residue without mismatch lies between -4.57 mV (ss_1v71_0c, code 13) and +0.39 mV, where it reached +6.46 mV (ff_rc_high) before. The bandwidth at the crossings fell by 7 to 20 MHz, with 864.1 MHz the lowest (ss_1v71_0c). The threshold bench is not part of the crossings.
+
+## Supply rejection
+
+The psrr bench puts 1 V of ac on vdd with the photodiode cathode on its own clean source, holds 50 uA, sets the half unit as in data mode and prints the differential output in dB per volt at the reset code and at code 01000, keeping the worse. The released circuit gave +4.4 dB at 100 MHz at tt and +5.9 dB at ss_hot on the extracted core. At 100 MHz and tt bn moved 2.7 V per volt, bp 0.75, rgc_out 0.23, iin 0.14 and vbg 0.04.
+
+The fix refers every bias of the signal path to vdd:
+
+- vbg comes from a replica of RD's drop and the common-gate VSG (XRDR, XMPR) hung from vdd and carried by a sink (XMSK) copied from the ibias diode, and is filtered to vdd by 91 kOhm and 1.8 pF, so both balun devices keep their VSG.
+- A bleed (XMB) supplies 130 to 170 uA of M1's current from a supply-referred source, so RD's drop leaves 0.29 to 0.47 V for vbg and 0.16 to 0.35 V of margin for the sink over the CI corners.
+- M2's load is a pfet source from vbp in place of RB, so M2's current, and with it iin, no longer follows vdd.
+- A cascode (XMCC) holds the common-source device's VSD.
+- vbp is a pfet diode fed from ibias and filtered by 40 kOhm against the gate capacitance of its copies.
+
+### Attempts
+
+Runs are `signoff sim signoff/aurtide.toml psrr` and schematic runs of the same deck, each at one corner. Figures are at 1, 10 and 100 MHz.
+
+| Attempt | Change | Worst figures | Where |
+|---|---|---|---|
+| 1 | Replica with a W 8, L 1 sink, bleed of 80 uA, pfet load for M2, vbg filter on vdd | -7.9, +0.3, -10.3 dB (ss_hot) | schematic |
+| 2 | Mirrors and sink at 1.25 uA/um and L 2, bleed of 160 uA, filter pole moved from 9 to 1 MHz | -14.6, -11.0, -19.5 dB (ss_hot) | schematic |
+| 3 | Cascode on the common-source device, XMCR narrowed for balance | -12.1, -19.2, -20.4 dB | schematic |
+| 3 | the same, drawn | -10.7, -19.4, -11.4 dB (ss_hot) | extracted core |
+
+In attempt 1 the sink's VDS of 0.2 V at ss_hot sat below its 0.27 to 0.33 V of saturation, so vbg followed vdd only 0.52 to 0.68 at 1 MHz. With an ideal sink the same schematic reached -17.8 dB at 1 MHz, which showed the remaining error in the common-source path: XMCS's output conductance and csg following rgc_out at 0.97. The cascode removed the first of these. A sink of W 160, L 4 left the replica node at 0.925 V per volt as L 2 did, so the sink's length is not what limits it, and the smaller device was kept.
+
+The extracted core loses 4 to 9 dB at 100 MHz against the schematic. At tt bn follows vdd 0.24 V/V there against 0.16 on the schematic. A 1.8 pF cap from vbp to vdd (a 4 MHz filter) lowered the noise as well as the resistor alone does, but cost another 1 to 3.5 dB at 100 MHz on the extracted core, so it was left out. The three rows stay on the pending list with their best figures.
+
+| Corner | 1 MHz | 10 MHz | 100 MHz | 1 GHz |
+|---|---|---|---|---|
+| tt | -14.3 | -23.6 | -15.1 | +4.5 |
+| ss_hot | -10.7 | -19.4 | -11.4 | +4.9 |
+| ss_cold | -13.5 | -19.4 | -15.2 | +1.9 |
+| ff_cold | -17.0 | -25.3 | -18.3 | +2.3 |
+
+### What moved
+
+On the extracted core at the four CI corners: transimpedance 63.52 dBOhm at worst (ss_cold, 63.80 before), bandwidth 855.7 MHz (ss_hot, 813.5 before), balance 0.855 to 1.128, phase margin 51.4 deg at worst (ss_hot, the current-source load raises the loop's low-frequency gain and leaves the unity-gain frequency near gm2/CC). The noise average rose from 9.19 to 11.34 pA/rtHz (ss_hot), mostly the bleed's channel noise (1.8 pA/rtHz a finger, eight fingers), so the 10 pA/rtHz stretch row is missed. Before vbp was filtered the reference's noise, copied 18 times, gave 13.65 pA/rtHz. The cal bench without mismatch settles vbg to within 0.5 mV of its final value by the first decision and ends at 1.7 to 5.0 mV.
+
+### Fault vbg_filter_to_vss
+
+The patch returns XCF's bottom plate to vss in layout/core.tcl. At tt it moves the 10 MHz figure from -23.6 to +3.9 dB and the 100 MHz figure to +3.5 dB. Since psrr_100mhz already misses at every corner, the fault entry names psrr_10mhz, which passes at tt and ff_cold.

@@ -1,4 +1,4 @@
-// aurtide_tia: differential transimpedance with a pole pair, input noise and the trim code
+// aurtide_tia: differential transimpedance with a pole pair, a low-frequency shelf, input noise and the trim code
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -8,11 +8,14 @@ module aurtide_tia(iin, outp, outn, code4, code3, code2, code1, code0, half, spa
   input code4, code3, code2, code1, code0, half, span, vdd, vss;
   electrical iin, outp, outn, code4, code3, code2, code1, code0, half, span, vdd, vss;
   electrical y, w;  // pole pair states
+  electrical u;     // baseline state of the low-frequency shelf
 
   // SIGNAL PATH
-  parameter real zt_ohm = 2200 from (0:inf);       // differential transimpedance at 10 MHz
+  parameter real zt_ohm = 2200 from (0:inf);       // in-band differential transimpedance, above the shelf
   parameter real f0_mhz = 1500 from (0:inf);       // natural frequency of the pole pair
   parameter real q = 0.6 from (0:inf);             // quality factor of the pair, real poles at 0.5 or less
+  parameter real fz_khz = 26 from (0:inf);         // zero of the low-frequency shelf
+  parameter real fp_khz = 600 from (0:inf);        // pole of the shelf, zt below it falls to zt fz/fp
   parameter real in_pa = 8 from [0:inf);           // input-referred white noise current, pA/rtHz
   parameter real vin_v = 0.62 from (0:inf);        // input level
   parameter real ihold_ua = 170 from [0:inf);      // input current at which vos_mv is given
@@ -33,7 +36,7 @@ module aurtide_tia(iin, outp, outn, code4, code3, code2, code1, code0, half, spa
   localparam real rin_ohm = 1;
   localparam real swing_v = 0.02;                  // width of the logic thresholds
 
-  real w0, isense, target, vd, trim_mv, span_gain;
+  real w0, wp, isense, target, vd, trim_mv, span_gain;
 
   analog function real high;
     input pin, supply;
@@ -43,6 +46,7 @@ module aurtide_tia(iin, outp, outn, code4, code3, code2, code1, code0, half, spa
 
   analog begin
     w0 = 2*`M_PI*f0_mhz*1e6;
+    wp = 2*`M_PI*fp_khz*1e3;
 
     // INPUT
     isense = (V(iin, vss) - vin_v)/rin_ohm;
@@ -55,6 +59,10 @@ module aurtide_tia(iin, outp, outn, code4, code3, code2, code1, code0, half, spa
     I(y) <+ ddt(V(y))/w0 - V(w);
     I(w) <+ ddt(V(w))/w0 - (target - V(y) - V(w)/q);
 
+    // LOW-FREQUENCY SHELF
+    // u follows y below fp, and taking (1 - fz/fp) u off y leaves (fz/fp + s/wp)/(1 + s/wp).
+    I(u) <+ ddt(V(u))/wp - (V(y) - V(u));
+
     // TRIM
     span_gain = span_low_ratio + (1 - span_low_ratio)*high(V(span, vss), V(vdd, vss));
     trim_mv = step_bit4_mv*(high(V(code4, vss), V(vdd, vss)) - 1)
@@ -65,7 +73,7 @@ module aurtide_tia(iin, outp, outn, code4, code3, code2, code1, code0, half, spa
             + step_half_mv*(1 - high(V(half, vss), V(vdd, vss)));
 
     // OUTPUT
-    vd = V(y) + 1e-3*(vos_mv + span_gain*trim_mv);
+    vd = V(y) - (1 - fz_khz/fp_khz)*V(u) + 1e-3*(vos_mv + span_gain*trim_mv);
     V(outp, vss) <+ vcm_v + vd/2;
     V(outn, vss) <+ vcm_v - vd/2;
   end

@@ -94,18 +94,63 @@ def test_response_that_never_falls():
 
 @pytest.mark.parametrize("model, transistor", [(1100e6, 1000e6), (1000e6, 1100e6)])
 def test_bandwidth_error_is_a_magnitude(model, transistor):
-    assert model_fit.bandwidth_error_pct(model, transistor) == pytest.approx(abs(model - transistor) / transistor * 100)
-    assert model_fit.bandwidth_error_pct(model, transistor) > 0
+    assert model_fit.error_pct(model, transistor) == pytest.approx(abs(model - transistor) / transistor * 100)
+    assert model_fit.error_pct(model, transistor) > 0
 
 
 def test_tt_response_of_the_front_end():
     # captured from the model bench at tt on the drawn core
     freqs, response = model_fit.read_response(CASES / "model_front_ac_tt.txt")
-    pair, delay, _ = model_fit.fit_pole_pair(freqs, response)
+    pair, delay, _, shelf, _ = model_fit.fit_response(freqs, response)
+    model = pair.response(freqs) * shelf.response(freqs)
     transistor = model_fit.bandwidth(freqs, response)
-    assert transistor == pytest.approx(1087.9e6, rel=1e-3)
-    assert model_fit.bandwidth_error_pct(model_fit.bandwidth(freqs, pair.response(freqs)), transistor) < 2
+    assert transistor == pytest.approx(1076.8e6, rel=1e-3)
+    assert model_fit.error_pct(model_fit.bandwidth(freqs, model), transistor) < 2
     assert 100e-12 < delay < 170e-12
+    assert model_fit.low_corner(freqs, response) == pytest.approx(579.65e3, rel=1e-3)
+    assert model_fit.error_pct(model_fit.low_corner(freqs, model), model_fit.low_corner(freqs, response)) < 6
+
+
+# LOW-FREQUENCY SHELF
+
+SWEEP = np.logspace(3, 10, 281)  # the model bench's sweep, dec 40 from 1 kHz to 10 GHz
+
+
+def test_shelf_and_pair_recovered_together():
+    shelf = model_fit.Shelf(25e3, 600e3)
+    response = model_fit.PolePair(2200.0, 1e9, 0.8).response(SWEEP) * shelf.response(SWEEP)
+    pair, delay, _, found, error = model_fit.fit_response(SWEEP, response * np.exp(-2j * np.pi * SWEEP * 120e-12))
+    assert found.fz_hz == pytest.approx(25e3, rel=0.01)
+    assert found.fp_hz == pytest.approx(600e3, rel=0.01)
+    assert pair.zt_ohm == pytest.approx(2200.0, rel=0.01)
+    assert pair.f0_hz == pytest.approx(1e9, rel=0.01)
+    assert delay == pytest.approx(120e-12, abs=1.5e-12)
+    assert error < 0.01
+
+
+def test_low_corner_of_a_shelf():
+    # |H|^2 = (r^2 + x^2)/(1 + x^2) with x = f/fp falls to half its 10 MHz value at x^2 = (k - r^2)/(1 - k)
+    ratio, pole = 0.04, 600e3
+    response = 1000 * model_fit.Shelf(ratio * pole, pole).response(SWEEP)
+    half = abs(response[np.argmin(abs(SWEEP - 10e6))] / 1000) ** 2 / 2
+    expected = pole * math.sqrt((half - ratio**2) / (1 - half))
+    assert model_fit.low_corner(SWEEP, response) == pytest.approx(expected, rel=0.005)
+
+
+def test_sweep_from_1mhz_fails():
+    freqs, response = model_fit.read_response(CASES / "model_front_ac_tt.txt")
+    keep = freqs >= 1e6
+    with pytest.raises(model_fit.FitError, match="sweep starts at 1e"):
+        model_fit.fit_response(freqs[keep], response[keep])
+    with pytest.raises(model_fit.FitError, match="never falls 3 dB below its 10 MHz value"):
+        model_fit.low_corner(freqs[keep], response[keep])
+
+
+def test_shelf_with_a_negative_dc_level_fails():
+    response = 1000 * (-0.04 + 1j * SWEEP / 600e3) / (1 + 1j * SWEEP / 600e3)
+    low = SWEEP <= 10e6
+    with pytest.raises(model_fit.FitError, match="no shelf"):
+        model_fit.solve_shelf(SWEEP[low], response[low] / 1000)
 
 
 # SEARCH AND TRIM
@@ -167,6 +212,15 @@ def test_unequal_steps_keep_their_bits():
     parameters, _ = model_fit.fit_parameters(records, freqs, response, records["inoise_total"], 27.0)
     found = [parameters[f"step_bit{bit}_mv"] for bit in range(4, -1, -1)]
     assert found == pytest.approx([100.0, 30.0, 50.0, 7.0, 11.0])
+
+
+def test_shelf_from_the_run(tt_fit):
+    parameters, extra = tt_fit
+    freqs, response = model_fit.read_response(CASES / "model_front_ac_tt.txt")
+    assert 20 * math.log10(abs(response[0])) == pytest.approx(39.63, abs=0.01)
+    assert extra["zt_dc_dbohm"] == pytest.approx(39.63, abs=0.05)
+    assert parameters["fp_khz"] == pytest.approx(557.3, rel=0.01)
+    assert parameters["fz_khz"] == pytest.approx(24.15, rel=0.01)
 
 
 def test_noise_from_the_run(tt_fit):
@@ -253,7 +307,7 @@ def test_failed_simulation_fails(tmp_path):
 
 # THE VERILOG-A MODEL IN NGSPICE
 
-MODEL = {"zt_ohm": 2000.0, "f0_mhz": 1000.0, "q": 0.8, "in_pa": 8.0, "vin_v": 0.7, "ihold_ua": 160.0, "vcm_v": 1.2,
+MODEL = {"zt_ohm": 2000.0, "f0_mhz": 1000.0, "q": 0.8, "fz_khz": 20.0, "fp_khz": 500.0, "in_pa": 8.0, "vin_v": 0.7, "ihold_ua": 160.0, "vcm_v": 1.2,
          "vos_mv": 10.0, "step_bit4_mv": 128.0, "step_bit3_mv": 64.0, "step_bit2_mv": 32.0, "step_bit1_mv": 16.0,
          "step_bit0_mv": 8.0, "step_half_mv": 4.0, "span_low_ratio": 0.5}
 
@@ -274,7 +328,7 @@ def model_run(tmp_path_factory):
         lines += [f"alter {source} dc = {level:g}" for source, level in model_fit.pin_levels(code, half, span, 1.8).items()]
         lines += ["op", f"let {name} = v(outp) - v(outn)", f"print {name}"]
     lines += ["let input_level = v(iin)", "print input_level",
-              "ac dec 40 1e6 1e10", "let h = v(outp) - v(outn)", "wrdata probe_ac.txt h", ".endc", ".end"]
+              "ac dec 40 1e3 1e10", "let h = v(outp) - v(outn)", "wrdata probe_ac.txt h", ".endc", ".end"]
     log = model_fit.run_ngspice(folder, "probe.sp", "\n".join(lines) + "\n", {"SPICE_USERINIT_DIR": str(folder)})
     names = [name for name, *_ in states] + ["input_level"]
     return model_fit.read_values(log, names), model_fit.read_response(folder / "probe_ac.txt")
@@ -286,16 +340,17 @@ def photodiode_current(input_level):
 
 def test_model_trim_levels(model_run):
     values, _ = model_run
-    offset = 2000 * (photodiode_current(values["input_level"]) - 160e-6) * 1e3
+    offset = 2000 * 20 / 500 * (photodiode_current(values["input_level"]) - 160e-6) * 1e3
     assert values["reset"] * 1e3 == pytest.approx(10.0 + offset, abs=0.01)
     assert (values["full"] - values["reset"]) * 1e3 == pytest.approx(64 + 32 + 16 + 8, abs=0.01)
     assert (values["half_low"] - values["reset"]) * 1e3 == pytest.approx(4.0, abs=0.01)
     assert (values["span_low"] - values["reset"]) * 1e3 == pytest.approx(0.5 * 120, abs=0.01)
 
 
-def test_model_response_is_its_pair(model_run):
+def test_model_response_is_its_pair_and_shelf(model_run):
     _, (freqs, response) = model_run
-    expected = model_fit.PolePair(2000.0, 1e9, 0.8).response(freqs)
+    expected = model_fit.PolePair(2000.0, 1e9, 0.8).response(freqs) * model_fit.Shelf(20e3, 500e3).response(freqs)
     band = freqs <= 3e9
     assert np.abs(response[band] / expected[band] - 1).max() < 0.01
     assert model_fit.bandwidth(freqs, response) == pytest.approx(model_fit.bandwidth(freqs, expected), rel=0.005)
+    assert model_fit.low_corner(freqs, response) == pytest.approx(model_fit.low_corner(freqs, expected), rel=0.005)

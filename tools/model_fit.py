@@ -24,6 +24,11 @@ REFERENCE_HZ = 10e6
 FIT_STOP_DB = 6.0  # below the 10 MHz value
 DELAYS = np.arange(-200, 1001) * 1e-12
 
+# LOW-FREQUENCY SHELF
+SWEEP_START_HZ = 1e3
+SHELF_STOP_HZ = 10e6
+SHELF_PASSES = 3  # alternate fits of the shelf and the pair
+
 # NOISE BAND
 NOISE_START_HZ = 10e6
 NOISE_STOP_HZ = 600e6
@@ -31,7 +36,7 @@ NOISE_POINTS = 119  # a linear sweep, so that it ends at 600 MHz exactly
 
 # MODEL PRBS
 PRBS_ORDER = 15
-LEAD_BITS = 64
+LEAD_BITS = 2048  # about six shelf time constants at ss_hot, so the baseline starts the period in its steady state
 START_PS = 10_000
 STEP_PS = 25
 STIMULUS_FILE = "prbs15.txt"
@@ -89,6 +94,16 @@ class PolePair:
     def response(self, freqs):
         s = 1j * np.asarray(freqs) / self.f0_hz
         return self.zt_ohm / (1 + s / self.q + s * s)
+
+
+@dataclass
+class Shelf:
+    fz_hz: float
+    fp_hz: float
+
+    def response(self, freqs):
+        s = 1j * np.asarray(freqs) / self.fp_hz
+        return (self.fz_hz / self.fp_hz + s) / (1 + s)
 
 
 # RECORDS
@@ -172,8 +187,21 @@ def bandwidth(freqs, response):
     return float(f1 + (limit - l1) * (f2 - f1) / (l2 - l1))
 
 
-def bandwidth_error_pct(model_hz, transistor_hz):
+def error_pct(model_hz, transistor_hz):
     return abs(model_hz - transistor_hz) / transistor_hz * 100
+
+
+def low_corner(freqs, response):
+    """-3 dB frequency below the band from the 10 MHz value, the fall nearest the band, interpolated linearly in frequency."""
+    level = 20 * np.log10(np.abs(response))
+    limit = level_at(freqs, level, REFERENCE_HZ) - 3
+    stop = int(np.searchsorted(freqs, REFERENCE_HZ, side="right"))
+    below = np.nonzero(level[:stop] < limit)[0]
+    if not len(below):
+        raise FitError(f"the response never falls 3 dB below its 10 MHz value down to {freqs[0]:g} Hz")
+    index = int(below[-1])
+    f1, f2, l1, l2 = freqs[index], freqs[index + 1], level[index], level[index + 1]
+    return float(f1 + (limit - l1) * (f2 - f1) / (l2 - l1))
 
 
 def fit_band(freqs, response):
@@ -233,6 +261,47 @@ def fit_pole_pair(freqs, response):
     if delay in (DELAYS[0], DELAYS[-1]):
         raise FitError(f"the best delay, {delay * 1e12:.0f} ps, lies at the end of the search")
     return pair, float(delay), error
+
+
+def solve_shelf(freqs, ratio):
+    """(fz/fp + s/wp) / (1 + s/wp) fitted to a ratio by least squares, reweighted each pass to a relative error.
+
+    ratio (1 + s a) = r + s a is linear in r = fz/fp and a = 1/wp. Returns the shelf and its rms relative error.
+    """
+    s = 2j * np.pi * freqs
+    slope = s * (1 - ratio)
+    rows = np.concatenate([np.column_stack([np.ones_like(freqs), slope.real]),
+                           np.column_stack([np.zeros_like(freqs), slope.imag])])
+    target = np.concatenate([ratio.real, ratio.imag])
+    scale = np.array([1.0, 1 / np.abs(s).max()])
+    weight = 1 / np.abs(ratio)
+    for _ in range(8):
+        weights = np.concatenate([weight, weight])
+        solution, *_ = np.linalg.lstsq(rows * scale * weights[:, None], target * weights, rcond=None)
+        level, a = solution * scale
+        if not (level > 0 and a > 0):
+            raise FitError("no shelf with a zero and a pole in the left half-plane fits the response below the band")
+        weight = 1 / np.abs(level + s * a)
+    shelf = Shelf(fz_hz=level / (2 * np.pi * a), fp_hz=1 / (2 * np.pi * a))
+    error = float(np.sqrt(np.mean(np.abs(shelf.response(freqs) / ratio - 1) ** 2)))
+    return shelf, error
+
+
+def fit_response(freqs, response):
+    """Pole pair, delay and shelf together, fitted in turn, each to the response with the other taken out."""
+    freqs = np.asarray(freqs, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    low = freqs <= SHELF_STOP_HZ
+    if freqs[0] > SWEEP_START_HZ * 1.001:
+        raise FitError(f"the sweep starts at {freqs[0]:g} Hz, above {SWEEP_START_HZ:g} Hz")
+    if np.count_nonzero(low) < 6:
+        raise FitError("fewer than six frequencies below the band")
+    pair, delay, error = fit_pole_pair(freqs, response)
+    for _ in range(SHELF_PASSES):
+        high = pair.response(freqs[low]) * np.exp(-2j * np.pi * freqs[low] * delay)
+        shelf, shelf_error = solve_shelf(freqs[low], response[low] / high)
+        pair, delay, error = fit_pole_pair(freqs, response / shelf.response(freqs))
+    return pair, delay, error, shelf, shelf_error
 
 
 def white_level(average_a, temperature_c, source_ohm=PHOTODIODE_OHM):
@@ -304,7 +373,7 @@ def transistor_deck(header, netlist, vdd):
     for source, level in pin_levels(RESET_CODE, 0, 1, vdd).items():
         lines.append(f"alter {source} dc = {level:g}")
     lines += [
-        "ac dec 40 1e6 1e10",
+        f"ac dec 40 {SWEEP_START_HZ:g} 1e10",
         "let h = v(outp) - v(outn)",
         "wrdata front_ac.txt h",
         f"noise v(outp,outn) Iph lin {NOISE_POINTS} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1",
@@ -357,7 +426,7 @@ def model_deck(parameters, code, vdd, temperature):
         "+ timescale=1 timerelative=false amplstep=false)",
         ".control",
         "op",
-        "ac dec 40 1e6 1e10",
+        f"ac dec 40 {SWEEP_START_HZ:g} 1e10",
         "let h = v(outp) - v(outn)",
         "wrdata model_ac.txt h",
         f"noise v(outp,outn) Iph lin {NOISE_POINTS} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1",
@@ -391,7 +460,7 @@ DC_NAMES = [f"dc_{name}" for name, *_ in STATES] + ["reset_vcm", "reset_vin", "r
 
 def fit_parameters(records, freqs, response, noise_total, temperature):
     """The model's parameters, by the names that it and the datasheet use."""
-    pair, delay, error = fit_pole_pair(freqs, response)
+    pair, delay, error, shelf, shelf_error = fit_response(freqs, response)
     dc = {name[3:]: value * 1e3 for name, value in records.items() if name.startswith("dc_")}
     steps = {bit: dc[high] - dc[low] for bit, (low, high) in BIT_STATES.items()}
     span_high = dc["code11111"] - dc["code00000"]
@@ -402,6 +471,8 @@ def fit_parameters(records, freqs, response, noise_total, temperature):
         "zt_ohm": pair.zt_ohm,
         "f0_mhz": pair.f0_hz / 1e6,
         "q": pair.q,
+        "fz_khz": shelf.fz_hz / 1e3,
+        "fp_khz": shelf.fp_hz / 1e3,
         "in_pa": white_level(average, temperature) * 1e12,
         "vin_v": records["reset_vin"],
         "ihold_ua": records["reset_iin"] * 1e6,
@@ -411,7 +482,9 @@ def fit_parameters(records, freqs, response, noise_total, temperature):
         "step_half_mv": dc["half_low"] - dc["reset"],
         "span_low_ratio": (dc["span_low11111"] - dc["span_low00000"]) / span_high,
     }
-    extra = {"delay_ps": delay * 1e12, "fit_error_pct": error * 100, "in_avg_pa": average * 1e12}
+    extra = {"delay_ps": delay * 1e12, "fit_error_pct": error * 100, "in_avg_pa": average * 1e12,
+             "zt_dc_dbohm": 20 * math.log10(pair.zt_ohm * shelf.fz_hz / shelf.fp_hz),
+             "shelf_fit_error_pct": shelf_error * 100}
     if pair.real:
         low, high = pair.poles_hz()
         extra |= {"f1_mhz": low / 1e6, "f2_mhz": high / 1e6}
@@ -467,11 +540,16 @@ def run_bench():
 
     bw = bandwidth(freqs, response)
     model_bw = bandwidth(model_freqs, model_response)
+    corner = low_corner(freqs, response)
+    model_corner = low_corner(model_freqs, model_response)
     figures = {
-        "bw_error_pct": bandwidth_error_pct(model_bw, bw),
+        "bw_error_pct": error_pct(model_bw, bw),
         "eye_mv": result.eye * 1e3,
+        "low_corner_error_pct": error_pct(model_corner, corner),
         "bw_mhz": bw / 1e6,
         "model_bw_mhz": model_bw / 1e6,
+        "low_corner_khz": corner / 1e3,
+        "model_low_corner_khz": model_corner / 1e3,
         **parameters,
         **extra,
         "model_in_avg_pa": model_noise / math.sqrt(NOISE_STOP_HZ - NOISE_START_HZ) * 1e12,

@@ -390,3 +390,38 @@ def test_given_bits_beyond_the_record():
 
 def bit_levels_of(bits, amplitude):
     return np.where(np.array(bits) == 1, amplitude, -amplitude).astype(float)
+
+
+# RUNS WINDOW
+
+
+def runs_record(changes=()):
+    levels = bit_levels_of(prbs.runs_bits(), AMPLITUDE)
+    for index, change in changes:
+        levels[index] += change
+    end = START + (prbs.RUNS_LEAD_BITS + prbs.RUNS_WINDOW_BITS + 4) * UNIT
+    times = time_grid(0.99e-6, end)
+    return times, nrz(times, LATENCY, levels)
+
+
+def test_runs_window_from_the_command_line(tmp_path):
+    # The one weakened is the last of the run of 15; a weaker one in the lead-in is not sampled.
+    bits = prbs.runs_bits()
+    last_one = prbs.RUNS_LEAD_BITS + prbs.RUNS_BEFORE_WRAP - 1
+    assert bits[last_one - 14:last_one + 2] == [1] * 15 + [0]
+    write_record(tmp_path / "runs_diff.txt", *runs_record([(last_one, -WEAKENING), (bits.index(1), -3 * AMPLITUDE)]))
+    outcome = run_tool("--pattern", "runs", environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert outcome.returncode == 0, outcome.stderr
+    eye_mv, errors, latency_ps = parse_output(outcome.stdout)
+    assert eye_mv == pytest.approx(1e3 * (2 * AMPLITUDE - WEAKENING), abs=1e-3)
+    assert errors == 0
+    assert latency_ps == pytest.approx(1920.0)
+
+
+def test_runs_record_short_of_the_window(tmp_path):
+    times, values = runs_record()
+    keep = times <= START + (prbs.RUNS_LEAD_BITS + prbs.RUNS_WINDOW_BITS) * UNIT
+    path = write_record(tmp_path / "runs_diff.txt", times[keep], values[keep])
+    outcome = run_tool(path, "--pattern", "runs")
+    assert outcome.returncode == 1
+    assert "record spans" in outcome.stderr

@@ -203,3 +203,42 @@ def test_unknown_order_is_refused():
 def test_bit_points_from_any_start():
     points = prbs.bit_points([1, 1, 0], start_ps=5_000)
     assert points == [(0, "50u"), (5_000, "50u"), (5_100, "100u"), (7_000, "100u"), (7_100, "0")]
+
+
+# LONG-RUN WINDOW
+
+RUNS_INCLUDE = ROOT / "benches" / "runs.inc"
+
+
+def test_runs_window_holds_both_runs_after_its_lead_in():
+    bits = prbs.runs_bits()
+    period = prbs.prbs(15, 32767)
+    assert len(bits) == 512 + 256
+    assert bits == (period + period)[32767 - 64 - 512:32767 + 192]
+    window, first_ps = prbs.runs_window()
+    assert first_ps == 1_512_000
+    text = "".join(map(str, window))
+    assert "0" + "1" * 15 + "0" * 14 + "1" in text
+    assert "1" * 16 not in text and "0" * 15 not in text
+
+
+def test_checked_in_runs_include_is_current():
+    assert RUNS_INCLUDE.read_text() == prbs.render_runs(RUNS_INCLUDE)
+    first = RUNS_INCLUDE.read_text().splitlines()[0]
+    assert first.endswith("python3 tools/prbs.py --pattern runs --output benches/runs.inc")
+
+
+def test_runs_levels_at_mid_bit():
+    lines = RUNS_INCLUDE.read_text().splitlines()
+    waveform = parse_source("\n".join(lines[:1] + [line for line in lines[1:] if not line.startswith("*")]))
+    bits = prbs.runs_bits()
+    assert current_at(waveform, 0.9e-6) == pytest.approx(50e-6, abs=1e-12)
+    for index in (0, 511, 512, 575, 576, 589, 590, 767):
+        assert current_at(waveform, 1.0e-6 + (index + 0.5) * 1e-9) == pytest.approx(100e-6 * bits[index], abs=1e-12), index
+
+
+def test_runs_refuses_a_pattern_count(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "prbs.py"), "--pattern", "runs", "--patterns", "2",
+                           "--output", str(tmp_path / "runs.inc")], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert not (tmp_path / "runs.inc").exists()

@@ -8,14 +8,15 @@ from pathlib import Path
 import numpy as np
 
 try:
-    from tools.prbs import PERIOD, START_PS, UNIT_PS, prbs7
+    from tools.prbs import PERIOD, START_PS, UNIT_PS, prbs7, runs_window
 except ImportError:
-    from prbs import PERIOD, START_PS, UNIT_PS, prbs7
+    from prbs import PERIOD, START_PS, UNIT_PS, prbs7, runs_window
 
 START = START_PS * 1e-12
 UNIT = UNIT_PS * 1e-12
 WINDOW_UNITS = 3
 STEP_TOLERANCE = 1e-3  # of the time step
+RECORDS = {"prbs7": "chain_diff.txt", "runs": "runs_diff.txt"}
 
 
 class RecordError(Exception):
@@ -119,8 +120,10 @@ def measure(times, values, bits=None, first=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Eye opening of the chain bench output.")
-    parser.add_argument("path", nargs="?", help="wrdata file (default $SIGNOFF_DIR/chain_diff.txt)")
+    parser = argparse.ArgumentParser(description="Eye opening of the chain or runs bench output.")
+    parser.add_argument("path", nargs="?", help="wrdata file (default $SIGNOFF_DIR/chain_diff.txt, or runs_diff.txt)")
+    parser.add_argument("--pattern", choices=sorted(RECORDS), default="prbs7",
+                        help="the chain bench's second PRBS-7 period, or the runs bench's PRBS-15 window")
     options = parser.parse_args(argv)
 
     path = options.path
@@ -129,10 +132,16 @@ def main(argv=None):
         if not folder:
             print("eye: no path given and SIGNOFF_DIR is not set", file=sys.stderr)
             return 1
-        path = Path(folder) / "chain_diff.txt"
+        path = Path(folder) / RECORDS[options.pattern]
+
+    if options.pattern == "runs":
+        bits, first_ps = runs_window()
+        window = (bits, first_ps * 1e-12)
+    else:
+        window = ()
 
     try:
-        result = measure(*read_wrdata(path))
+        result = measure(*read_wrdata(path), *window)
     except RecordError as error:
         print(f"eye: {error}", file=sys.stderr)
         return 1

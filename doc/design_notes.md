@@ -382,3 +382,63 @@ The offset sigma is 1.14 mV over 30 samples at tt (`comp --corner tt --samples 3
 The chain bench at tt (`signoff sim signoff/aurtide.toml chain --corner tt`) gives an eye of 217.4 mV, 0 bit errors and 3.62 mW. The powerdown rows hold at every corner (iin at most 37.3 mV above vdd, idle current at most 51.0 uA), and `signoff run signoff/core.toml` still gives SIGNOFF PASS, since the drawn balun is unchanged. The comparator rows and the threshold rows passed together in one `signoff run` of a scratch configuration that holds only them, and the comp bench meets its rows at the six crossings (decision at most 1676 ps at ss_1v71_0c, offset +0.10 to +0.30 mV). The chain bench was not run at the other corners.
 
 `make crossings` was run again with the new comparator (doc/crossings.md). Every row is met at the six crossings. The calibration residue without mismatch lies between -4.57 mV (ss_1v71_0c, code 13) and +0.39 mV, where it reached +6.46 mV (ff_rc_high) before. The bandwidth at the crossings fell by 7 to 20 MHz, with 864.1 MHz the lowest (ss_1v71_0c). The threshold bench is not part of the crossings.
+
+## Low-frequency corner and long runs
+
+The balun's common-source gate takes the signal through XCC (2 pF) and its bias through XRB (100 kOhm) from a copy of the common-gate current. Below a corner of 460 to 750 kHz the common-source path therefore drops out of the signal, and the differential transimpedance falls from 64 to 69 dBOhm to about 40 dBOhm, since at DC the copied bias moves the common-source current with the common-gate current and bp and bn move together. The model now carries this as a shelf after the pole pair:
+
+    v(outp) - v(outn) = vos + g_span trim + zt H(s) L(s) (i - ihold)
+    L(s) = (fz/fp + s/wp) / (1 + s/wp),  wp = 2 pi fp
+
+A third state u follows the pair's output through a single pole at fp, and (1 - fz/fp) u is taken off the output. Below fz the transimpedance is zt fz/fp. The trim steps and vos come from operating points, so they are unchanged, and the output at DC moves by zt fz/fp per ampere of input, as the transistors' does.
+
+### The fit
+Both AC sweeps of the model bench now start at 1 kHz. The pair and its delay are fitted from 10 MHz up as before. The shelf is then fitted below 10 MHz to the ratio of the response to the pair, by least squares on r = fz/fp and 1/wp, in which the ratio is linear, reweighted in each pass so that the error is relative. The pair is fitted once more to the response with the shelf divided out, and the two fits alternate three times. A sweep that starts above 1 kHz, a response that never falls 3 dB below its 10 MHz value, or a shelf with its zero in the right half-plane stops the bench.
+
+The bench prints the transistors' and the model's -3 dB corner below the band from the 10 MHz value (low_corner_khz, model_low_corner_khz), their error (low_corner_error_pct, held at 10% or less by the row model_low_corner), the DC transimpedance (zt_dc_dbohm) and the rms error of the shelf fit. The model's PRBS-15 now follows a lead-in of 2048 bits, the end of the same period, so that the measured period starts with the baseline in its steady state. From `signoff sim signoff/aurtide.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| fz_khz | 24.15 | 15.32 | 49.87 | 26.17 |
+| fp_khz | 557.3 | 437.0 | 700.2 | 723.8 |
+| zt_dc_dbohm | 39.63 | 39.44 | 40.84 | 36.45 |
+| low_corner_khz, transistors | 579.7 | 457.3 | 711.7 | 749.4 |
+| model_low_corner_khz | 556.1 | 437.1 | 695.4 | 721.3 |
+| low_corner_error_pct (limit 10) | 4.06 | 4.41 | 2.29 | 3.74 |
+| Shelf fit error, rms % | 0.83 | 0.78 | 0.42 | 1.11 |
+| zt_ohm | 2211.7 | 2675.2 | 1546.0 | 1838.4 |
+| f0_mhz | 1010.7 | 708.1 | 930.4 | 1331.1 |
+| q | 0.763 | 0.847 | 0.714 | 0.695 |
+| delay_ps (not in the model) | 127 | 145 | 112 | 104 |
+| bw_error_pct (limit 10) | 0.70 | 1.02 | 0.25 | 1.02 |
+| eye_mv, PRBS-15 on the model (limit 60) | 183.9 | 226.9 | 125.6 | 147.4 |
+| eye_mv with the shelf flat (fz = fp), scratch run | 221.1 | 263.3 | 154.5 | 183.8 |
+
+The shelf closes the model's PRBS-15 eye by 14 to 20%. The bench takes 14.5 to 16.3 s a corner. The model's corner lies 2 to 4.5% below the transistors' at every corner, because the transistors keep rising by about 0.1 dB from 2 to 18 MHz, a slow doublet that neither the pair nor the shelf carries. The pair's zt then sits about 0.1 dB below the transistors' 10 MHz value, and the shelf lies about 0.1 dB above them near 1 MHz, so both move the model's -3 dB point down. Dividing the shelf out also moved the pair (at tt f0 from 973 to 1011 MHz and q from 0.805 to 0.763), and the bandwidth error rose to at most 1.02%.
+
+### Long runs on the transistors
+The runs bench (benches/runs.sp, whole circuit as the chain bench) calibrates with 50 uA held, then sends 0 and 100 uA at 1 Gb/s from 1.0 us. PRBS-15 from the all-ones register ends its period on the run of 15 ones and starts it on the run of 14 zeros, so the window of 256 bits straddles the period's wrap: its last 64 bits and its first 192. The 512 bits of the period ahead of the window go first as a lead-in, 1.4 to 2.3 time constants of the shelf. tools/eye.py measures the window (`--pattern runs`), and the stimulus is benches/runs.inc from `python3 tools/prbs.py --pattern runs`. A run takes 39 s at tt.
+
+We ran the fitted model at each corner on the same stimulus (scratch decks from the model bench's own), to compare the window with and without the shelf and to check the lead-in:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| runs eye_mv, transistors (limit 60) | 189.6 | 234.8 | 129.2 | 150.9 |
+| runs bit_errors (limit 0) | 0 | 0 | 0 | 0 |
+| Model on the window, 512-bit lead-in (mV) | 189.5 | 234.2 | 128.8 | 151.3 |
+| Model on the window, 4096-bit lead-in (mV) | 189.3 | 233.9 | 128.7 | 151.1 |
+| Model on the window, shelf flat (mV) | 221.1 | 263.5 | 154.5 | 183.8 |
+
+The model with its shelf lands within 0.6 mV of the transistors at every corner, while the model without it is 25 to 33 mV wider. A lead-in eight times longer moves the model's window eye by at most 0.33 mV, so the 512 bits are enough. The chain bench's PRBS-7 eye at tt is 217.4 mV, since a 127-bit pattern hardly moves the baseline. A first-order estimate of the baseline puts the worst one of the whole PRBS-15 period on the last bit of the 15-bit run, which the window holds, and the worst zero about 335 bits after the wrap, outside a 256-bit window. The model's full-period eye is 3 to 7 mV below its window eye.
+
+### Droop over the 15-bit run
+Differential output at each bench's best eye phase, from the third to the last bit of each run. The first two bits still carry the pair's step response, and at ss_hot the first bit of the ones run reads 28 mV above the second.
+
+| Droop (mV) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 15 ones, 3rd to 15th bit, transistors | 3.0 | 3.0 | 2.1 | 3.8 |
+| 15 ones, 3rd to 15th bit, model | 3.9 | 4.0 | 3.3 | 4.2 |
+| 14 zeros, 3rd to 14th bit, transistors | 5.1 | 4.5 | 5.3 | 6.1 |
+| 14 zeros, 3rd to 14th bit, model | 4.5 | 4.4 | 3.9 | 5.0 |
+
+On the transistors that is 1.1 to 3.2% of the swing between the two runs (230 mV at tt, 165 mV at ss_cold). The model's droop is nearly a straight line from the third bit on. On the transistors the ones hold flat for three or four bits and then fall faster, which is the 2 to 18 MHz doublet above, and the zeros droop more than the ones, which a linear model cannot show. The likely cause is that the balun's currents, and the copy that biases the common-source gate, move with the photocurrent. The eyes over the window still agree within 0.6 mV.

@@ -442,3 +442,6 @@ Differential output at each bench's best eye phase, from the third to the last b
 | 14 zeros, 3rd to 14th bit, model | 4.5 | 4.4 | 3.9 | 5.0 |
 
 On the transistors that is 1.1 to 3.2% of the swing between the two runs (230 mV at tt, 165 mV at ss_cold). The model's droop is nearly a straight line from the third bit on. On the transistors the ones hold flat for three or four bits and then fall faster, which is the 2 to 18 MHz doublet above, and the zeros droop more than the ones, which a linear model cannot show. The likely cause is that the balun's currents, and the copy that biases the common-source gate, move with the photocurrent. The eyes over the window still agree within 0.6 mV.
+
+### Planted fault rgc_load_short with the shelf
+With RD drawn at a quarter of its length the outputs sit at the rail and the transistors' transimpedance is a flat 40 Ohm from 1 kHz to 300 MHz, with no corner below the band. The model bench now stops at that point with "the response never falls 3 dB below its 10 MHz value down to 1000 Hz", so model_eye, model_bandwidth and model_low_corner give no value and fail, where model_eye failed before on its value (3.95 mV at tt). We checked this with `signoff sim signoff/aurtide.toml model --corner tt` in a scratch copy with the patch applied and the GDS rebuilt. The whole faults check was not run again.

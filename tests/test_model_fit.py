@@ -142,8 +142,41 @@ def test_sweep_from_1mhz_fails():
     keep = freqs >= 1e6
     with pytest.raises(model_fit.FitError, match="sweep starts at 1e"):
         model_fit.fit_response(freqs[keep], response[keep])
-    with pytest.raises(model_fit.FitError, match="never falls 3 dB below its 10 MHz value"):
-        model_fit.low_corner(freqs[keep], response[keep])
+
+
+@pytest.mark.parametrize("depth_db, found", [(2.9, False), (3.1, True)])
+def test_shelf_is_fitted_only_below_a_corner(depth_db, found):
+    ratio = 10 ** (-depth_db / 20)
+    response = model_fit.PolePair(2200.0, 1e9, 0.8).response(SWEEP) * model_fit.Shelf(ratio * 100e3, 100e3).response(SWEEP)
+    _, _, _, shelf, _ = model_fit.fit_response(SWEEP, response)
+    assert (model_fit.low_corner(SWEEP, response) is not None) == found
+    if found:
+        assert shelf.fz_hz == pytest.approx(ratio * 100e3, rel=0.01)
+        assert shelf.fp_hz == pytest.approx(100e3, rel=0.01)
+    else:
+        assert shelf.fz_hz == shelf.fp_hz == 1e3
+
+
+def test_flat_response_turns_the_shelf_off():
+    # captured from the model bench at tt with RD drawn at a quarter of its length
+    freqs, response = model_fit.read_response(CASES / "model_front_ac_flat.txt")
+    pair, _, _, shelf, error = model_fit.fit_response(freqs, response)
+    assert model_fit.low_corner(freqs, response) is None
+    assert shelf.fz_hz == shelf.fp_hz
+    assert pair.zt_ohm == pytest.approx(abs(response[0]), rel=0.03)
+    assert 0 < error < 0.03
+
+
+@pytest.mark.parametrize("transistor, model", [("flat", "tt"), ("tt", "flat"), ("flat", "flat"), ("tt", "tt")])
+def test_corner_error_needs_both_corners(transistor, model):
+    freqs, response = model_fit.read_response(CASES / f"model_front_ac_{transistor}.txt")
+    model_freqs, model_response = model_fit.read_response(CASES / f"model_front_ac_{model}.txt")
+    figures = model_fit.corner_figures(freqs, response, model_freqs, model_response)
+    assert ("low_corner_error_pct" in figures) == (transistor == model == "tt")
+    assert figures["low_corner_found"] == int(transistor == "tt")
+    assert figures["model_low_corner_found"] == int(model == "tt")
+    assert figures["low_corner_khz"] == pytest.approx(579.65 if transistor == "tt" else 1.0, rel=1e-3)
+    assert figures["model_low_corner_khz"] == pytest.approx(579.65 if model == "tt" else 1.0, rel=1e-3)
 
 
 def test_shelf_with_a_negative_dc_level_fails():

@@ -192,13 +192,16 @@ def error_pct(model_hz, transistor_hz):
 
 
 def low_corner(freqs, response):
-    """-3 dB frequency below the band from the 10 MHz value, the fall nearest the band, interpolated linearly in frequency."""
+    """-3 dB frequency below the band from the 10 MHz value, the fall nearest the band, interpolated linearly in frequency.
+
+    None where the response never falls 3 dB below its 10 MHz value down to the sweep's start.
+    """
     level = 20 * np.log10(np.abs(response))
     limit = level_at(freqs, level, REFERENCE_HZ) - 3
     stop = int(np.searchsorted(freqs, REFERENCE_HZ, side="right"))
     below = np.nonzero(level[:stop] < limit)[0]
     if not len(below):
-        raise FitError(f"the response never falls 3 dB below its 10 MHz value down to {freqs[0]:g} Hz")
+        return None
     index = int(below[-1])
     f1, f2, l1, l2 = freqs[index], freqs[index + 1], level[index], level[index + 1]
     return float(f1 + (limit - l1) * (f2 - f1) / (l2 - l1))
@@ -297,6 +300,15 @@ def fit_response(freqs, response):
     if np.count_nonzero(low) < 6:
         raise FitError("fewer than six frequencies below the band")
     pair, delay, error = fit_pole_pair(freqs, response)
+
+    # FLAT BELOW THE BAND
+    # With no corner to fit, the shelf is turned off (zero on its pole), and its error is the pair's below the band.
+    if low_corner(freqs, response) is None:
+        high = pair.response(freqs[low]) * np.exp(-2j * np.pi * freqs[low] * delay)
+        shelf = Shelf(fz_hz=freqs[0], fp_hz=freqs[0])
+        shelf_error = float(np.sqrt(np.mean(np.abs(high / response[low] - 1) ** 2)))
+        return pair, delay, error, shelf, shelf_error
+
     for _ in range(SHELF_PASSES):
         high = pair.response(freqs[low]) * np.exp(-2j * np.pi * freqs[low] * delay)
         shelf, shelf_error = solve_shelf(freqs[low], response[low] / high)
@@ -514,6 +526,26 @@ def environment():
     return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, temperature
 
 
+def corner_figures(freqs, response, model_freqs, model_response):
+    """The transistors' and the model's corners below the band, and the model's error where both have one.
+
+    A response with no corner gives the sweep's start as an upper bound and a found flag of 0. The error is then
+    left out, so that the model_low_corner row fails for want of a value rather than on a number made up.
+    """
+    corner = low_corner(freqs, response)
+    model_corner = low_corner(model_freqs, model_response)
+    figures = {}
+    if corner is not None and model_corner is not None:
+        figures["low_corner_error_pct"] = error_pct(model_corner, corner)
+    figures |= {
+        "low_corner_found": int(corner is not None),
+        "low_corner_khz": (corner or freqs[0]) / 1e3,
+        "model_low_corner_found": int(model_corner is not None),
+        "model_low_corner_khz": (model_corner or model_freqs[0]) / 1e3,
+    }
+    return figures
+
+
 def run_bench():
     folder, header, netlist, vdd, temperature = environment()
 
@@ -540,16 +572,12 @@ def run_bench():
 
     bw = bandwidth(freqs, response)
     model_bw = bandwidth(model_freqs, model_response)
-    corner = low_corner(freqs, response)
-    model_corner = low_corner(model_freqs, model_response)
     figures = {
         "bw_error_pct": error_pct(model_bw, bw),
         "eye_mv": result.eye * 1e3,
-        "low_corner_error_pct": error_pct(model_corner, corner),
+        **corner_figures(freqs, response, model_freqs, model_response),
         "bw_mhz": bw / 1e6,
         "model_bw_mhz": model_bw / 1e6,
-        "low_corner_khz": corner / 1e3,
-        "model_low_corner_khz": model_corner / 1e3,
         **parameters,
         **extra,
         "model_in_avg_pa": model_noise / math.sqrt(NOISE_STOP_HZ - NOISE_START_HZ) * 1e12,

@@ -14,7 +14,7 @@ module aurtide_tia(iin, outp, outn, code4, code3, code2, code1, code0, half, spa
   parameter real zt_ohm = 2200 from (0:inf);       // in-band differential transimpedance, above the shelf
   parameter real f0_mhz = 1500 from (0:inf);       // natural frequency of the pole pair
   parameter real q = 0.6 from (0:inf);             // quality factor of the pair, real poles at 0.5 or less
-  parameter real fz_khz = 26 from (0:inf);         // zero of the low-frequency shelf
+  parameter real fz_khz = 26;                      // zero of the low-frequency shelf, negative where zt changes sign below it
   parameter real fp_khz = 600 from (0:inf);        // pole of the shelf, zt below it falls to zt fz/fp
   parameter real in_pa = 8 from [0:inf);           // input-referred white noise current, pA/rtHz
   parameter real vin_v = 0.62 from (0:inf);        // input level

@@ -157,6 +157,14 @@ def test_shelf_is_fitted_only_below_a_corner(depth_db, found):
         assert shelf.fz_hz == shelf.fp_hz == 1e3
 
 
+def test_shelf_through_zero_is_fitted():
+    # a common-source copy that outweighs the common-gate path at DC turns zt's sign below the shelf
+    response = model_fit.PolePair(2300.0, 1e9, 0.8).response(SWEEP) * model_fit.Shelf(-22e3, 580e3).response(SWEEP)
+    _, _, _, shelf, _ = model_fit.fit_response(SWEEP, response)
+    assert shelf.fz_hz == pytest.approx(-22e3, rel=0.02)
+    assert shelf.fp_hz == pytest.approx(580e3, rel=0.02)
+
+
 def test_flat_response_turns_the_shelf_off():
     # captured from the model bench at tt with RD drawn at a quarter of its length
     freqs, response = model_fit.read_response(CASES / "model_front_ac_flat.txt")
@@ -177,13 +185,6 @@ def test_corner_error_needs_both_corners(transistor, model):
     assert figures["model_low_corner_found"] == int(model == "tt")
     assert figures["low_corner_khz"] == pytest.approx(579.65 if transistor == "tt" else 1.0, rel=1e-3)
     assert figures["model_low_corner_khz"] == pytest.approx(579.65 if model == "tt" else 1.0, rel=1e-3)
-
-
-def test_shelf_with_a_negative_dc_level_fails():
-    response = 1000 * (-0.04 + 1j * SWEEP / 600e3) / (1 + 1j * SWEEP / 600e3)
-    low = SWEEP <= 10e6
-    with pytest.raises(model_fit.FitError, match="no shelf"):
-        model_fit.solve_shelf(SWEEP[low], response[low] / 1000)
 
 
 # SEARCH AND TRIM

@@ -282,8 +282,8 @@ def solve_shelf(freqs, ratio):
         weights = np.concatenate([weight, weight])
         solution, *_ = np.linalg.lstsq(rows * scale * weights[:, None], target * weights, rcond=None)
         level, a = solution * scale
-        if not (level > 0 and a > 0):
-            raise FitError("no shelf with a zero and a pole in the left half-plane fits the response below the band")
+        if not (level != 0 and a > 0):
+            raise FitError("no shelf with a pole in the left half-plane fits the response below the band")
         weight = 1 / np.abs(level + s * a)
     shelf = Shelf(fz_hz=level / (2 * np.pi * a), fp_hz=1 / (2 * np.pi * a))
     error = float(np.sqrt(np.mean(np.abs(shelf.response(freqs) / ratio - 1) ** 2)))
@@ -495,7 +495,7 @@ def fit_parameters(records, freqs, response, noise_total, temperature):
         "span_low_ratio": (dc["span_low11111"] - dc["span_low00000"]) / span_high,
     }
     extra = {"delay_ps": delay * 1e12, "fit_error_pct": error * 100, "in_avg_pa": average * 1e12,
-             "zt_dc_dbohm": 20 * math.log10(pair.zt_ohm * shelf.fz_hz / shelf.fp_hz),
+             "zt_dc_dbohm": 20 * math.log10(abs(pair.zt_ohm * shelf.fz_hz / shelf.fp_hz)),
              "shelf_fit_error_pct": shelf_error * 100}
     if pair.real:
         low, high = pair.poles_hz()

@@ -116,7 +116,7 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - The model leaves out the low-frequency corner. The transistors' transimpedance falls from 67 to 40 dBOhm below 460 to 750 kHz, so the model's PRBS-15 eye shows no baseline wander.
      - Costs model fidelity
      - The model carries the corner as a zero and a pole fitted from the ac sweep from 1 kHz. Where a response has no corner (the fault rgc_load_short), the fit turns the shelf off and says so.
-     - model prints ``low_corner_khz``, ``model_low_corner_khz`` and ``low_corner_error_pct``, project row model_low_corner (at most 10%): 2.3 to 4.4% on the released core. The runs bench (PRBS-15 window with the runs of 15 ones and 14 zeros) holds runs_eye and runs_errors (design notes, low-frequency corner and long runs).
+     - model prints ``low_corner_khz``, ``model_low_corner_khz`` and ``low_corner_error_pct``, project row model_low_corner (at most 10%): 2.0 to 2.7% on the circuit with supply rejection. The runs bench (PRBS-15 window with the runs of 15 ones and 14 zeros) holds runs_eye and runs_errors (design notes, low-frequency corner and long runs).
    * - 23
      - The differential output follows the supply, +4.4 dB per volt at 100 MHz at tt and +5.9 dB at ss_hot on the extracted core, because the balun's bias is referred to vss.
      - Costs margin, no row in the specification

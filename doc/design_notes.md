@@ -488,3 +488,7 @@ On the transistors that is 1.1 to 3.2% of the swing between the two runs (230 mV
 With RD drawn at a quarter of its length the outputs sit at the rail and the transistors' transimpedance is a flat 40 Ohm from 1 kHz to 300 MHz, with no corner below the band. The model bench now stops at that point with "the response never falls 3 dB below its 10 MHz value down to 1000 Hz", so model_eye, model_bandwidth and model_low_corner give no value and fail, where model_eye failed before on its value (3.95 mV at tt). We checked this with `signoff sim signoff/aurtide.toml model --corner tt` in a scratch copy with the patch applied and the GDS rebuilt. The whole faults check was not run again.
 
 The bench now runs to the end under the fault. Where the transistors' response never falls 3 dB below its 10 MHz value down to the start of the sweep, the shelf is turned off (fz = fp, at the sweep start) and only the pair is fitted, and the shelf fit error becomes the pair's rms error below the band. Each corner comes with a flag (low_corner_found, model_low_corner_found). A response without a corner prints the sweep start (1 kHz) as an upper bound of its corner, and low_corner_error_pct is printed only where both responses have a corner, so under the fault model_low_corner fails for want of a value rather than passing on a made-up zero. With the patch applied and the GDS rebuilt, `signoff sim signoff/aurtide.toml model --corner tt` gives eye_mv = 3.90 (model_eye missed, limit 60), bw_error_pct = 0.89 (model_bandwidth met), zt_ohm = 39.0, fz_khz = fp_khz = 1 and a shelf fit error of 1.64%.
+
+### Model fit after the supply-rejection change (tt, ss_hot, ff_cold)
+
+The model bench stopped with no shelf fitting below the band. The differential transimpedance at 1 kHz had turned from +96 to -88 Ohm, since XMCR was narrowed to 3.5 um for balance under the cascode and the common-source path's DC copy now outweighs the common-gate path. The shelf's zero therefore sits in the right half-plane, near -21 kHz. The fit and the model now take a signed zero (fz_khz), and the model bench passes at every CI corner with its low corner within 2.0 to 2.7% and its bandwidth within 1.0 to 2.3%.

@@ -316,8 +316,8 @@ pin vss m1 10 -0.05
 
 # BALUN
 load aurtide_balun
-rect m1 -1 -0.5 118 0.4
-rect m2 -1 30.3 118 30.9
+rect m1 -1 -0.5 160 0.4
+rect m2 -1 30.3 160 30.9
 
 # bias mirrors, the common-source bias feed and its hold switch
 mos XMND nfet_01v8 20 0.5 2 3.0 6.185
@@ -332,8 +332,6 @@ res XRL 5.73 [segment 30.2 2] 41.5 11.195 6
 # vbg footer, pull-up and filter
 mos XMSFT nfet_01v8 10 0.15 2 64.0 3.685
 mos XMFH nfet_01v8 1 0.15 1 68.0 1.685
-res XRF 0.35 [segment 100 10] 73.8 17.0 10
-chain XRF 10 b
 mos XMGU pfet_01v8 1 0.15 1 67.5 27.0
 
 # vbg replica and the cascode bias, right of the filter
@@ -343,6 +341,11 @@ mos XMPR pfet_01v8 30 0.25 6 92.0 22.0
 res XRDR 0.35 3.8 100.0 22.0
 chain XRDR 1 t
 mos XMCB pfet_01v8 2 2 1 108.0 22.0
+mim XCVC 20 20 103.0 47.0
+
+# vbg filter resistor, 40 bars right of the replica
+res XRF 0.35 [segment 1000 40] 140.0 15.5 40
+chain XRF 40 b
 
 # cascode of XMCS
 mos XMCC pfet_01v8 40 0.15 8 60.5 25.5
@@ -415,6 +418,9 @@ wire m4 0.4 [x XMCC.g] 33.0 $vcas_x 33.0
 via3 $vcas_x 33.0
 via2 $vcas_x [y XMCB.d]
 wire m3 0.4 $vcas_x 33.0 $vcas_x [y XMCB.d]
+wire m4 0.6 103.0 33.0 103.0 40.0
+wire m3 0.8 114.5 47.0 115.5 47.0 115.5 30.6
+via2 115.5 30.6
 wire m2 0.4 [x XMCB.g] [y XMCB.d] {*}[xy XMCB.d]
 via1 [x XMCB.g] [y XMCB.d] x
 wire m3 0.4 $vcas_x [y XMCB.d] $vcas_x 12.5 [expr {[x XMCK.d] - 0.9}] 12.5 [expr {[x XMCK.d] - 0.9}] [y XMCK.d]
@@ -445,9 +451,11 @@ wire m3 0.4 52.6 21.7 52.6 45.0
 wire m4 0.6 52.6 45.0 57.0 45.0
 via2 68.3 21.7
 via2 68.3 [y XMFH.s]
-via2 {*}[xy XRF.b]
 wire m3 0.4 68.3 21.7 68.3 [y XMFH.s]
-wire m3 0.4 68.3 [y XRF.b] {*}[xy XRF.b]
+via3 68.3 2.4
+via2 {*}[xy XRF.b]
+via3 {*}[xy XRF.b]
+wire m4 0.4 68.3 2.4 [x XRF.b] 2.4 {*}[xy XRF.b]
 
 # mir
 wire m2 0.4 [x XMND.g] [y XMND.d] [x XMNM.g] [y XMND.d]
@@ -474,20 +482,32 @@ via2 20.5 17.0
 wire m3 0.4 20.5 [y XMH.s] 20.5 17.0
 wire m2 0.4 20.5 17.0 [x XRB.a] 17.0 {*}[xy XRB.a]
 via2 {*}[xy XRB.a]
-wire m3 0.4 {*}[xy XRB.a] [x XRB.a] 34.5
 via1 [x XMCS.g] 28.5
 via2 [x XMCS.g] 28.5
+wire m3 0.4 {*}[xy XRB.a] [x XRB.a] 34.5
 wire m3 0.4 [x XMCS.g] 28.5 [x XMCS.g] 34.5
 wire m3 0.8 24.0 45.0 28.0 45.0
 
+# vdd shield under XCC
+# csg must follow vdd, so the bottom plates look down onto vdd rather than
+# onto the substrate. On m1, since an m2 plate loaded csg enough to cost
+# 70 MHz of bandwidth at ss_cold for 0.2 dB of supply rejection.
+rect m1 0.0 32.5 51.0 58.0
+rect m1 0.0 30.3 1.0 32.5
+via1 0.5 30.6 x
+
 # stack
-wire m2 0.4 {*}[xy XRF.a] [x XRF.a] [y XMFH.d] 69.0 [y XMFH.d]
-wire m2 0.4 {*}[xy XRF.a] [x XRF.a] 29.0
-wire m2 0.26 [x XRF.a] [y XMGU.d] {*}[xy XMGU.d]
-via2 [x XRF.a] 29.0
-via3 [x XRF.a] 29.0
+set stack_col 70.1
+wire m2 0.4 $stack_col [y XMFH.d] $stack_col 29.0
+wire m2 0.4 $stack_col [y XMFH.d] 69.0 [y XMFH.d]
+wire m2 0.26 $stack_col [y XMGU.d] {*}[xy XMGU.d]
+via2 $stack_col 29.0
+via3 $stack_col 29.0
 set stack_x [expr {[x XMPR.d] - 0.2}]
-wire m4 0.4 [x XRF.a] 29.0 $stack_x 29.0
+wire m4 0.4 $stack_col 29.0 [x XRF.a] 29.0
+via3 [x XRF.a] 29.0
+via2 {*}[xy XRF.a]
+wire m3 0.4 [x XRF.a] 29.0 {*}[xy XRF.a]
 via3 $stack_x 29.0
 wire m3 0.4 $stack_x 29.0 $stack_x [y XMSK.d]
 via2 $stack_x [y XMPR.d]

@@ -6,7 +6,7 @@ Xbuf_span span vss vss vdd vdd span_int sky130_fd_sc_hd__buf_1
 Xbuf_q decision vss vss vdd vdd q sky130_fd_sc_hd__buf_1
 
 * BIAS
-Xbias ibias en_int vbc vbf vbd vbp vdd vss aurtide_bias
+Xbias ibias en_int span_int half vbc vbf vbd vbp vdd vss aurtide_bias
 
 * INPUT STAGE
 Xrgc iin rgc_out rgc_g en_int vbp vdd vss aurtide_rgc
@@ -14,7 +14,7 @@ Xaux iin rgc_g vbc vbp vdd vss aurtide_aux
 
 * BALUN AND TRIM
 Xbalun rgc_out bp bn vbg ibias en_int half vdd vss aurtide_balun
-Xdac code4 code3 code2 code1 code0 half span_int bp bn vbd vdd vss aurtide_dac
+Xdac code4 code3 code2 code1 code0 half bp bn vbd vdd vss aurtide_dac
 
 * OUTPUT
 Xbuffer bp bn outp outn vbf vdd vss aurtide_buffer

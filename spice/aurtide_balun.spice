@@ -9,12 +9,13 @@ XMCG bp vbg in in sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=18 ad=13.05 as=14.5 pd=
 * through a one-finger replica of XMCG and two mirrors, with no loop.
 XMCS cas csg vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.1 pd=91 ps=103  ; gm 2.1 mS; sixteen fingers of XMCR against eighteen of XMCG, since XMCGR runs at a lower VSD
 XMCC bn vcas cas vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=45.5 ps=56.9  ; cascode, holds XMCS's VSD when vdd moves; short and at 4 uA/um for a pole near 3 GHz
-XCC in csg sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; 2 pF against 0.1 pF of gate, so the coupling loses 5%
+XCC in csg sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; 2 pF against 0.1 pF of gate; its bottom plate on csg is shielded to vdd by m1, so that csg follows the supply
 XRB csr csg vss sky130_fd_pr__res_high_po w=0.35 l=110  ; 100 kOhm bias feed, 0.8 MHz corner with XCC
 
 * CASCODE BIAS
 XMCB vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; VSG near 1.3 V at 10 uA, leaves XMCS 0.4 V or more of VSD
 XMCK vcas vbn sfoot vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; 10 uA from the ibias diode
+XCVC vcas vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.8 pF holds vcas to vdd above the diode's reach
 
 * COMMON-SOURCE BIAS
 XMCGR mir vbg in in sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; one finger of XMCG
@@ -39,7 +40,7 @@ XMSK stack vbn sfoot vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 p
 XMSFT sfoot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.6 ps=23.2  ; footer of the replica and cascode bias, 7 mV at 110 uA
 
 * VBG FILTER
-XRF stack vbg vss sky130_fd_pr__res_high_po w=0.35 l=100  ; 91 kOhm, 1 MHz pole with XCF
+XRF stack vbg vss sky130_fd_pr__res_high_po w=0.35 l=1000  ; 910 kOhm, 100 kHz pole with XCF
 XCF vbg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF to vdd, holds vbg a fixed VSG below vdd above the pole
 XMFH stack hold vbg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; bypasses XRF while hold is high, so vbg settles from en in 20 ns
 XMGU stack en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbg to vdd with en low, so XMCG, XMCGR and the mirrors are off; on stack, so that its leakage does not cross XRF

@@ -1,4 +1,4 @@
-.subckt aurtide_bias ibias en vbc vbf vbd vbp vdd vss
+.subckt aurtide_bias ibias en span hold vbc vbf vbd vbp vdd vss
 
 * REFERENCE
 XMN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1  ; ibias diode at 1.25 uA/um, so that the balun's replica sink copies it saturated at 0.15 V; L 2 for output resistance
@@ -37,8 +37,22 @@ XMR0 dref dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=
 XMR1 dref dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XMR0
 XMR2 dref dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XMR0
 XMR3 dref dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XMR0
-XMM vbd dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; copies a quarter of the XRD current into XMD0
-XMD0 vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; DAC unit reference, L 4 for low gm/ID and matching
+XMM vbdd dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; copies a quarter of the XRD current into XMD0
+XMD0 vbdd vbdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; DAC unit reference, L 4 for low gm/ID and matching
 XMDF dfoot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; en footer, 3 mV drop at 14 uA
-XMDU vbd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbd to vdd with en low and turns every unit off
+XMDU vbdd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbd to vdd with en low and turns every unit off
+
+* SPAN SELECT
+* With span low a second reference diode joins XMD0, so every unit carries
+* half its current.
+XSPAN dsrc span vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; joins the second reference diode with span low
+XDIODE vbdd vbdd dsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; second reference diode halves the unit current
+
+* DAC GATE FILTER
+* The reference current is (vdd - VGS)/R, so it follows the supply and a
+* trimmed offset would return with it. Above 160 kHz the unit gates hold their
+* VSG on their own capacitance to vdd instead. XMDH bypasses the filter while
+* hold is high (reset and search), so vbd settles from en and span as before.
+XRDF vbdd vbd vss sky130_fd_pr__res_high_po w=0.35 l=1100  ; 1 MOhm against the 1 pF of the unit gates
+XMDH vbdd hold vbd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; bypass, small so that its charge moves the trim by under 0.3 mV when hold falls
 .ends

@@ -1,4 +1,4 @@
-.subckt aurtide_dac code4 code3 code2 code1 code0 half span dacp dacn vbd vdd vss
+.subckt aurtide_dac code4 code3 code2 code1 code0 half dacp dacn vbd vdd vss
 * Unit sources copy the bias block's W=1 L=4 reference, long and at low gm/ID
 * because their noise lands directly in the balun loads. Each unit is its own
 * instance so that mismatch is drawn per unit.
@@ -66,10 +66,4 @@ XUH_1 srch vbd hmid vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=
 XSPH dacp half srch vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; minimum switch for the half unit
 XSNH dacn halfb srch vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; minimum switch for the half unit
 XINVH half vss vss vdd vdd halfb sky130_fd_sc_hd__inv_1  ; minimum kit inverter for the complementary switch gate
-
-* SPAN SELECT
-* With span low a second reference diode joins vbd, so every unit carries
-* half its current.
-XSPAN dsrc span vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; joins the second reference diode with span low
-XDIODE vbd vbd dsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; second reference diode halves the unit current
 .ends

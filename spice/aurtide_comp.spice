@@ -6,14 +6,20 @@
 * drives bn through the balun's common-gate device and coupled common-source
 * gate but not the reverse. Local caps supply the charge, and the series
 * resistors keep its fast part off the buffer outputs.
-XRFP inp filtered_p vss sky130_fd_pr__res_high_po w=1.41 l=40  ; 9.5 kOhm, 2.5 ns with XCFP and the gate; under 2 kOhm it took the data path's bandwidth
-XRFN inn filtered_n vss sky130_fd_pr__res_high_po w=1.41 l=40  ; matched to XRFP
-XCFP filtered_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 210 fF holds the gate through the kick
-XCFN filtered_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; matched to XCFP
+* Each decision also leaves a differential kick on the gates, mostly while
+* the falling latch output discharges into dp or dn. What the filter has not
+* drained by the next rising edge sets that decision against the last one,
+* so the filter's time constant, the input pair's gate included, is kept
+* short: with 9.5 kOhm, 210 fF and the pair at L 2 the gates held 0.46 mV of
+* the last decision at ss_hot, 20 ns later.
+XRFP inp filtered_p vss sky130_fd_pr__res_high_po w=1.41 l=30  ; 7.2 kOhm; 4.9 kOhm put the data path's bandwidth at ss_hot at 799 MHz
+XRFN inn filtered_n vss sky130_fd_pr__res_high_po w=1.41 l=30  ; matched to XRFP
+XCFP filtered_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; 100 fF holds the gate through the kick; 53 fF slowed the decision at ss_hot by 0.3 ns (pair at L 2)
+XCFN filtered_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; matched to XCFP
 
 * INPUT PAIR AND TAIL
-XM1 dp filtered_p tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  ; 32 um2 for about 0.9 mV of sigma; L 2 keeps the triode resistance that degenerates XM3 and XM4 low
-XM2 dn filtered_n tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  ; matched to XM1
+XM1 dp filtered_p tail vss sky130_fd_pr__nfet_01v8 w=16 l=1.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  ; 24 um2 for 1.1 mV of comparator sigma; L 2 held a third more gate and its kick, L 1 gave 1.4 mV of sigma
+XM2 dn filtered_n tail vss sky130_fd_pr__nfet_01v8 w=16 l=1.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  ; matched to XM1
 XM0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; tail switch, fast integration at 1.25 V input common mode
 
 * LATCH

@@ -382,3 +382,73 @@ The offset sigma is 1.14 mV over 30 samples at tt (`comp --corner tt --samples 3
 The chain bench at tt (`signoff sim signoff/aurtide.toml chain --corner tt`) gives an eye of 217.4 mV, 0 bit errors and 3.62 mW. The powerdown rows hold at every corner (iin at most 37.3 mV above vdd, idle current at most 51.0 uA), and `signoff run signoff/core.toml` still gives SIGNOFF PASS, since the drawn balun is unchanged. The comparator rows and the threshold rows passed together in one `signoff run` of a scratch configuration that holds only them, and the comp bench meets its rows at the six crossings (decision at most 1676 ps at ss_1v71_0c, offset +0.10 to +0.30 mV). The chain bench was not run at the other corners.
 
 `make crossings` was run again with the new comparator (doc/crossings.md). Every row is met at the six crossings. The calibration residue without mismatch lies between -4.57 mV (ss_1v71_0c, code 13) and +0.39 mV, where it reached +6.46 mV (ff_rc_high) before. The bandwidth at the crossings fell by 7 to 20 MHz, with 864.1 MHz the lowest (ss_1v71_0c). The threshold bench is not part of the crossings.
+
+## Comparator memory (review finding 21)
+
+### The fault on the comp bench
+The comp bench now holds -1 mV for two 50 MHz cycles, then +1, -1, +0.3 and -0.3 mV for four cycles each, so that every level follows decisions of the opposite sign, before its offset ramp (now from 351 ns). Each level starts 1 ns after a rising clock edge, once the latch has decided, which leaves the kickback filter 19 ns to settle on it, as the search has 20 ns from a code change to its decision. The bench prints memory_mv, the largest gap over the 16 edges of the four levels between the differential at the input pair's gates (xcomp.filtered_p minus xcomp.filtered_n) and the source's differential ahead of the 300 Ohm resistors, taken 300 ps before the clock crosses mid-supply, so before the kick. decision_1mv_ps now takes the rise at the first +1 mV edge and the fall at the first -1 mV edge, both_low_ps the 18 held cycles. A run still takes about 7 s. The gap includes the filter's own settling after the 2 mV step, about 0.06 mV of the figure at ss_hot on the landed cell (first edge of the +1 mV level against the three after it).
+
+On the landed cell (`signoff sim signoff/aurtide.toml comp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4`) memory_mv was 0.225, 0.464, 0.140 and 0.106 mV at tt, ss_hot, ss_cold and ff_cold. After a high decision the gates sat 0.40 mV below the source at ss_hot, after a low one as far above, and at +-0.3 mV q alternated high and low. The ramp's offset read +0.59 mV at ss_hot, the top of that band.
+
+Saved nodes at ss_hot (+1 mV held, a high decision) show where the gap comes from. The tail's fall pulls the gates' common mode about 250 mV down within 1 ns, and the precharge lifts it to 0.32 V above the source just after the falling edge. The differential kick comes once the latch has decided: 1.5 ns after the edge the falling latch output (on) discharges through XM3 into dp, which rises back to 0.37 V while dn is at 0.06 V, and the gates part by +56 mV through the pair's gate to drain capacitance. The filter drains part of that bump, which leaves -5.5 mV once both sides are back at 0 V; the precharge at the falling edge adds +12 mV for 0.5 ns, as dp, tied to on through XM3, rises ahead of dn. 20 ns after the decision, -0.42 mV remained. The gap decayed with 4.2 to 4.6 ns in the low phase and 5.7 ns in the high phase, not the 2.5 ns noted when the filter landed: the input pair's gate (W 16, L 2, some 270 fF in inversion) adds to the 210 fF.
+
+A row comparator_memory holds memory_mv to at most 0.1 mV. It names no samples, so signoff judges it on the plain run at every corner: seeds are drawn only for a row with samples = N (points() in signoff's spec check), and `comp --corner tt --samples 30` judges it on the nominal tt run while comparator_offset takes the 30 samples. With mismatch the bench's gap also holds a part that does not change with the decision, from the pair's and the filter's mismatch acting on the common-mode kick. Over the 30 samples of the final cell memory_mv reached 0.107 mV (sample 2), with every gap in that sample between -0.107 and -0.075 mV, so the part that follows the last decision was 0.032 mV there and at most 0.035 mV in any sample.
+
+### Attempts
+All on a scratch copy of the comp deck, run by ngspice with signoff's start-up file (its figures agree with `signoff sim` to the digit), with the cell changed as listed. Bandwidth comes from the ac bench and the threshold from the threshold bench, both with `signoff sim signoff/aurtide.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` on copies of the work tree. Figures are tt, ss_hot, ss_cold, ff_cold unless a corner is named; R and C are at tt, and the decision time is the worst of the four corners (ss_cold).
+
+| Cell | memory_mv | decision_1mv_ps | threshold_mv | bw_mhz | Sigma at tt (mV) |
+|---|---|---|---|---|---|
+| landed: 9.5 kOhm, 210 fF, pair L 2 | 0.225, 0.464, 0.140, 0.106 | 1702 | +0.29, +0.51, +0.07, +0.06 | 1076.8, 813.5, 937.4, 1295.3 | 1.08 (1.14 on the former ramp) |
+| 9.5 kOhm, 410 fF | ss_hot 0.555 | | | | |
+| 9.5 kOhm, 810 fF | ss_hot 0.509 | | | | |
+| 9.5 kOhm, 100 fF | ss_hot 0.278 | ss_hot 1737 | | | |
+| 9.5 kOhm, 53 fF | ss_hot 0.134 | ss_hot 1913 | | | |
+| 9.5 kOhm, 20 fF | ss_hot 0.046 | ss_hot 2078 | | | |
+| 2.6 kOhm, 810 fF (the review's what-if) | 0.044, 0.096, 0.030, 0.020 | 1589 | | 996.4, 770.6, 850.0, 1154.2 | |
+| 2.6 kOhm, 210 fF | 0.005, 0.010, 0.006, 0.005 | 1713 | +0.13, +0.09, +0.29, +0.19 | 999.3, 771.7, 862.0, 1161.3 | |
+| 2.6 kOhm, 100 fF | 0.008, 0.006, 0.009, 0.009 | 1777 | | 1006.8, 776.0, 878.9, 1176.5 | |
+| 4.9 kOhm, 210 fF | 0.030, 0.082, 0.018, 0.013 | 1710 | | 1049.1, 798.6, 907.7, 1246.8 | |
+| 4.9 kOhm, 100 fF | 0.011, 0.027, 0.013, 0.007 | 1812 | +0.13, +0.09, +0.29, +0.19 | 1049.9, 799.1, 910.7, 1248.4 | |
+| 5.3 kOhm, 76 fF | 0.011, 0.024, 0.013, 0.008 | 1870 | +0.13, +0.09, +0.29, +0.19 | tt 1055.4, ss_hot 801.8 | |
+| 5.3 kOhm, 100 fF | 0.015, 0.037, 0.014, 0.008 | 1814 | | tt 1054.8, ss_hot 801.5 | |
+| 5.8 kOhm, 76 fF | 0.014, 0.032, 0.014, 0.010 | 1875 | +0.13, +0.09, +0.29, +0.19 | tt 1059.5, ss_hot 803.8 | |
+| 5.8 kOhm, 100 fF | 0.020, 0.050, 0.016, 0.010 | 1822 | +0.13, +0.09, +0.29, +0.19 | 1059.1, 803.5, 918.7, 1263.6 | 1.02 |
+| 6.3 kOhm, 76 fF | 0.020, 0.042, 0.015, 0.011 | 1878 | | tt 1062.6, ss_hot 805.5 | |
+| 6.3 kOhm, 100 fF | ss_hot 0.066 | | | ss_hot 805.3 | |
+| 7.2 kOhm, 100 fF | ss_hot 0.109 | | | | |
+| landed filter, pfets W 2 shorting dp to dn and on to op in the low phase | ss_hot 0.578 | ss_hot 1608 | | | |
+| landed filter, nfet W 4, L 2 from each gate to the other side's drain (source and drain both there) | ss_hot 0.215 | ss_hot 1737 | | | |
+| the same, W 5 | ss_hot 0.107 | ss_hot 1792 | | | |
+| the same, W 5.5 | 0.064, 0.049, 0.039, 0.040 | 1898 | | | |
+| the same, W 6 | ss_hot 0.093 | ss_hot 1823 | | | |
+| the same, W 8 | ss_hot 0.389, opposite sign | ss_hot 1918 | | | |
+| landed filter, pair L 1 | 0.016, 0.048, 0.012, 0.011 | 1318 | +0.13, +0.08, +0.06, +0.06 | 1076.7, 813.4, 937.4, 1295.2 | 1.40 |
+| landed filter, pair L 1.5 | ss_hot 0.196 | ss_hot 1416 | | | |
+| 7.2 kOhm, 210 fF, pair L 1.5 | ss_hot 0.098 | ss_hot 1424 | | | |
+| 5.8 kOhm, 210 fF, pair L 1.5 | 0.023, 0.052, 0.009, 0.008 | 1493 | | | |
+| 7.2 kOhm, 100 fF, pair L 1.25 | 0.008, 0.014, 0.010, 0.012 | 1479 | +0.13, +0.09, +0.06, +0.06 | 1067.7, 808.3, 928.1, 1279.1 | 1.20 |
+| **7.2 kOhm, 100 fF, pair L 1.5 (landed now)** | 0.017, 0.031, 0.007, 0.012 | 1591 | +0.13, +0.09, +0.06, +0.06 | 1067.7, 808.3, 928.0, 1279.0 | 1.12 |
+
+What the filter keeps at the next edge follows its time constant, with the pair's gate counted, far more than the size of the kick. A larger cap holds a smaller kick but drains it more slowly, and at 9.5 kOhm 410 and 810 fF left more than 210 fF. The review's what-if (a quarter of the resistance, four times the cap) met 0.1 mV only just, 0.096 at ss_hot. The same resistance with the cap left at 210 fF gave 0.010 mV, but the filter loads outp and outn with its resistor above a few hundred MHz, and the bandwidth at ss_hot fell to 772 MHz, under the 800 MHz stretch goal; 4.9 kOhm still gave 799 MHz. A smaller cap keeps the resistor and the bandwidth, but the gates then follow more of the tail's common-mode kick, which lowers the pair's gate drive while it integrates: 53 fF slowed the decision at ss_hot by 0.3 ns and 20 fF took it past 2 ns.
+
+Shorting dp to dn and on to op in the low phase made the gap larger, since the kick that stays is the one of the decision, not of the precharge. The neutralising devices (an nfet from each gate to the other side's drain, half the pair's width, in inversion while that drain is low as the pair's own device is) cancel the decision's bump only near W 5.5, where tt was left at 0.064 mV and the decision slowed by 0.2 ns, and the cancellation depends on the two devices' regions tracking over corners and mismatch. A shorter input pair has less gate to couple to dp and dn and less to drain, and it is faster: L 1 alone met the row at 0.048 mV with the landed filter and bandwidth, but the comparator's sigma rose from 1.08 to 1.40 mV of the 2 mV allowed.
+
+The landed cell takes the pair at W 16, L 1.5 (24 um2) with 7.2 kOhm (res_high_po W 1.41, L 30) and 100 fF (MIM 7 x 7 um). memory_mv is at most 0.031 mV (ss_hot), and after the falling edge the gap now decays with 1.3 to 1.8 ns at ss_hot. The decision is faster than on the landed cell at every corner, the bandwidth at ss_hot is 5 MHz lower (808.3 MHz) and the offset sigma 1.12 mV against 1.08 mV. The threshold bench flips q at the same decision of its ramp as before at ss_cold and ff_cold, one decision earlier at tt, and four earlier at ss_hot, where it no longer reads the top of a dither band (+0.09 against +0.51 mV); the threshold is read to within one step of 0.11 to 0.22 mV, so the cells of the table that give the same threshold are not told apart by it. The filter's kT/C is not simulated, since devices are silent in transient; on 100 fF of MIM alone it would be 0.2 mV rms on each input at 27 C, against the 0.12 mV estimated for 210 fF and the gate, and the pair's gate in the low phase lowers it.
+
+### Final runs
+Final cell, schematic comparator with the drawn cells extracted (`signoff run signoff/aurtide.toml`, SIGNOFF PASS, 29 of 29 spec rows and 3 of 3 faults, 6 min 9 s on 8 cores):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| memory_mv | 0.017 | 0.031 | 0.007 | 0.012 |
+| comp offset_mv | +0.19 | +0.19 | +0.19 | +0.19 |
+| decision_1mv_ps | 1173 | 1515 | 1591 | 870 |
+| both_low_ps | 0 | 0 | 0 | 0 |
+| threshold_mv | +0.13 | +0.09 | +0.06 | +0.06 |
+| step_mv | 0.16 | 0.11 | 0.22 | 0.13 |
+| Trim code, photocurrent at the flip (uA) | 14, 40.0 | 12, 123.5 | 13, 89.0 | 15, 50.0 |
+| Bandwidth (MHz) | 1067.7 | 808.3 | 928.0 | 1279.0 |
+| Transimpedance at 100 MHz (dBOhm) | 66.99 | 68.66 | 63.87 | 65.38 |
+
+The offset sigma is 1.12 mV over 30 samples at tt, where 10 samples did not follow 1 mV and left out decision_1mv_ps, as the bench's may_fail allows. Drawn at all four CI corners (`comp --corner tt,ss_hot,ss_cold,ff_cold` with the row's 30 samples) it lies between 1.07 and 1.22 mV (ss_hot). In the same run the offset after calibration is at most 7.91 mV over the 40 samples, the eye at least 152.9 mV (ss_cold) with 0 bit errors at every corner, 3.62 mW at tt, and the model's bandwidth error at most 0.69%. The comp bench at the six crossings (`signoff sim crossings/aurtide_crossings.toml comp --samples 0`) gives memory_mv at most 0.024 mV (ff_rc_high) and the decision at most 1579 ps (ss_1v71_0c). doc/crossings.md and doc/datasheet.md were not regenerated.

@@ -15,6 +15,7 @@ except ImportError:
 START = START_PS * 1e-12
 UNIT = UNIT_PS * 1e-12
 WINDOW_UNITS = 3
+WINDOW = WINDOW_UNITS * UNIT  # latency search, fixed in time at every bit period
 STEP_TOLERANCE = 1e-3  # of the time step
 
 
@@ -72,19 +73,19 @@ def time_step(times):
     return step
 
 
-def measure(times, values, bits=None, first=None):
+def measure(times, values, bits=None, first=None, unit=UNIT):
     """Eye of the given bits, sent one unit apart from the boundary first.
 
     By default these are the second PRBS-7 pattern of the chain bench.
     """
     if bits is None:
-        bits, first = prbs7(PERIOD), START + PERIOD * UNIT
+        bits, first = prbs7(PERIOD), START + PERIOD * unit
     bits = np.array(bits, dtype=bool)
     step = time_step(times)
-    delays = np.arange(int(math.floor(WINDOW_UNITS * UNIT / step + 1e-6)) + 1) * step
+    delays = np.arange(int(math.floor(WINDOW / step + 1e-6)) + 1) * step
 
     # RECORD COVERAGE
-    last_sample = first + (len(bits) - 1) * UNIT + delays[-1]
+    last_sample = first + (len(bits) - 1) * unit + delays[-1]
     slack = STEP_TOLERANCE * step
     if times[0] > first + slack or times[-1] < last_sample - slack:
         raise RecordError(
@@ -93,7 +94,7 @@ def measure(times, values, bits=None, first=None):
         )
 
     # SAMPLE EVERY BIT
-    boundaries = first + np.arange(len(bits)) * UNIT
+    boundaries = first + np.arange(len(bits)) * unit
     instants = boundaries[np.newaxis, :] + delays[:, np.newaxis]
     samples = np.interp(instants, times, values)
 
@@ -118,21 +119,64 @@ def measure(times, values, bits=None, first=None):
     )
 
 
+# STREAM TIMING
+# A deck whose stream differs from the chain bench's writes it beside its
+# record as name and value pairs, so that the figures follow its parameters.
+TIMING_KEYS = ("unit_ps", "start_ns", "skip", "count")
+
+
+def read_timing(path):
+    """Bits to judge, the boundary of the first and the bit period, from a deck's timing file."""
+    path = Path(path)
+    try:
+        fields = path.read_text().split()
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such file") from None
+
+    if len(fields) % 2:
+        raise RecordError(f"{path}: expected name and value pairs, got {' '.join(fields)!r}")
+    found = {}
+    for name, text in zip(fields[0::2], fields[1::2]):
+        if name not in TIMING_KEYS or name in found:
+            raise RecordError(f"{path}: unexpected or repeated name {name!r}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise RecordError(f"{path}: cannot parse {name} {text!r}") from None
+        if not math.isfinite(value) or value < 0 or (value == 0 and name != "skip"):
+            raise RecordError(f"{path}: {name} {text} is out of range")
+        if name in ("skip", "count") and value != int(value):
+            raise RecordError(f"{path}: {name} {text} is not a whole number of bits")
+        found[name] = value
+
+    missing = [name for name in TIMING_KEYS if name not in found]
+    if missing:
+        raise RecordError(f"{path}: no {', '.join(missing)}")
+
+    unit = found["unit_ps"] * 1e-12
+    skip, count = int(found["skip"]), int(found["count"])
+    return prbs7(skip + count)[skip:], found["start_ns"] * 1e-9 + skip * unit, unit
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Eye opening of the chain bench output.")
-    parser.add_argument("path", nargs="?", help="wrdata file (default $SIGNOFF_DIR/chain_diff.txt)")
+    parser = argparse.ArgumentParser(description="Eye opening of a PRBS-7 bench output.")
+    parser.add_argument("path", nargs="?", help="wrdata file (default chain_diff.txt)")
+    parser.add_argument("--timing", help="stream timing file written by the deck")
     options = parser.parse_args(argv)
 
-    path = options.path
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("eye: no path given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 1
-        path = Path(folder) / "chain_diff.txt"
+    # A bare file name is looked up in the run folder of a signoff bench.
+    folder = os.environ.get("SIGNOFF_DIR")
+    if options.path is None and not folder:
+        print("eye: no path given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    def located(name):
+        name = Path(name)
+        return Path(folder) / name if folder and name.parent == Path(".") else name
 
     try:
-        result = measure(*read_wrdata(path))
+        stream = read_timing(located(options.timing)) if options.timing else ()
+        result = measure(*read_wrdata(located(options.path or "chain_diff.txt")), *stream)
     except RecordError as error:
         print(f"eye: {error}", file=sys.stderr)
         return 1
@@ -148,7 +192,7 @@ def main(argv=None):
         status = 2
     if result.at_window_edge:
         print(
-            f"eye: best phase lies at the edge of the 0 to {WINDOW_UNITS * UNIT * 1e12:.0f} ps "
+            f"eye: best phase lies at the edge of the 0 to {WINDOW * 1e12:.0f} ps "
             "window, latency is not trusted",
             file=sys.stderr,
         )

@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aurtide.toml
 
-.PHONY: all rtl rtl-synth gds layout model sim crossings test check datasheet clean logic flow
+.PHONY: all rtl rtl-synth gds layout model sim crossings modes test check datasheet clean logic flow
 
 all: rtl
 
@@ -71,6 +71,26 @@ $(filter build/crossings/cal/%,$(CROSSINGS_RUNS)): build/rtl/aurtide_cal.vvp
 crossings: $(CROSSINGS_RUNS)
 	$(PYTHON) tools/crossings_report.py $(CROSSINGS_CONFIG) build/crossings --benches $(CROSSINGS_BENCHES) \
 		--skipped "chain, the whole circuit with calibration and PRBS-7, at up to 180 s a run" --output doc/crossings.md
+
+# MODES, OUTSIDE CI
+# Each point of the sweeps in MODES_SETTINGS is a folder NAME-VALUE+NAME-VALUE
+# under build/modes, which the recipe turns back into --at options.
+MODES_SETTINGS := modes/aurtide_modes.toml
+MODES_BENCH := rate
+MODES_RUNS := $(shell $(PYTHON) tools/modes_report.py $(MODES_SETTINGS) build/modes --list)
+MODES_INPUTS := $(MODES_SETTINGS) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) \
+	benches/$(MODES_BENCH).sp benches/prbs7_rate.inc benches/supply.inc benches/photodiode.inc benches/load.inc \
+	benches/cal_logic.inc benches/startup.inc tools/eye.py tools/prbs.py layout/core.tcl build/rtl/aurtide_cal.vvp
+
+build/modes/%.log: $(MODES_INPUTS) | gds model
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(CONFIG) $(MODES_BENCH) --corner $(*F) $(foreach pair,$(subst +, ,$(*D:build/modes/%=%)),--at $(subst -,=,$(pair))) \
+		--samples 0 -j 1 --out build/modes/$* > $@.part 2>&1 || true
+	@mv $@.part $@
+
+modes: $(MODES_RUNS)
+	$(if $(MODES_RUNS),,$(error tools/modes_report.py listed no runs))
+	$(PYTHON) tools/modes_report.py $(MODES_SETTINGS) build/modes --config $(CONFIG) --bench $(MODES_BENCH) --output doc/modes.md
 
 # SEARCH LOGIC
 # The testbenches compile from source, so the target has no build of its own.

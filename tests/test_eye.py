@@ -390,3 +390,97 @@ def test_given_bits_beyond_the_record():
 
 def bit_levels_of(bits, amplitude):
     return np.where(np.array(bits) == 1, amplitude, -amplitude).astype(float)
+
+
+# STREAM TIMING FROM THE DECK
+
+RATE_UNIT = 0.8e-9
+RATE_BITS = prbs.prbs7(159)
+
+
+def rate_record(unit=RATE_UNIT, latency=0.82e-9):
+    # The rate bench's stream: 32 lead-in bits from 1.0 us, then one whole pattern.
+    levels = bit_levels_of(RATE_BITS, AMPLITUDE)
+    corners, values = [START + latency], [0.0]
+    for index, level in enumerate(levels):
+        boundary = START + index * unit + latency
+        corners += [boundary + 100e-12, boundary + unit]
+        values += [level, level]
+    times = time_grid(0.99e-6, 1.135e-6)
+    return times, np.interp(times, corners, values)
+
+
+def write_timing(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_timing_file_gives_bits_boundary_and_unit(tmp_path):
+    path = write_timing(tmp_path / "rate_timing.txt", "unit_ps 800 start_ns 1000 skip 32 count 127\n")
+    bits, first, unit = eye.read_timing(path)
+    assert bits == RATE_BITS[32:]
+    assert first == pytest.approx(1.0256e-6, abs=1e-15)
+    assert unit == pytest.approx(0.8e-9)
+
+
+def test_rate_record_at_its_own_unit(tmp_path):
+    times, values = rate_record()
+    result = eye.measure(times, values, *eye.read_timing(write_timing(tmp_path / "t.txt", "unit_ps 800 start_ns 1000 skip 32 count 127")))
+    assert result.eye == pytest.approx(2 * AMPLITUDE)
+    assert result.bit_errors == 0
+    assert 820e-12 < result.latency < 820e-12 + RATE_UNIT
+
+
+def test_rate_record_at_the_chain_unit_is_closed(tmp_path):
+    times, values = rate_record()
+    timing = write_timing(tmp_path / "t.txt", "unit_ps 1000 start_ns 1000 skip 32 count 100")
+    result = eye.measure(times, values, *eye.read_timing(timing))
+    assert result.eye < 0
+    assert result.bit_errors > 10
+
+
+def test_timing_and_record_found_in_signoff_dir(tmp_path):
+    write_record(tmp_path / "rate_diff.txt", *rate_record())
+    write_timing(tmp_path / "rate_timing.txt", "unit_ps 800 start_ns 1000 skip 32 count 127\n")
+    outcome = run_tool("rate_diff.txt", "--timing", "rate_timing.txt", environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert outcome.returncode == 0, outcome.stderr
+    eye_mv, errors, _ = parse_output(outcome.stdout)
+    assert eye_mv == pytest.approx(2e3 * AMPLITUDE, abs=1e-3)
+    assert errors == 0
+
+
+@pytest.mark.parametrize(
+    "text, fragment",
+    [
+        ("unit_ps 800 start_ns 1000 skip 32", "no count"),
+        ("unit_ps 800 start_ns 1000 skip 32 count", "pairs"),
+        ("unit_ps 800 start_ns 1000 skip 32.5 count 127", "whole number"),
+        ("unit_ps abc start_ns 1000 skip 32 count 127", "cannot parse"),
+        ("unit_ps 0 start_ns 1000 skip 32 count 127", "out of range"),
+        ("unit_ps 800 unit_ps 900 start_ns 1000 skip 32 count 127", "repeated"),
+    ],
+)
+def test_garbled_timing_fails(tmp_path, text, fragment):
+    write_record(tmp_path / "rate_diff.txt", *rate_record())
+    write_timing(tmp_path / "rate_timing.txt", text)
+    outcome = run_tool(tmp_path / "rate_diff.txt", "--timing", tmp_path / "rate_timing.txt")
+    assert outcome.returncode == 1
+    assert outcome.stdout == ""
+    assert fragment in outcome.stderr
+
+
+def test_missing_timing_fails(tmp_path):
+    write_record(tmp_path / "rate_diff.txt", *rate_record())
+    outcome = run_tool(tmp_path / "rate_diff.txt", "--timing", tmp_path / "absent.txt")
+    assert outcome.returncode == 1
+    assert "no such file" in outcome.stderr
+
+
+def test_latency_window_is_fixed_in_time(tmp_path):
+    # At 2 Gb/s a latency of 1.4 ns is near three bits, beyond a window of three units.
+    times, values = rate_record(unit=0.5e-9, latency=1.4e-9)
+    timing = write_timing(tmp_path / "t.txt", "unit_ps 500 start_ns 1000 skip 32 count 127")
+    result = eye.measure(times, values, *eye.read_timing(timing))
+    assert result.eye == pytest.approx(2 * AMPLITUDE)
+    assert 1.4e-9 < result.latency < 1.9e-9
+    assert not result.at_window_edge

@@ -133,5 +133,8 @@ datasheet: $(RUN)/report.json $(CORE_RUN)/report.json layout
 benches/prbs7.inc: tools/prbs.py
 	$(PYTHON) tools/prbs.py --patterns 2 --output $@
 
+benches/prbs7_rate.inc: tools/prbs.py
+	$(PYTHON) tools/prbs.py --parameters --lead-in 32 --patterns 1 --output $@
+
 clean:
 	rm -rf build

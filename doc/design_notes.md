@@ -382,3 +382,55 @@ The offset sigma is 1.14 mV over 30 samples at tt (`comp --corner tt --samples 3
 The chain bench at tt (`signoff sim signoff/aurtide.toml chain --corner tt`) gives an eye of 217.4 mV, 0 bit errors and 3.62 mW. The powerdown rows hold at every corner (iin at most 37.3 mV above vdd, idle current at most 51.0 uA), and `signoff run signoff/core.toml` still gives SIGNOFF PASS, since the drawn balun is unchanged. The comparator rows and the threshold rows passed together in one `signoff run` of a scratch configuration that holds only them, and the comp bench meets its rows at the six crossings (decision at most 1676 ps at ss_1v71_0c, offset +0.10 to +0.30 mV). The chain bench was not run at the other corners.
 
 `make crossings` was run again with the new comparator (doc/crossings.md). Every row is met at the six crossings. The calibration residue without mismatch lies between -4.57 mV (ss_1v71_0c, code 13) and +0.39 mV, where it reached +6.46 mV (ff_rc_high) before. The bandwidth at the crossings fell by 7 to 20 MHz, with 864.1 MHz the lowest (ss_1v71_0c). The threshold bench is not part of the crossings.
+
+## Modes
+
+### Span low
+The dac bench goes on after its span-high sequence. At 2400 ns span falls and the half unit returns to dacn, so that hold is high again, and the code steps from 00000 to 11111 at 2750 ns. A trace at tt showed the unit bias settling from the span change with about 60 ns: 100 ns after the change the output lay 1.6 mV from its final value, and 280 ns after it within 0.1 mV. Each end is therefore read over the last 70 ns of its segment, and the bench is 550 ns longer than before. With `signoff sim signoff/aurtide.toml dac --corner tt,ss_hot,ss_cold,ff_cold -j 2`:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| span_low_mv | 63.49 | 64.32 | 62.40 | 61.91 |
+| lsb_low_mv | 4.10 | 4.15 | 4.03 | 3.99 |
+| span_mv, span high | 123.48 | 123.56 | 117.59 | 120.68 |
+
+The low span is 50.2 to 52.5% of the high one, so the second reference diode halves the unit current to within a few percent at every corner.
+
+### Calibration with span low
+cal_low is the cal bench with span low, 50 uA held and its measurement lines. To judge a sample on what the trim can reach, the bench also reads that sample's own ends. 90 ns after the designed done, kit multiplexers (sky130_fd_sc_hd__mux2_1) between the logic's output buffers and the trim inputs hand the code to the bench: 00000, then 11111 120 ns later, both with the half unit on dacn. The multiplexers sit in the bench and not in the IP. With the half unit on dacp the trim can set the output anywhere between the two ends, each half a step above the level read, so an offset beyond either end leaves at least its distance from zero (unreachable_mv). The row holds offset_after_reach_mv, which is offset_after_mv less unreachable_mv, to 12 mV. A sample within the span is held to its plain residue, and a sample beyond it is printed with beyond_span 1, counted by the quoted row beyond_span_low and judged on the residue that the trim could have reached, never set to zero.
+
+We chose the sample's own ends over a fixed bound because mismatch moves the low span by about 3 mV around its nominal value (59.8 to 65.9 mV over the 40 samples), and a fixed bound would either hold a sample to a reach that it does not have or excuse a residue that it could have trimmed. The read-back costs 240 ns a run, about 25 s in all at tt. The ends are read with hold high while the residue is read with hold low, so for a sample beyond the span the two bias states can differ by a mV or two. A scratch run at tt with 280 uA drawn from outp by the bench (offset before calibration 66.0 mV against a span of 62.8 mV) ended at code 11111 with beyond_span 1, unreachable_mv 3.38 and offset_after_reach_mv 1.53 mV.
+
+With `signoff sim signoff/aurtide.toml cal_low --corner tt,ss_hot,ss_cold,ff_cold --samples 10 -j 2`, 10 samples a corner:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| offset_before_mv, largest | 46.07 | 46.73 | 34.82 | 41.62 |
+| offset_after_mv, largest | 4.08 | 7.06 | 2.53 | 5.00 |
+| span_low_mv, per sample | 61.34 to 64.98 | 62.69 to 65.86 | 60.21 to 63.68 | 59.79 to 63.38 |
+| beyond_span | 0 of 10 | 0 of 10 | 0 of 10 | 0 of 10 |
+| final_code | 4 to 24 | 4 to 25 | 7 to 19 | 5 to 27 |
+| cal_time_ns | 545.2 to 545.3 | 545.3 | 545.3 | 545.2 to 545.3 |
+
+No sample lies beyond the low span, so offset_after_reach_mv equals offset_after_mv in every run, at most 7.06 mV (ss_hot, sample 5). The multiplexers leave the search untouched (28 cycles at every corner). The first attempt at this sweep stopped at ss_cold, sample 6, and the signoff process ended without a line of output. The cause was not found, and the whole sweep was run again with the result above.
+
+### 1.25 Gb/s and wake-up
+The rate bench runs the whole circuit as the chain bench does, calibration at the held average and then PRBS-7 from 1.0 us, but sends 32 lead-in bits and one whole pattern, and its bit period and average come from the deck's parameters rate_gbps and level_ua. Its stimulus (benches/prbs7_rate.inc, from `tools/prbs.py --parameters`) writes every corner point as an expression of t_data, unit and i_hold. The deck writes its stream timing beside the record, and tools/eye.py reads it with `--timing`, so the eye follows the deck's bit period. The eye tool's phase search now spans a fixed 3 ns, whatever the bit period, so that it does not shrink with the period.
+
+The wake bench holds en low for 1 us with 50 uA of light. rst_n is held low across the clock edges at 10 and 30 ns, since the co-simulated logic needs a real edge, and is high from 45 ns on. en then rises, wake_ns is read from en to done, and data starts 1 us after en, as in the chain bench.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| rate eye_mv | 217.6 | 260.1 | 151.7 | 178.9 |
+| rate bit_errors | 0 | 0 | 0 | 0 |
+| rate latency_ps | 820 | 820 | 840 | 560 |
+| wake_ns | 550.2 | 550.3 | 550.3 | 550.2 |
+| wake eye_mv | 216.5 | 260.1 | 151.3 | 177.6 |
+| wake bit_errors | 0 | 0 | 0 | 0 |
+
+From `signoff sim signoff/aurtide.toml rate wake --corner tt,ss_hot,ss_cold,ff_cold -j 2`. A rate run takes about 26 s at tt and a wake run about 43 s, since the idle microsecond is simulated too.
+
+### Data-rate and input-range sweeps
+`make modes` runs the rate bench at each point of modes/aurtide_modes.toml and each CI corner, one `signoff sim` a make job with `--at` for the point's parameters, and writes doc/modes.md with tools/modes_report.py. The 36 runs took under 6 minutes with `make modes -j 4`. Every point passes at every corner, so the limits lie beyond the sweeps: 2.0 Gb/s at 50 uA (eye at least 126.3 mV, ss_cold) and 150 uA at 1 Gb/s (eye at least 423.6 mV, ss_hot).
+
+The eye grows by about 4.6 mV/uA of average up to 125 uA, but at ss_hot it falls from 620.8 mV at 125 uA to 423.6 mV at 150 uA. In that run the ones compress to 245.8 to 270.7 mV (284.8 to 309.7 mV at 125 uA) and the highest zero rises from -336.1 to -177.8 mV, so the zeros after a run of ones recover late. That fits M1 being cut off during ones near 130 uA average at ss_hot, as the review predicted. At tt the ones and zeros still grow at 150 uA. The buffer source XMSP leaving saturation near 85 uA at ss_hot shows no sign in the eyes.

@@ -394,7 +394,7 @@ The dac bench goes on after its span-high sequence. At 2400 ns span falls and th
 | lsb_low_mv | 4.10 | 4.15 | 4.03 | 3.99 |
 | span_mv, span high | 123.48 | 123.56 | 117.59 | 120.68 |
 
-The low span is 50.2 to 52.5% of the high one, so the second reference diode halves the unit current to within a few percent at every corner.
+The low span is 51.3 to 53.1% of the high one, so the second reference diode halves the unit current to within a few percent at every corner.
 
 ### Calibration with span low
 cal_low is the cal bench with span low, 50 uA held and its measurement lines. To judge a sample on what the trim can reach, the bench also reads that sample's own ends. 90 ns after the designed done, kit multiplexers (sky130_fd_sc_hd__mux2_1) between the logic's output buffers and the trim inputs hand the code to the bench: 00000, then 11111 120 ns later, both with the half unit on dacn. The multiplexers sit in the bench and not in the IP. With the half unit on dacp the trim can set the output anywhere between the two ends, each half a step above the level read, so an offset beyond either end leaves at least its distance from zero (unreachable_mv). The row holds offset_after_reach_mv, which is offset_after_mv less unreachable_mv, to 12 mV. A sample within the span is held to its plain residue, and a sample beyond it is printed with beyond_span 1, counted by the quoted row beyond_span_low and judged on the residue that the trim could have reached, never set to zero.

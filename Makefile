@@ -58,7 +58,7 @@ CROSSINGS_CONFIG := crossings/aurtide_crossings.toml
 CROSSINGS_BENCHES := ac noise loop dac comp cal powerdown
 CROSSINGS_CORNERS := ss_1v71_0c ff_1v71_100c sf fs ss_rc_low ff_rc_high
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),build/crossings/$(bench)/$(corner).log))
-CROSSINGS_INPUTS := $(CROSSINGS_CONFIG) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) $(filter-out benches/prbs7.inc,$(wildcard benches/*)) tools/noise_top.py layout/core.tcl
+CROSSINGS_INPUTS := $(CROSSINGS_CONFIG) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) $(filter-out benches/prbs7.inc benches/prbs7_rate.inc,$(wildcard benches/*)) tools/noise_top.py layout/core.tcl
 
 # A run that misses a row or crashes still leaves its log, which the report reads.
 build/crossings/%.log: $(CROSSINGS_INPUTS) | gds model
@@ -114,7 +114,7 @@ check: rtl test gds model
 # Figures and curves come from the last whole signoff run, which is made again
 # when a source is newer than its report.
 RUN := build/signoff/aurtide
-RUN_INPUTS := $(filter-out tools/datasheet.py tools/plots.py benches/prbs7.inc,$(wildcard spice/*.spice benches/*.sp benches/*.inc benches/logic/*.sv rtl/*.sv layout/*.tcl model/*.va flow/*.py flow/*.mk flow/*.sdc flow/*.tcl tools/*.py)) $(CONFIGS) signoff/aurtide.limits.toml
+RUN_INPUTS := $(filter-out tools/datasheet.py tools/plots.py benches/prbs7.inc benches/prbs7_rate.inc,$(wildcard spice/*.spice benches/*.sp benches/*.inc benches/logic/*.sv rtl/*.sv layout/*.tcl model/*.va flow/*.py flow/*.mk flow/*.sdc flow/*.tcl tools/*.py)) $(CONFIGS) signoff/aurtide.limits.toml
 
 $(RUN)/report.json: $(RUN_INPUTS)
 	$(MAKE) rtl gds model

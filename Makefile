@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aurtide.toml
 
-.PHONY: all rtl rtl-synth gds layout model sim crossings test check datasheet clean logic flow
+.PHONY: all rtl rtl-synth gds layout model sim crossings modes test check datasheet clean logic flow
 
 all: rtl
 
@@ -58,7 +58,7 @@ CROSSINGS_CONFIG := crossings/aurtide_crossings.toml
 CROSSINGS_BENCHES := ac noise loop dac comp cal powerdown
 CROSSINGS_CORNERS := ss_1v71_0c ff_1v71_100c sf fs ss_rc_low ff_rc_high
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),build/crossings/$(bench)/$(corner).log))
-CROSSINGS_INPUTS := $(CROSSINGS_CONFIG) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) $(filter-out benches/prbs7.inc benches/runs.inc,$(wildcard benches/*)) tools/noise_top.py layout/core.tcl
+CROSSINGS_INPUTS := $(CROSSINGS_CONFIG) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) $(filter-out benches/prbs7.inc benches/runs.inc benches/prbs7_rate.inc,$(wildcard benches/*)) tools/noise_top.py layout/core.tcl
 
 # A run that misses a row or crashes still leaves its log, which the report reads.
 build/crossings/%.log: $(CROSSINGS_INPUTS) | gds model
@@ -71,6 +71,26 @@ $(filter build/crossings/cal/%,$(CROSSINGS_RUNS)): build/rtl/aurtide_cal.vvp
 crossings: $(CROSSINGS_RUNS)
 	$(PYTHON) tools/crossings_report.py $(CROSSINGS_CONFIG) build/crossings --benches $(CROSSINGS_BENCHES) \
 		--skipped "chain, the whole circuit with calibration and PRBS-7, at up to 180 s a run" --output doc/crossings.md
+
+# MODES, OUTSIDE CI
+# Each point of the sweeps in MODES_SETTINGS is a folder NAME-VALUE+NAME-VALUE
+# under build/modes, which the recipe turns back into --at options.
+MODES_SETTINGS := modes/aurtide_modes.toml
+MODES_BENCH := rate
+MODES_RUNS := $(shell $(PYTHON) tools/modes_report.py $(MODES_SETTINGS) build/modes --list)
+MODES_INPUTS := $(MODES_SETTINGS) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) \
+	benches/$(MODES_BENCH).sp benches/prbs7_rate.inc benches/supply.inc benches/photodiode.inc benches/load.inc \
+	benches/cal_logic.inc benches/startup.inc tools/eye.py tools/prbs.py layout/core.tcl build/rtl/aurtide_cal.vvp
+
+build/modes/%.log: $(MODES_INPUTS) | gds model
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(CONFIG) $(MODES_BENCH) --corner $(*F) $(foreach pair,$(subst +, ,$(*D:build/modes/%=%)),--at $(subst -,=,$(pair))) \
+		--samples 0 -j 1 --out build/modes/$* > $@.part 2>&1 || true
+	@mv $@.part $@
+
+modes: $(MODES_RUNS)
+	$(if $(MODES_RUNS),,$(error tools/modes_report.py listed no runs))
+	$(PYTHON) tools/modes_report.py $(MODES_SETTINGS) build/modes --config $(CONFIG) --bench $(MODES_BENCH) --output doc/modes.md
 
 # SEARCH LOGIC
 # The testbenches compile from source, so the target has no build of its own.
@@ -94,7 +114,7 @@ check: rtl test gds model
 # Figures and curves come from the last whole signoff run, which is made again
 # when a source is newer than its report.
 RUN := build/signoff/aurtide
-RUN_INPUTS := $(filter-out tools/datasheet.py tools/plots.py benches/prbs7.inc benches/runs.inc,$(wildcard spice/*.spice benches/*.sp benches/*.inc benches/logic/*.sv rtl/*.sv layout/*.tcl model/*.va flow/*.py flow/*.mk flow/*.sdc flow/*.tcl tools/*.py)) $(CONFIGS) signoff/aurtide.limits.toml
+RUN_INPUTS := $(filter-out tools/datasheet.py tools/plots.py benches/prbs7.inc benches/runs.inc benches/prbs7_rate.inc,$(wildcard spice/*.spice benches/*.sp benches/*.inc benches/logic/*.sv rtl/*.sv layout/*.tcl model/*.va flow/*.py flow/*.mk flow/*.sdc flow/*.tcl tools/*.py)) $(CONFIGS) signoff/aurtide.limits.toml
 
 $(RUN)/report.json: $(RUN_INPUTS)
 	$(MAKE) rtl gds model
@@ -115,6 +135,9 @@ benches/prbs7.inc: tools/prbs.py
 
 benches/runs.inc: tools/prbs.py
 	$(PYTHON) tools/prbs.py --pattern runs --output $@
+
+benches/prbs7_rate.inc: tools/prbs.py
+	$(PYTHON) tools/prbs.py --parameters --lead-in 32 --patterns 1 --output $@
 
 clean:
 	rm -rf build

@@ -56,11 +56,22 @@ let a_ohm = real(zt)
 let b_ohm_s = imag(zt)/(2*pi*1k)
 set a_ohm = $&a_ohm
 set b_ohm_s = $&b_ohm_s
-set ramp_slope = 100
+
+* RAMP DIRECTION
+* The ramp runs so that the output rises. Where the common-source copy
+* outweighs the common-gate path at DC (a_ohm below zero), the current falls,
+* and the crossing must then lie 60 uA or more above zero.
+if a_ohm ge 0
+  set ramp_slope = 100
+  set lowest_cross = 30u
+else
+  set ramp_slope = -100
+  set lowest_cross = 60u
+end
 
 * TRIM CODE
 * The code whose predicted crossing of centre_mv is the lowest photocurrent
-* at or above 30 uA, so that the ramp below starts at zero or more.
+* at or above lowest_cross, so that the ramp below stays at zero or more.
 set best_code = 0
 set best_current = 1
 foreach code 12 13 14 15 16 17 18 19 20
@@ -82,14 +93,14 @@ foreach code 12 13 14 15 16 17 18 19 20
   op
   let vd_code = v(outp) - v(outn)
   let i_cross = 50u + (centre_mv*1m - vd_code - $b_ohm_s*$ramp_slope)/$a_ohm
-  if (i_cross ge 30u) and (i_cross lt $best_current)
+  if (i_cross ge $lowest_cross) and (i_cross lt $best_current)
     set best_code = $code
     set best_current = $&i_cross
   end
 end
 
 * RAMP
-* 0.1 uA/ns for 1.1 us, with the predicted crossing at 500 ns or earlier
+* 0.1 uA/ns for 1.1 us, with the predicted crossing at 500 ns
 let rest = $best_code
 let b4 = floor(rest/16)
 let rest = rest - 16*b4

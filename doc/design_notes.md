@@ -612,3 +612,7 @@ From `signoff sim signoff/aurtide.toml rate wake --corner tt,ss_hot,ss_cold,ff_c
 `make modes` runs the rate bench at each point of modes/aurtide_modes.toml and each CI corner, one `signoff sim` a make job with `--at` for the point's parameters, and writes doc/modes.md with tools/modes_report.py. The 36 runs took under 6 minutes with `make modes -j 4`. Every point passes at every corner, so the limits lie beyond the sweeps: 2.0 Gb/s at 50 uA (eye at least 126.3 mV, ss_cold) and 150 uA at 1 Gb/s (eye at least 423.6 mV, ss_hot).
 
 The eye grows by about 4.6 mV/uA of average up to 125 uA, but at ss_hot it falls from 620.8 mV at 125 uA to 423.6 mV at 150 uA. In that run the ones compress to 245.8 to 270.7 mV (284.8 to 309.7 mV at 125 uA) and the highest zero rises from -336.1 to -177.8 mV, so the zeros after a run of ones recover late. That fits M1 being cut off during ones near 130 uA average at ss_hot, as the review predicted. At tt the ones and zeros still grow at 150 uA. The buffer source XMSP leaving saturation near 85 uA at ss_hot shows no sign in the eyes.
+
+### Threshold bench after the supply-rejection change (tt)
+
+The threshold bench stopped with no flip inside the ramp. With half high the common-source gate follows its replica, and since XMCR was narrowed the DC transimpedance is negative (-88 Ohm at tt), so the rising ramp drove the output away from the threshold. The bench now takes the ramp's direction from the sign of the 1 kHz transimpedance, and falls from 60 uA or more above zero where it is negative. At tt the threshold is +0.02 mV at code 17 with a step of 0.17 mV.

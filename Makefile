@@ -55,7 +55,7 @@ sim: rtl gds model
 
 # CROSSINGS, OUTSIDE CI
 CROSSINGS_CONFIG := crossings/aurtide_crossings.toml
-CROSSINGS_BENCHES := ac noise loop dac comp cal powerdown
+CROSSINGS_BENCHES := ac noise loop dac comp cal powerdown psrr
 CROSSINGS_CORNERS := ss_1v71_0c ff_1v71_100c sf fs ss_rc_low ff_rc_high
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),build/crossings/$(bench)/$(corner).log))
 CROSSINGS_INPUTS := $(CROSSINGS_CONFIG) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) $(filter-out benches/prbs7.inc benches/runs.inc benches/prbs7_rate.inc,$(wildcard benches/*)) tools/noise_top.py layout/core.tcl

@@ -389,15 +389,17 @@ The psrr bench puts 1 V of ac on vdd with the photodiode cathode on its own clea
 
 The fix refers every bias of the signal path to vdd:
 
-- vbg comes from a replica of RD's drop and the common-gate VSG (XRDR, XMPR) hung from vdd and carried by a sink (XMSK) copied from the ibias diode, and is filtered to vdd by 91 kOhm and 1.8 pF, so both balun devices keep their VSG.
+- vbg comes from a replica of RD's drop and the common-gate VSG (XRDR, XMPR) hung from vdd and carried by a sink (XMSK) copied from the ibias diode, and is filtered to vdd by 910 kOhm and 1.8 pF (100 kHz), so both balun devices keep their VSG. XMFH bypasses the filter during reset and search.
 - A bleed (XMB) supplies 130 to 170 uA of M1's current from a supply-referred source, so RD's drop leaves 0.29 to 0.47 V for vbg and 0.16 to 0.35 V of margin for the sink over the CI corners.
 - M2's load is a pfet source from vbp in place of RB, so M2's current, and with it iin, no longer follows vdd.
-- A cascode (XMCC) holds the common-source device's VSD.
+- A cascode (XMCC) holds the common-source device's VSD, and its gate bias vcas is held to vdd by 0.8 pF.
+- The DAC's unit gates are filtered to vdd by 1 MOhm against their own capacitance, since the reference current (vdd - VGS)/R follows the supply and a trimmed offset returns with it. XMDH bypasses the filter during reset and search. The span select moved into the bias block, ahead of the filter.
 - vbp is a pfet diode fed from ibias and filtered by 40 kOhm against the gate capacitance of its copies.
+- XCC's bottom plate (csg) lies over an m1 plate on vdd, so its parasitic capacitance no longer divides csg from the supply.
 
 ### Attempts
 
-Runs are `signoff sim signoff/aurtide.toml psrr` and schematic runs of the same deck, each at one corner. Figures are at 1, 10 and 100 MHz.
+Runs are `signoff sim signoff/aurtide.toml psrr` and schematic runs of the same deck, each at one corner. Figures are at 1, 10 and 100 MHz, the worst over the CI corners.
 
 | Attempt | Change | Worst figures | Where |
 |---|---|---|---|
@@ -405,25 +407,36 @@ Runs are `signoff sim signoff/aurtide.toml psrr` and schematic runs of the same 
 | 2 | Mirrors and sink at 1.25 uA/um and L 2, bleed of 160 uA, filter pole moved from 9 to 1 MHz | -14.6, -11.0, -19.5 dB (ss_hot) | schematic |
 | 3 | Cascode on the common-source device, XMCR narrowed for balance | -12.1, -19.2, -20.4 dB | schematic |
 | 3 | the same, drawn | -10.7, -19.4, -11.4 dB (ss_hot) | extracted core |
+| 4 | vbg filter at 100 kHz, DAC gate filter, vcas held to vdd, XCC shielded | -17.8, -21.2, -18.1 dB (ss_hot) | schematic |
+| 4 | the same, drawn | -14.9, -20.1, -14.4 dB (ss_hot) | extracted core |
 
 In attempt 1 the sink's VDS of 0.2 V at ss_hot sat below its 0.27 to 0.33 V of saturation, so vbg followed vdd only 0.52 to 0.68 at 1 MHz. With an ideal sink the same schematic reached -17.8 dB at 1 MHz, which showed the remaining error in the common-source path: XMCS's output conductance and csg following rgc_out at 0.97. The cascode removed the first of these. A sink of W 160, L 4 left the replica node at 0.925 V per volt as L 2 did, so the sink's length is not what limits it, and the smaller device was kept.
 
-The extracted core loses 4 to 9 dB at 100 MHz against the schematic. At tt bn follows vdd 0.24 V/V there against 0.16 on the schematic. A 1.8 pF cap from vbp to vdd (a 4 MHz filter) lowered the noise as well as the resistor alone does, but cost another 1 to 3.5 dB at 100 MHz on the extracted core, so it was left out. The three rows stay on the pending list with their best figures.
+Attempt 4 was found by comparing node transfers on the extracted core and the schematic, and by removing one extracted capacitance at a time from the balun's netlist:
+
+- vcas followed vdd at only 0.76 at 100 MHz on the extracted core, since its diode has 30 kOhm of 1/gm. 0.8 pF to vdd holds it.
+- csg's 40 fF to the substrate through XCC's bottom plate took 1.3% off its coupling. Turning XCC over moved that capacitance to rgc_out, which then carried 34 fF to vss and lost 3 dB at 100 MHz. The bottom plate stays on csg over a shield on vdd instead. An m2 shield added 113 fF on csg, cost 70 MHz of bandwidth at ss_cold and gained 0.2 dB, so the shield is on m1 (51 fF).
+- At code 01000 the DAC's reference current added 2 to 4 dB at 1 MHz. The gate filter removes that term.
+- The balun's balance sets how much of the supply the two paths cancel. XMCR at 3.0 or 3.2 um raised the balance at ss_cold but put 74 mV of systematic offset at ss_hot and cost 1 to 2 dB there, so it stays at 3.5 um.
+- Raising XMCB and XMCK to 50 uA for vcas gave NaN in the extracted XMCK fingers' body-resistance noise at ss_hot in the noise bench, and 10 uA with the cap does as well, so they stay at 10 uA.
+
+What remains at ss_hot is rgc_out, and csg with it, 3 to 4% short of vdd. The common-gate device's output conductance carries about 70 uA per volt into rgc_out there, and the vbg replica's node follows vdd at only 0.92 below the filter's pole. On the extracted core rgc_out also carries 18 fF to the substrate through the common-gate wells, which turns its supply swing into signal current at 100 MHz. A cascode on the common-gate device, with its gate near vss, would leave the common-gate device 0.14 V of VSD at ss_cold, and is left for a later step. psrr_1mhz and psrr_100mhz stay on the pending list with the figures below. psrr_10mhz is met at every corner.
 
 | Corner | 1 MHz | 10 MHz | 100 MHz | 1 GHz |
 |---|---|---|---|---|
-| tt | -14.3 | -23.6 | -15.1 | +4.5 |
-| ss_hot | -10.7 | -19.4 | -11.4 | +4.9 |
-| ss_cold | -13.5 | -19.4 | -15.2 | +1.9 |
-| ff_cold | -17.0 | -25.3 | -18.3 | +2.3 |
+| tt | -19.3 | -24.7 | -18.2 | +3.0 |
+| ss_hot | -14.9 | -20.1 | -14.4 | +3.5 |
+| ss_cold | -17.0 | -21.4 | -16.6 | +0.7 |
+| ff_cold | -22.0 | -27.1 | -21.6 | +0.8 |
 
 ### What moved
 
-On the extracted core at the four CI corners: transimpedance 63.52 dBOhm at worst (ss_cold, 63.80 before), bandwidth 855.7 MHz (ss_hot, 813.5 before), balance 0.855 to 1.128, phase margin 51.4 deg at worst (ss_hot, the current-source load raises the loop's low-frequency gain and leaves the unity-gain frequency near gm2/CC). The noise average rose from 9.19 to 11.34 pA/rtHz (ss_hot), mostly the bleed's channel noise (1.8 pA/rtHz a finger, eight fingers), so the 10 pA/rtHz stretch row is missed. Before vbp was filtered the reference's noise, copied 18 times, gave 13.65 pA/rtHz. The cal bench without mismatch settles vbg to within 0.5 mV of its final value by the first decision and ends at 1.7 to 5.0 mV.
+On the extracted core at the four CI corners, from single-corner runs: transimpedance at least 63.46 dBOhm (ss_cold, 63.80 before), bandwidth at least 855.4 MHz (ss_cold, 813.5 at ss_hot before), balance 0.844 to 1.126, phase margin at least 51.5 deg (ss_hot, 62.1 at ff_cold before, since the current-source load raises the loop's low-frequency gain and leaves the unity-gain frequency near gm2/CC). The noise average rose from 9.19 to about 11.3 pA/rtHz, mostly the bleed's channel noise (1.8 pA/rtHz a finger, eight fingers), so the 10 pA/rtHz stretch row is missed. Before vbp was filtered the reference's noise, copied 18 times, gave 13.65 pA/rtHz. The cal bench without mismatch settles vbg to within 0.7 mV of its final value by the first decision. The full sign-off run's figures are in the datasheet.
 
 ### Fault vbg_filter_to_vss
 
-The patch returns XCF's bottom plate to vss in layout/core.tcl. At tt it moves the 10 MHz figure from -23.6 to +3.9 dB and the 100 MHz figure to +3.5 dB. Since psrr_100mhz already misses at every corner, the fault entry names psrr_10mhz, which passes at tt and ff_cold.
+The patch returns XCF's bottom plate to vss in layout/core.tcl. At tt it moves the 10 MHz figure from -23.6 to +3.9 dB and the 100 MHz figure to +3.5 dB (measured on the third attempt). Since psrr_100mhz misses at every corner, the fault entry names psrr_10mhz.
+
 ## Low-frequency corner and long runs
 
 The balun's common-source gate takes the signal through XCC (2 pF) and its bias through XRB (100 kOhm) from a copy of the common-gate current. Below a corner of 460 to 750 kHz the common-source path therefore drops out of the signal, and the differential transimpedance falls from 64 to 69 dBOhm to about 40 dBOhm, since at DC the copied bias moves the common-source current with the common-gate current and bp and bn move together. The model now carries this as a shelf after the pole pair:

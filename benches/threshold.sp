@@ -38,43 +38,35 @@ Rclk clk_src clk_in 50
 Xdclk clk_in 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 
 * PHOTOCURRENT
-* The operating points and the ac point see 50 uA, the transient the ramp.
-.param i_start = 0 i_slope = 0 centre_mv = 0
-.csparam centre_mv = {centre_mv}
-Iph vdd_pd iin dc 50u ac 1 pwl(0 {i_start} 1.1u {i_start + i_slope*1.1u})
+* The operating points and the ac point see 50 uA. In the transient a
+* parabola is added from t_on, falling to its lowest at t_mid and rising
+* again, so dI/dt sweeps linearly through zero.
+.param sweep_k = 0 t_on = 100n t_mid = 600n
+Iph vdd_pd iin dc 50u ac 1
+Bsweep vdd_pd iin I = time > t_on ? 0.5*sweep_k*((time - t_mid)*(time - t_mid) - (t_on - t_mid)*(t_on - t_mid)) : 0
 
 .control
 save vdd outp outn cmp_clk q
 
 * GAIN FROM THE PHOTOCURRENT
-* With half high the common-source gate follows its replica, so a slow ramp
-* moves the output by only a*I plus b*dI/dt once settled, about 0.1 mV/uA
-* and 7 mV at 0.1 uA/ns at tt. Both come from one ac point at 1 kHz.
+* With half high the common-source gate follows its replica, so the output
+* moves by only a*I at DC, a few Ohm to tens of Ohm, but by b*dI/dt below the
+* low corner. Both come from one ac point at 1 kHz. The sweep therefore
+* drives dI/dt: a parabola of curvature k moves the output by b*k per second,
+* 12 mV over the 1 us from t_on to its end, 0.24 mV a decision.
 ac lin 1 1k 1k
 let zt = v(outp) - v(outn)
 let a_ohm = real(zt)
 let b_ohm_s = imag(zt)/(2*pi*1k)
-set a_ohm = $&a_ohm
-set b_ohm_s = $&b_ohm_s
-
-* RAMP DIRECTION
-* The ramp runs so that the output rises. Where the common-source copy
-* outweighs the common-gate path at DC (a_ohm below zero), the current falls,
-* and the crossing must then lie 60 uA or more above zero.
-if a_ohm ge 0
-  set ramp_slope = 100
-  set lowest_cross = 30u
-else
-  set ramp_slope = -100
-  set lowest_cross = 60u
-end
+let sweep_k = 12m/(b_ohm_s*1u)
+set sweep_k = $&sweep_k
 
 * TRIM CODE
-* The code whose predicted crossing of centre_mv is the lowest photocurrent
-* at or above lowest_cross, so that the ramp below stays at zero or more.
+* The code whose output lies closest to the threshold at 50 uA, so that the
+* sweep of 6 mV either side crosses it.
 set best_code = 0
-set best_current = 1
-foreach code 12 13 14 15 16 17 18 19 20
+set best_gap = 1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let rest = $code
   let b4 = floor(rest/16)
   let rest = rest - 16*b4
@@ -91,16 +83,14 @@ foreach code 12 13 14 15 16 17 18 19 20
   alterparam bit0 = $&b0
   reset
   op
-  let vd_code = v(outp) - v(outn)
-  let i_cross = 50u + (centre_mv*1m - vd_code - $b_ohm_s*$ramp_slope)/$a_ohm
-  if (i_cross ge $lowest_cross) and (i_cross lt $best_current)
+  let gap = abs(v(outp) - v(outn))
+  if gap lt $best_gap
     set best_code = $code
-    set best_current = $&i_cross
+    set best_gap = $&gap
   end
 end
 
-* RAMP
-* 0.1 uA/ns for 1.1 us, with the predicted crossing at 500 ns
+* SWEEP
 let rest = $best_code
 let b4 = floor(rest/16)
 let rest = rest - 16*b4
@@ -115,26 +105,19 @@ alterparam bit3 = $&b3
 alterparam bit2 = $&b2
 alterparam bit1 = $&b1
 alterparam bit0 = $&b0
-let i_start = $best_current - $ramp_slope*500n
-if i_start lt 0
-  let i_start = 0
-end
-set i_start = $&i_start
-alterparam i_start = $i_start
-alterparam i_slope = $ramp_slope
+alterparam sweep_k = $sweep_k
 reset
 tran 50p 1.1u 0 100p
 
 * DECISION THAT FLIPS Q
-* The output settles onto the ramp within some 300 ns (longest at ss_hot),
-* and step_mv shows how far it moved between the last two decisions.
+* step_mv shows how far the output moved between the last two decisions.
 let mid = v(vdd)[0]/2
 let vd = v(outp) - v(outn)
 let t_flip = 0
 meas tran t_flip when v(q)=$&mid rise=last
 meas tran q_end find v(q) at=1095n
 if (t_flip lt 250n) or (q_end lt mid)
-  echo "no flip inside the ramp"
+  echo "no flip inside the sweep"
   quit 1
 end
 meas tran t_decided when v(cmp_clk)=$&mid rise=last to=$&t_flip
@@ -145,7 +128,7 @@ meas tran vd_last find vd at=$&t_before_last
 let threshold_mv = vd_flip*1e3
 let step_mv = (vd_flip - vd_last)*1e3
 let trim_code = $best_code
-let i_flip_ua = ($i_start + $ramp_slope*t_decided)*1e6
+let i_flip_ua = (50u + 0.5*$sweep_k*((t_decided - 600n)^2 - (100n - 600n)^2))*1e6
 
 echo "trim_code = $&trim_code"
 echo "i_flip_ua = $&i_flip_ua"

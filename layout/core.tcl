@@ -351,7 +351,8 @@ chain XRF 40 b
 mos XMCC pfet_01v8 40 0.15 8 60.5 25.5
 
 # pfet row: XMCG in two halves with its replica finger, dummies at the row's ends
-mos XMCR pfet_01v8 3.5 0.25 1 17.8 26.0
+mos XMCR pfet_01v8 4.6 0.25 1 17.8 26.0
+mos XMCRC pfet_01v8 2.2 0.15 1 6.0 25.0
 mos XMCGR pfet_01v8 5 0.25 1 21.4 26.0
 mos XMCGA pfet_01v8 45 0.25 9 26.0 26.0 left
 mos XMCGB pfet_01v8 45 0.25 9 38.0 26.0 right
@@ -471,10 +472,28 @@ wire m2 0.4 {*}[xy XMNM.d] 18.9 [y XMNM.d]
 wire m2 0.4 {*}[xy XRB.b] [x XRB.b] [y XMNM.d]
 wire m2 0.4 {*}[xy XRB.b] 19.4 [y XRB.b] 19.4 [y XMH.d]
 via2 18.9 [y XMNM.d]
-via2 18.9 [y XMCR.d]
-wire m3 0.4 18.9 [y XMNM.d] 18.9 [y XMCR.d]
-wire m2 0.4 [x XMCR.g] [y XMCR.d] {*}[xy XMCR.d]
-via1 [x XMCR.g] [y XMCR.d] x
+via2 18.9 23.6
+wire m3 0.4 18.9 [y XMNM.d] 18.9 23.6
+via1 [x XMCR.g] 23.6 x
+wire m2 0.4 18.9 23.6 9.0 23.6 9.0 [y XMCRC.d] {*}[xy XMCRC.d]
+
+# crx, XMCR under its cascode
+set crx_x [expr {[x XMCRC.d] - 0.7}]
+via2 {*}[xy XMCR.d]
+via3 {*}[xy XMCR.d]
+wire m4 0.4 {*}[xy XMCR.d] $crx_x [y XMCR.d] $crx_x [y XMCRC.s]
+via3 $crx_x [y XMCRC.s]
+via2 $crx_x [y XMCRC.s]
+
+# vcas to XMCRC
+via3 [x XMCC.g] 30.0
+wire m4 0.4 [x XMCC.g] 30.0 [x XMCRC.g] 30.0
+via3 [x XMCRC.g] 30.0
+wire m3 0.4 [x XMCRC.g] 30.0 [x XMCRC.g] [y XMCRC.g]
+via2 {*}[xy XMCRC.g]
+via1 {*}[xy XMCRC.g] x
+via1 {*}[xy XMCRC.ring] x
+wire m2 0.4 {*}[xy XMCRC.ring] [x XMCRC.ring] 30.6
 
 # csg
 via2 20.5 [y XMH.s]

@@ -21,7 +21,8 @@ XCVC vcas vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.8 pF holds vcas to vdd a
 XMCGR mir vbg in in sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; one finger of XMCG
 XMND mir mir vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8  ; low VGS keeps XMCGR saturated; L 0.5 for mirror accuracy
 XMNM csr mir vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8  ; copies the replica current 1:1
-XMCR csr csr vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58  ; 3.5 um against XMCS's 5 um fingers, since XMCS runs at a lower VSD under its cascode
+XMCR crx csr vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.25 nf=1 ad=1.33 as=1.33 pd=9.78 ps=9.78  ; 4.6 um against XMCS's 80, a little under XMCGR's share of XMCG, so that zt stays positive at DC with half high
+XMCRC csr vcas crx vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98  ; cascode as XMCC, so that XMCR sees XMCS's VSD and the copy holds over temperature
 
 * BIAS HOLD
 * While hold is high (reset and search) XMH ties csg to its replica, so XCC

@@ -626,6 +626,8 @@ From `signoff sim signoff/aurtide.toml rate wake --corner tt,ss_hot,ss_cold,ff_c
 
 The eye grows by about 4.6 mV/uA of average up to 125 uA, but at ss_hot it falls from 620.8 mV at 125 uA to 423.6 mV at 150 uA. In that run the ones compress to 245.8 to 270.7 mV (284.8 to 309.7 mV at 125 uA) and the highest zero rises from -336.1 to -177.8 mV, so the zeros after a run of ones recover late. That fits M1 being cut off during ones near 130 uA average at ss_hot, as the review predicted. At tt the ones and zeros still grow at 150 uA. The buffer source XMSP leaving saturation near 85 uA at ss_hot shows no sign in the eyes.
 
-### Threshold bench after the supply-rejection change (tt)
+### Threshold bench and the DC copy of the common-source path (tt, ss_hot, ff_cold)
 
-The threshold bench stopped with no flip inside the ramp. With half high the common-source gate follows its replica, and since XMCR was narrowed the DC transimpedance is negative (-88 Ohm at tt), so the rising ramp drove the output away from the threshold. The bench now takes the ramp's direction from the sign of the 1 kHz transimpedance, and falls from 60 uA or more above zero where it is negative. At tt the threshold is +0.02 mV at code 17 with a step of 0.17 mV.
+With XMCS under its cascode and XMCR narrowed to 3.5 um for balance, the common-source DC copy (half high, csg on its replica) ran 0.84 (ss_cold) to 1.15 (ss_hot) of the common-gate current. The systematic offset then took opposite signs at the two temperatures (-34 mV at ss_hot, +27 mV at ss_cold, final codes 23 and 13), half of the ss_hot samples lay beyond the low span, and the DC transimpedance with half high fell from about +100 to -88 Ohm at tt. The copy's ratio followed temperature because XMCR, a diode at a VSD near 1 V, set the current that XMCS carried at 0.55 V of VSD, and the two differ in channel-length modulation. XMCR now sits under a cascode (XMCRC) from vcas, so it sees XMCS's VSD, and at 4.6 um the copy runs 0.81 to 0.96 of the common-gate current with final codes 13 to 14 at every corner.
+
+The threshold bench ramped the photocurrent and relied on a DC transimpedance near +100 Ohm to move the output. With the copy matched it is only 9 Ohm at tt, so a ramp moves the output by under 1 mV. The bench now sweeps the photocurrent's slope instead: a parabola from 100 ns, lowest at 600 ns, moves the output by b dI/dt (b from the same 1 kHz ac point) through 12 mV, 0.24 mV a decision, around the code whose output lies closest to zero. The thresholds are +0.03 to +0.16 mV with steps of 0.24 to 0.39 mV at the four CI corners (extracted core).

@@ -324,7 +324,7 @@ mos XMND nfet_01v8 20 0.5 2 3.0 6.185
 mos XMNM nfet_01v8 20 0.5 2 7.5 6.185
 res XRB 0.35 [segment 110 7] 13.43 11.3 7
 chain XRB 7 t
-mos XMH nfet_01v8 1 0.15 1 19.5 1.685
+mos XMH nfet_01v8 2 0.15 1 19.5 2.7
 
 # loads, common-centroid: dummy, P, N, N, P, dummy
 res XRL 5.73 [segment 30.2 2] 41.5 11.195 6
@@ -470,7 +470,7 @@ wire m3 0.4 21.9 10.5 21.9 [y XMCGR.d]
 # csr
 wire m2 0.4 {*}[xy XMNM.d] 18.9 [y XMNM.d]
 wire m2 0.4 {*}[xy XRB.b] [x XRB.b] [y XMNM.d]
-wire m2 0.4 {*}[xy XRB.b] 19.4 [y XRB.b] 19.4 [y XMH.d]
+wire m2 0.4 {*}[xy XRB.b] [x XRB.b] [y XMH.d] {*}[xy XMH.d]
 via2 18.9 [y XMNM.d]
 via2 18.9 23.6
 wire m3 0.4 18.9 [y XMNM.d] 18.9 23.6
@@ -589,9 +589,9 @@ wire m2 0.4 [x XMGU.g] 27.6 [x XMSFT.g] 27.6
 wire m3 0.4 [x XMSFT.g] 27.6 [x XMSFT.g] 1.2
 
 # hold, along the bottom edge
-foreach device {XMH XMFH} {
-    via1 [x $device.g] 1.1
-    wire m2 0.3 [x $device.g] 1.1 [x $device.g] -1.2
+foreach {device yv} {XMH 1.8 XMFH 1.1} {
+    via1 [x $device.g] $yv
+    wire m2 0.3 [x $device.g] $yv [x $device.g] -1.2
 }
 wire m2 0.4 [x XMH.g] -1.2 [x XMFH.g] -1.2
 

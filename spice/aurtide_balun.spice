@@ -28,7 +28,7 @@ XMCRC csr vcas crx vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.6
 * While hold is high (reset and search) XMH ties csg to its replica, so XCC
 * charges in a few ns and the search sees the data-mode bias. After the
 * search XRB alone holds it. An nfet, since csg sits below a pfet's VSG.
-XMH csr hold csg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1.5 kOhm on; small for little charge on XCC at release
+XMH csr hold csg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; settles XCC from en before the first decision at ss_hot, where W 1 left 3 mV of drift; W 4 put 6 mV of charge on the output at release
 
 * LOADS
 XRLP bp vss vss sky130_fd_pr__res_high_po w=5.73 l=30.2  ; 1.9 kOhm, bp at 0.44 V; wide for matching

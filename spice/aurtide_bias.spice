@@ -37,16 +37,29 @@ XMR0 dref dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=
 XMR1 dref dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XMR0
 XMR2 dref dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XMR0
 XMR3 dref dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XMR0
-XMM vbdd dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; copies a quarter of the XRD current into XMD0
+XMM0 vbdd dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; copies the XRD current into the DAC reference diodes, one to each of XMR0 to XMR3
+XMM1 vbdd dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XMM0
+XMM2 vbdd dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XMM0
+XMM3 vbdd dref dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XMM0
+* Four diodes of the unit's size carry the whole XRD current, so that vbd
+* slews from vdd to its level within 150 ns of en against the 1 pF of the
+* unit gates. With one diode at a quarter of the current it took 500 ns at
+* ss_hot, and the search saw the trim still growing.
 XMD0 vbdd vbdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; DAC unit reference, L 4 for low gm/ID and matching
-XMDF dfoot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; en footer, 3 mV drop at 14 uA
+XMD1 vbdd vbdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XMD0
+XMD2 vbdd vbdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XMD0
+XMD3 vbdd vbdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XMD0
+XMDF dfoot en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3  ; en footer, 3 mV drop at 22 uA
 XMDU vbdd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbd to vdd with en low and turns every unit off
 
 * SPAN SELECT
-* With span low a second reference diode joins XMD0, so every unit carries
-* half its current.
-XSPAN dsrc span vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; joins the second reference diode with span low
-XDIODE vbdd vbdd dsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; second reference diode halves the unit current
+* With span low a second set of reference diodes joins XMD0 to XMD3, so
+* every unit carries half its current.
+XSPAN dsrc span vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3  ; joins the second set of reference diodes with span low
+XDIODE0 vbdd vbdd dsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; second set of reference diodes halves the unit current
+XDIODE1 vbdd vbdd dsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XDIODE0
+XDIODE2 vbdd vbdd dsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XDIODE0
+XDIODE3 vbdd vbdd dsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XDIODE0
 
 * DAC GATE FILTER
 * The reference current is (vdd - VGS)/R, so it follows the supply and a

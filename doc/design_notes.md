@@ -631,3 +631,11 @@ The eye grows by about 4.6 mV/uA of average up to 125 uA, but at ss_hot it falls
 With XMCS under its cascode and XMCR narrowed to 3.5 um for balance, the common-source DC copy (half high, csg on its replica) ran 0.84 (ss_cold) to 1.15 (ss_hot) of the common-gate current. The systematic offset then took opposite signs at the two temperatures (-34 mV at ss_hot, +27 mV at ss_cold, final codes 23 and 13), half of the ss_hot samples lay beyond the low span, and the DC transimpedance with half high fell from about +100 to -88 Ohm at tt. The copy's ratio followed temperature because XMCR, a diode at a VSD near 1 V, set the current that XMCS carried at 0.55 V of VSD, and the two differ in channel-length modulation. XMCR now sits under a cascode (XMCRC) from vcas, so it sees XMCS's VSD, and at 4.6 um the copy runs 0.81 to 0.96 of the common-gate current with final codes 13 to 14 at every corner.
 
 The threshold bench ramped the photocurrent and relied on a DC transimpedance near +100 Ohm to move the output. With the copy matched it is only 9 Ohm at tt, so a ramp moves the output by under 1 mV. The bench now sweeps the photocurrent's slope instead: a parabola from 100 ns, lowest at 600 ns, moves the output by b dI/dt (b from the same 1 kHz ac point) through 12 mV, 0.24 mV a decision, around the code whose output lies closest to zero. The thresholds are +0.03 to +0.16 mV with steps of 0.24 to 0.39 mV at the four CI corners (extracted core).
+
+### Offset after calibration of 14 mV (ss_hot, sample 8)
+
+The first full run with XMCRC missed offset_after_cal at ss_hot: 14.1 mV for a sample that started 86 mV off. A trace of the search showed two causes, and a third after the first two were mended:
+
+- vbd, the DAC's unit gate, slewed from vdd to its level on the 2.8 uA of one reference diode and was still 70 mV above it at the first decision, so the trim grew after the search. Four diodes of the unit's size now carry the whole reference current, and vbd settles by 200 ns.
+- csg settled through XMH, a W 1 switch passing 0.8 V at ss_hot, with 2 pF of XCC behind it, and drifted 3 mV during the search, which the common-source device turns into 12 mV at the output. At W 4 it settled, but its charge at release put -6 mV on the output, which XRB takes 200 ns to drain. W 2 settles in time and leaves about -2 mV.
+- With the mismatch seeds reordered by the new devices, the residues over ten samples a corner are -7.6 to +3.2 mV (single-corner runs with 10 samples).

@@ -96,6 +96,30 @@ def plot_noise(records, output, source):
     save(figure, output)
 
 
+# SUPPLY REJECTION
+def worse_rejection(first, second):
+    """The higher of two rejection records (frequency, dB) at each frequency, which must be the same in both."""
+    frequency, first_values = read_columns(first, 1)
+    other, second_values = read_columns(second, 1)
+    if len(frequency) != len(other) or not np.allclose(frequency, other, rtol=1e-6, atol=0):
+        raise RecordError(f"{first} and {second}: not the same frequencies")
+    return frequency, np.maximum(first_values[:, 0], second_values[:, 0])
+
+
+def plot_supply_rejection(records, output, source, limit_db=-20, limit_band=(1e6, 1e8)):
+    figure, axes = new_axes()
+    for corner, reset, low in records:
+        frequency, rejection = worse_rejection(reset, low)
+        axes.semilogx(frequency, rejection, label=corner)
+    axes.plot(limit_band, [limit_db, limit_db], color="black", linestyle="--", linewidth=1,
+              label=f"limit, {limit_band[0] / 1e6:g} to {limit_band[1] / 1e6:g} MHz")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("outp - outn per volt of vdd (dB)")
+    axes.set_title(f"Supply rejection, worse of codes 10000 and 01000 ({source})", fontsize=9)
+    axes.legend(fontsize=8)
+    save(figure, output)
+
+
 # EYE
 def fold_eye(times, values, start, unit, first_bit, bits, latency):
     """Traces two unit intervals long, centred on the chosen sampling phase."""
@@ -186,9 +210,14 @@ def run_records(run, bench, name, corners):
     return [(corner, Path(run) / "spec" / bench / corner / name) for corner in corners]
 
 
+def rejection_records(run, corners):
+    folder = Path(run) / "spec" / "psrr"
+    return [(corner, folder / corner / "psrr_reset.txt", folder / corner / "psrr_low.txt") for corner in corners]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from the records of a signoff run.")
-    parser.add_argument("plot", choices=["transimpedance", "noise", "eye", "model-eye", "calibration", "all"])
+    parser.add_argument("plot", choices=["transimpedance", "noise", "psrr", "eye", "model-eye", "calibration", "all"])
     parser.add_argument("--run", default="build/signoff/aurtide", help="signoff output folder")
     parser.add_argument("--record", help="record for a single eye or calibration plot")
     parser.add_argument("--output", default="doc", help="PNG file, or folder for all")
@@ -201,6 +230,8 @@ def main(argv=None):
             plot_transimpedance(run_records(options.run, "ac", "zt_curve.txt", CORNERS), output, options.source)
         elif options.plot == "noise":
             plot_noise(run_records(options.run, "noise", "inoise_spectrum.txt", CORNERS), output, options.source)
+        elif options.plot == "psrr":
+            plot_supply_rejection(rejection_records(options.run, CORNERS), output, options.source)
         elif options.plot == "eye":
             record = options.record or Path(options.run) / "spec" / "chain" / "tt" / "chain_diff.txt"
             plot_transistor_eye(record, output)
@@ -217,6 +248,8 @@ def main(argv=None):
             plot_noise(
                 run_records(options.run, "noise", "inoise_spectrum.txt", CORNERS),
                 output / "noise_density.png", options.source)
+            plot_supply_rejection(
+                rejection_records(options.run, CORNERS), output / "psrr_corners.png", options.source)
             plot_transistor_eye(
                 Path(options.run) / "spec" / "chain" / "tt" / "chain_diff.txt", output / "eye_prbs7.png")
             plot_model_eye(

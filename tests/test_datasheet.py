@@ -97,13 +97,100 @@ def test_figure_table_looks_up_each_name_by_corner():
 
 def test_signoff_table_lists_each_fault_with_its_status():
     report = datasheet.read_report(CASES / "report_pass")
-    text = datasheet.signoff_table([("signoff/x.toml", report)])
+    text = datasheet.signoff_table([("signoff/x.toml", report)], [])
     assert "| `signoff/x.toml` | faults | pass | 1 of 2 items passed |" in text
     assert "|  | faults: early_fault | fail | not caught |" in text
     assert "lock" not in text
+
+
+def test_signoff_table_lists_each_row_with_its_status():
+    report = datasheet.read_report(CASES / "report_spec")
+    text = datasheet.signoff_table([("signoff/x.toml", report)], datasheet.read_pending(CASES / "pending_psrr"))
+    assert "|  | spec: psrr_100mhz | pending | -14.4 dB (at most -20) at ss_hot |" in text
+    assert "|  | spec: eye | missed |" in text
+    assert "|  | spec: noise_stretch | stretch missed | 11.3 pA/rtHz (at most 10) at ss_hot |" in text
 
 
 @pytest.mark.parametrize("folder", ["report_garbled", "report_missing"])
 def test_garbled_or_missing_report_fails(folder):
     with pytest.raises(DataError):
         datasheet.read_report(CASES / folder)
+
+
+def test_sweeps_stop_at_the_first_failing_point():
+    sweeps = datasheet.read_sweeps(CASES / "modes.md")
+    assert [sweep["name"] for sweep in sweeps] == ["Data rate", "Input range", "Low rate"]
+    rate, level, low = sweeps
+    assert rate["unit"] == "Gb/s" and rate["corners"] == ["tt", "ss_hot"]
+    # 2.5 Gb/s passes again, but 2 Gb/s failed first
+    assert datasheet.sweep_reach(rate["points"]) == (1.5, 2.0)
+    assert datasheet.sweep_reach(level["points"]) == (100.0, None)
+    assert datasheet.sweep_reach(low["points"]) == (None, 0.5)
+
+
+@pytest.mark.parametrize("name", ["modes_garbled.md", "missing.md", "pending"])
+def test_garbled_or_missing_modes_report_fails(name):
+    with pytest.raises(DataError):
+        datasheet.read_sweeps(CASES / name)
+
+
+def test_row_status_from_the_report_and_the_pending_list():
+    report = datasheet.read_report(CASES / "report_spec")
+    statuses = datasheet.row_statuses(report, datasheet.read_pending(CASES / "pending_psrr"))
+    assert statuses == {
+        "psrr_10mhz": "met", "psrr_100mhz": "pending", "eye": "missed",
+        "noise_stretch": "stretch missed", "bandwidth_stretch": "stretch met", "psrr_1ghz": "quoted",
+    }
+
+
+def test_unread_stretch_note_fails():
+    report = {"checks": {"spec": {"items": [], "notes": ["stretch row noise_stretch, wobbly: 11 pA/rtHz"]}}}
+    with pytest.raises(DataError):
+        datasheet.row_statuses(report, [])
+
+
+def test_largest_sample_in_either_order_and_beyond_span_count():
+    samples = datasheet.sample_figures(CASES / "samples", "cal_low", corners=["tt"])["tt"]
+    assert list(samples) == [1, 2, 10]
+    assert datasheet.largest_sample(samples, "offset_after_reach_mv") == (7.5, 2)
+    assert datasheet.largest_sample(samples, "offset_before_mv") == (40.5, 1)
+    assert datasheet.sample_count(samples, "beyond_span") == (2, 3)
+
+
+def test_missing_samples_or_figure_fail():
+    with pytest.raises(DataError):
+        datasheet.sample_figures(CASES / "samples", "cal_low", corners=["ss_hot"])
+    samples = datasheet.sample_figures(CASES / "samples", "cal_low", corners=["tt"])["tt"]
+    with pytest.raises(DataError):
+        datasheet.largest_sample(samples, "span_low_mv")
+    with pytest.raises(DataError):
+        datasheet.sample_count(samples, "offset_before_mv")
+
+
+def test_figure_without_its_corner_is_a_bound():
+    figures = {"tt": {"low_corner_khz": 579.7, "found": 1}, "ss_hot": {"low_corner_khz": 1.0, "found": 0}}
+    text = datasheet.figure_table(figures, [("Low corner, kHz", "low_corner_khz", "found")])
+    assert "| Low corner, kHz | low_corner_khz | 579.7 | none down to 1 |  |  |" in text
+
+
+def test_row_table_quotes_the_worst_sample_for_its_limit():
+    values = datasheet.read_values(CASES / "values.csv")
+    names = [("Offset", "offset_after_cal"), ("Zt", "zt_100mhz")]
+    rows = [{"name": "offset_after_cal", "max": 12, "unit": "mV"}, {"name": "zt_100mhz", "min": 60, "unit": "dBOhm"}]
+    text = datasheet.row_table(rows, values, {"offset_after_cal": "met"}, names)
+    assert "| Offset | offset_after_cal | at most 12 | 8.250 (sample 2 of 3) |  |  |  | mV | met |" in text
+    assert "| Zt | zt_100mhz | at least 60 | 67 | 68.50 | 63.90 |  | dBOhm | not judged |" in text
+    rows[0] = {"name": "offset_after_cal", "min": 2, "unit": "mV"}
+    assert "| 1.500 (sample 1 of 3) |" in datasheet.row_table(rows, values, {}, names)
+
+
+def test_shortfall_names_the_corners_that_miss():
+    values = datasheet.read_values(CASES / "values.csv")
+    rows = [{"name": "zt_100mhz", "min": 65, "unit": "dBOhm"}, {"name": "iin_clamp", "max": 31, "unit": "mV"}]
+    text = datasheet.shortfall_text(rows, values, {"zt_100mhz": "pending", "iin_clamp": "missed"},
+                                    ["zt_100mhz", "iin_clamp"])
+    assert "Row zt_100mhz is on the pending list. It misses at least 65 dBOhm at ss_cold, " \
+           "and is worst at ss_cold with 63.90 dBOhm." in text
+    assert "Row iin_clamp is missed and not on the pending list. It misses at most 31 mV at tt, " \
+           "and is worst at tt with 33.10 mV." in text
+    assert datasheet.shortfall_text(rows, values, {"zt_100mhz": "met"}, ["zt_100mhz"]).startswith("No row")

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import fnmatch
 import json
 import math
 import re
@@ -12,6 +13,8 @@ from pathlib import Path
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|not met|measured)\b")
+SWEEP_HEADER = re.compile(r"^\|\s*(\w+) \((.+?)\)\s*\|(.*)\|$")
 
 # Where each bench's figures come from. The drawn input stage and balun are
 # simulated from their extraction and every other block from its schematic.
@@ -24,6 +27,11 @@ SOURCES = {
     "chain": "extracted core",
     "powerdown": "extracted core",
     "threshold": "extracted core",
+    "psrr": "extracted core",
+    "cal_low": "extracted core",
+    "rate": "extracted core",
+    "wake": "extracted core",
+    "runs": "extracted core",
     "comp": "schematic",
     "model": "model, fitted to the extracted core",
     "logic": "RTL in Icarus",
@@ -132,6 +140,43 @@ def bench_figures(run, bench, corners=CORNERS, logs=("run.log", "post.log")):
     return table
 
 
+def sample_figures(run, bench, corners=CORNERS, log="run.log"):
+    """Figures of each mismatch sample of a bench, by corner and sample number."""
+    table = {}
+    for corner in corners:
+        folders = (Path(run) / "spec" / bench).glob(f"{corner}_sample_*")
+        samples = {}
+        for folder in folders:
+            number = folder.name.rpartition("_")[2]
+            if not number.isdigit():
+                raise DataError(f"{folder}: not a sample folder")
+            samples[int(number)] = read_figures(folder / log)
+        if not samples:
+            raise DataError(f"{Path(run) / 'spec' / bench}: no samples at {corner}")
+        table[corner] = dict(sorted(samples.items()))
+    return table
+
+
+def largest_sample(samples, name):
+    """Largest value of a figure over one corner's samples, and the sample that holds it."""
+    found = []
+    for sample, figures in samples.items():
+        if name not in figures:
+            raise DataError(f"sample {sample} printed no {name}")
+        found.append((figures[name], sample))
+    return max(found)
+
+
+def sample_count(samples, name):
+    """Samples that print a figure of 1, and the samples run."""
+    count = 0
+    for sample, figures in samples.items():
+        if figures.get(name) not in (0, 1):
+            raise DataError(f"sample {sample}: {name} is {figures.get(name)}, not 0 or 1")
+        count += int(figures[name])
+    return count, len(samples)
+
+
 def read_pending(path):
     try:
         text = Path(path).read_text()
@@ -159,6 +204,78 @@ def read_rows(config):
     for bench in data.get("bench", []):
         benches[bench["name"]] = bench
     return rows, benches
+
+
+def read_sweeps(path):
+    """Sweeps of the modes report: each section's table of points, and whether every corner passed each point."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise DataError(f"{path}: no such file") from None
+    sweeps = []
+    section, sweep = None, None
+    for number, line in enumerate(lines, start=1):
+        if line.startswith("## "):
+            section, sweep = line[3:].strip(), None
+            continue
+        if not line.startswith("|"):
+            sweep = None
+            continue
+        header = SWEEP_HEADER.match(line)
+        if sweep is None and header:
+            corners = [cell.strip() for cell in header.group(3).split("|")]
+            sweep = {"name": section, "parameter": header.group(1), "unit": header.group(2),
+                     "corners": corners, "points": []}
+            sweeps.append(sweep)
+            continue
+        if sweep is None or set(line) <= set("|-: "):
+            continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(sweep["corners"]) + 1:
+            raise DataError(f"{path}:{number}: expected {len(sweep['corners']) + 1} cells")
+        try:
+            value = float(cells[0])
+        except ValueError:
+            raise DataError(f"{path}:{number}: cannot parse {cells[0]!r}") from None
+        passed = all(cell and cell != "failed" and not cell.startswith("**") for cell in cells[1:])
+        sweep["points"].append((value, passed))
+    if not sweeps or not all(sweep["points"] for sweep in sweeps):
+        raise DataError(f"{path}: no sweep with points")
+    return sweeps
+
+
+def sweep_reach(points):
+    """Highest value before the first point that fails at any corner, and that point (None where absent)."""
+    reached = None
+    for value, passed in points:
+        if not passed:
+            return reached, value
+        reached = value
+    return reached, None
+
+
+def row_statuses(report, pending):
+    """Status of each row that a run judged: met, pending or missed, and its stretch rows from the notes."""
+    name = report.get("name", "")
+    keys = [key for key, _ in pending]
+    spec = report["checks"].get("spec", {})
+    statuses = {}
+    for item in spec.get("items", []):
+        if item.get("status") == "pass":
+            statuses[item["name"]] = "met"
+        elif any(fnmatch.fnmatchcase(f"{name}:spec:{item['name']}", key) for key in keys):
+            statuses[item["name"]] = "pending"
+        else:
+            statuses[item["name"]] = "missed"
+    for note in spec.get("notes", []):
+        if not note.startswith("stretch row "):
+            continue
+        match = STRETCH_NOTE.match(note)
+        if not match:
+            raise DataError(f"cannot read the note {note!r}")
+        state = match.group(2)
+        statuses[match.group(1)] = "quoted" if state == "measured" else f"stretch {'met' if state == 'met' else 'missed'}"
+    return statuses
 
 
 # FORMATTING
@@ -223,7 +340,7 @@ def summary(values):
     return min(figures), typical, max(figures)
 
 
-def electrical_table(rows, benches, values):
+def electrical_table(rows, benches, values, statuses):
     by_row = {}
     for value in values:
         by_row.setdefault(value.row, []).append(value)
@@ -233,15 +350,16 @@ def electrical_table(rows, benches, values):
         bench = row["figure"].split(".")[0]
         source = SOURCES.get(bench, "")
         if not found:
-            lines.append([row["about"], limit_text(row), "", "", "", row.get("unit", ""), source, "not run"])
+            lines.append([row["about"], limit_text(row), "", "", "", row.get("unit", ""), source, row["name"],
+                          "not run"])
             continue
         least, typical, greatest = summary(found)
         lines.append([
             row["about"], limit_text(row), number(least),
             "" if math.isnan(typical) else number(typical), number(greatest),
-            row.get("unit", ""), source, row["name"],
+            row.get("unit", ""), source, row["name"], statuses.get(row["name"], "not judged"),
         ])
-    return table(["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Source", "Row"], lines)
+    return table(["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Source", "Row", "Status"], lines)
 
 
 def corner_table(rows, values, corners=CORNERS):
@@ -257,17 +375,110 @@ def corner_table(rows, values, corners=CORNERS):
     return table(["Row", *corners, "Unit"], lines)
 
 
-def figure_table(figures, names, corners=CORNERS):
-    """Named figures of a bench by corner, each with its description."""
+def worst_text(values, row):
+    """A corner's figure, or its worst sample with the sample's number."""
+    if not values:
+        return ""
+    samples = [value for value in values if value.sample is not None]
+    if not samples or any(value.statistic for value in values):
+        return corner_text(values)
+    pick = min if "min" in row and "max" not in row else max
+    worst = pick(samples, key=lambda value: value.value)
+    return f"{number(worst.value)} (sample {worst.sample} of {len(samples)})"
+
+
+def row_table(rows, values, statuses, names, corners=CORNERS):
+    """Named rows by corner, with the worst sample where a row has samples, its limit and its status."""
+    by_name = {row["name"]: row for row in rows}
+    by_key = {}
+    for value in values:
+        by_key.setdefault((value.row, value.corner), []).append(value)
     lines = []
     for description, name in names:
+        if name not in by_name:
+            raise DataError(f"no row {name} in the configuration")
+        row = by_name[name]
+        cells = [worst_text(by_key.get((name, corner), []), row) for corner in corners]
+        lines.append([description, name, limit_text(row), *cells, row.get("unit", ""),
+                      statuses.get(name, "not judged")])
+    return table(["Parameter", "Row", "Limit", *corners, "Unit", "Status"], lines)
+
+
+def shortfall_text(rows, values, statuses, names):
+    """One sentence for each named row that is pending or missed, with its worst figure and the corners that miss."""
+    by_name = {row["name"]: row for row in rows}
+    sentences = []
+    for name in names:
+        status = statuses.get(name)
+        if status not in ("pending", "missed"):
+            continue
+        row = by_name[name]
+        found = [value for value in values if value.row == name]
+        if not found:
+            sentences.append(f"Row {name} has no figure and is {status}.")
+            continue
+        high = "max" in row
+        worst = max(found, key=lambda value: value.value) if high else min(found, key=lambda value: value.value)
+        missing = [corner for corner in CORNERS
+                   if any(value.corner == corner and (value.value > row["max"] if high else value.value < row["min"])
+                          for value in found)]
+        where = "every corner" if len(missing) == len(CORNERS) else ", ".join(missing)
+        on_list = "is on the pending list" if status == "pending" else "is missed and not on the pending list"
+        sentences.append(
+            f"Row {name} {on_list}. It misses {limit_text(row)} {row.get('unit', '')} at {where}, "
+            f"and is worst at {worst.corner} with {number(worst.value)} {row.get('unit', '')}.".replace("  ", " "))
+    return " ".join(sentences) if sentences else "No row of this section is pending or missed."
+
+
+def figure_table(figures, names, corners=CORNERS):
+    """Named figures of a bench by corner, each with its description.
+
+    A name may come with the name of a found flag. Where the flag is 0 the figure is only a bound, so the cell says so.
+    """
+    lines = []
+    for description, name, *flag in names:
         cells = []
         for corner in corners:
             value = figures.get(corner, {}).get(name)
-            cells.append("" if value is None else number(value))
+            if value is None:
+                cells.append("")
+            elif flag and figures[corner].get(flag[0]) == 0:
+                cells.append(f"none down to {number(value)}")
+            else:
+                cells.append(number(value))
         if any(cells):
             lines.append([description, name, *cells])
     return table(["Parameter", "Name", *corners], lines)
+
+
+def sample_table(samples, lines_wanted, corners=CORNERS):
+    """Largest value or count of 1s of sample figures, by corner."""
+    lines = []
+    for description, name, how in lines_wanted:
+        cells = []
+        for corner in corners:
+            if how == "largest":
+                value, sample = largest_sample(samples[corner], name)
+                cells.append(f"{number(value)} (sample {sample})")
+            else:
+                count, total = sample_count(samples[corner], name)
+                cells.append(f"{count} of {total}")
+        lines.append([description, name, *cells])
+    return table(["Parameter", "Name", *corners], lines)
+
+
+def sweep_table(sweeps):
+    lines = []
+    for sweep in sweeps:
+        reached, failing = sweep_reach(sweep["points"])
+        unit = sweep["unit"]
+        first, last = sweep["points"][0][0], sweep["points"][-1][0]
+        lines.append([
+            sweep["name"], f"{sweep['parameter']}, {first:g} to {last:g} {unit}",
+            "none" if reached is None else f"{reached:g} {unit}" + (" (end of the sweep)" if failing is None else ""),
+            "none" if failing is None else f"{failing:g} {unit}",
+        ])
+    return table(["Sweep", "Points", "Highest point passing at every corner", "First failing point"], lines)
 
 
 def pending_table(items):
@@ -304,10 +515,11 @@ def run_name(report, config):
     return f"`signoff run {config}` (signoff {report.get('version', '?')}, SIGNOFF {report['verdict']})"
 
 
-def signoff_table(reports):
-    """Each check of each configuration's run, and each item of its fault and layout checks."""
+def signoff_table(reports, pending):
+    """Each check of each configuration's run, each item of its spec, fault and layout checks, and its stretch rows."""
     lines = []
     for config, report in reports:
+        statuses = row_statuses(report, pending)
         for name, check in report["checks"].items():
             status = check.get("status", "?")
             if status == "n/a":
@@ -318,6 +530,14 @@ def signoff_table(reports):
             if name in ("faults", "drc", "lvs"):
                 for item in items:
                     lines.append(["", f"{name}: {item['name']}", item.get("status", "?"), item.get("text", "")])
+            if name == "spec":
+                for item in items:
+                    lines.append(["", f"spec: {item['name']}", statuses[item["name"]], item.get("text", "")])
+                for note in check.get("notes", []):
+                    match = STRETCH_NOTE.match(note)
+                    if match:
+                        lines.append(["", f"spec: {match.group(1)}", statuses[match.group(1)],
+                                      note.partition(": ")[2]])
     return table(["Run", "Check", "Status", "Result"], lines)
 
 
@@ -360,6 +580,8 @@ MODEL_FIGURES = [
     ("Step of bit 0, mV", "step_bit0_mv"),
     ("Step of the half unit, mV", "step_half_mv"),
     ("Steps with span low against span high", "span_low_ratio"),
+    ("Zero of the low-frequency shelf, kHz (negative in the right half-plane)", "fz_khz"),
+    ("Pole of the low-frequency shelf, kHz", "fp_khz"),
 ]
 
 MODEL_CHECKS = [
@@ -369,9 +591,45 @@ MODEL_CHECKS = [
     ("Delay fitted beside the pair and left out of the model, ps", "delay_ps"),
     ("Transistor input noise, 10 to 600 MHz average, pA/rtHz", "in_avg_pa"),
     ("Model input noise, 10 to 600 MHz average, pA/rtHz", "model_in_avg_pa"),
+    ("Transistor -3 dB corner below the band, kHz", "low_corner_khz", "low_corner_found"),
+    ("Model -3 dB corner below the band, kHz", "model_low_corner_khz", "model_low_corner_found"),
+    ("Low-corner error of the model, %", "low_corner_error_pct"),
+    ("Transimpedance at DC from the fit, dBOhm", "zt_dc_dbohm"),
     ("Model PRBS-15 eye, mV", "eye_mv"),
     ("Code that calibration ends on, from the fitted steps", "trim_code"),
     ("Offset left at that code, half low, mV", "residue_mv"),
+]
+
+
+PSRR_ROWS = [
+    ("1 MHz", "psrr_1mhz"),
+    ("10 MHz", "psrr_10mhz"),
+    ("100 MHz", "psrr_100mhz"),
+    ("1 GHz", "psrr_1ghz"),
+]
+
+MODE_ROWS = [
+    ("Span low: trim span", "trim_span_low"),
+    ("Span low: offset after calibration, within reach", "offset_after_cal_low"),
+    ("Span low: share of samples beyond the span", "beyond_span_low"),
+    ("1.25 Gb/s: PRBS-7 eye", "rate_eye"),
+    ("1.25 Gb/s: bit errors", "rate_function"),
+    ("Wake-up: en rising to done", "wake_time"),
+    ("Wake-up: PRBS-7 eye", "wake_eye"),
+    ("Wake-up: bit errors", "wake_function"),
+    ("Long runs: PRBS-15 window eye", "runs_eye"),
+    ("Long runs: bit errors", "runs_errors"),
+]
+
+SPAN_LOW_FIGURES = [
+    ("Trim span, span low, mV", "span_low_mv"),
+    ("LSB step at the outputs, span low, mV", "lsb_low_mv"),
+]
+
+SPAN_LOW_SAMPLES = [
+    ("Offset after calibration within reach, worst sample, mV", "offset_after_reach_mv", "largest"),
+    ("Offset before calibration, largest sample, mV", "offset_before_mv", "largest"),
+    ("Samples beyond the low span", "beyond_span", "count"),
 ]
 
 
@@ -404,20 +662,29 @@ def dac_table(model):
                   "Worst INL, LSB", "Span low, mV", "LSB low, mV"], lines)
 
 
-def build(run, config, template, pending, core_run, core_config):
+def build(run, config, template, pending, core_run, core_config, modes):
     report = read_report(run)
     core_report = read_report(core_run)
     rows, benches = read_rows(config)
     values = read_values(Path(run) / "spec" / "values.csv")
     model = bench_figures(run, "model", logs=("command.log",))
+    dac = bench_figures(run, "dac")
+    pending_items = read_pending(pending)
+    statuses = row_statuses(report, pending_items)
     sections = {
         "run": run_name(report, config),
         "core_run": run_name(core_report, core_config),
-        "signoff": signoff_table([(config, report), (core_config, core_report)]),
-        "electrical": electrical_table(rows, benches, values),
+        "signoff": signoff_table([(config, report), (core_config, core_report)], pending_items),
+        "electrical": electrical_table(rows, benches, values, statuses),
         "corners": corner_table(rows, values),
-        "pending": pending_table(read_pending(pending)),
-        "dac": figure_table(bench_figures(run, "dac"), DAC_FIGURES),
+        "pending": pending_table(pending_items),
+        "psrr": row_table(rows, values, statuses, PSRR_ROWS),
+        "psrr_shortfall": shortfall_text(rows, values, statuses, [name for _, name in PSRR_ROWS]),
+        "modes": row_table(rows, values, statuses, MODE_ROWS),
+        "span_low": figure_table(dac, SPAN_LOW_FIGURES),
+        "span_low_samples": sample_table(sample_figures(run, "cal_low"), SPAN_LOW_SAMPLES),
+        "sweeps": sweep_table(read_sweeps(modes)),
+        "dac": figure_table(dac, DAC_FIGURES),
         "levels": figure_table(bench_figures(run, "chain"), CHAIN_FIGURES),
         "ac": figure_table(bench_figures(run, "ac"), AC_FIGURES),
         "dac_model": dac_table(model),
@@ -435,11 +702,12 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--core-run", default="build/signoff/core")
     parser.add_argument("--core-config", default="signoff/core.toml")
+    parser.add_argument("--modes", default="doc/modes.md", help="the report of make modes")
     parser.add_argument("--output", default="doc/datasheet.md")
     options = parser.parse_args(argv)
     try:
         text = build(options.run, options.config, options.template, options.pending,
-                     options.core_run, options.core_config)
+                     options.core_run, options.core_config, options.modes)
     except DataError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -139,6 +139,7 @@ def test_row_status_from_the_report_and_the_pending_list():
     statuses = datasheet.row_statuses(report, datasheet.read_pending(CASES / "pending_psrr"))
     assert statuses == {
         "psrr_10mhz": "met", "psrr_100mhz": "pending", "eye": "missed",
+        "decision_threshold": "error, not pending", "zt_100mhz": "pending",
         "noise_stretch": "stretch missed", "bandwidth_stretch": "stretch met", "psrr_1ghz": "quoted",
     }
 
@@ -189,8 +190,20 @@ def test_shortfall_names_the_corners_that_miss():
     rows = [{"name": "zt_100mhz", "min": 65, "unit": "dBOhm"}, {"name": "iin_clamp", "max": 31, "unit": "mV"}]
     text = datasheet.shortfall_text(rows, values, {"zt_100mhz": "pending", "iin_clamp": "missed"},
                                     ["zt_100mhz", "iin_clamp"])
-    assert "Row zt_100mhz is on the pending list. It misses at least 65 dBOhm at ss_cold, " \
-           "and is worst at ss_cold with 63.90 dBOhm." in text
-    assert "Row iin_clamp is missed and not on the pending list. It misses at most 31 mV at tt, " \
-           "and is worst at tt with 33.10 mV." in text
+    assert "Row zt_100mhz misses its limit (at least 65 dBOhm) at ss_cold, worst 63.90 dBOhm at ss_cold. " \
+           "It is on the pending list." in text
+    assert "Row iin_clamp misses its limit (at most 31 mV) at tt, worst 33.10 mV at tt. " \
+           "It is not on the pending list." in text
     assert datasheet.shortfall_text(rows, values, {"zt_100mhz": "met"}, ["zt_100mhz"]).startswith("No row")
+
+
+def test_rows_not_passed_and_not_pending_are_listed():
+    report = datasheet.read_report(CASES / "report_spec")
+    statuses = datasheet.row_statuses(report, datasheet.read_pending(CASES / "pending_psrr"))
+    rows = [{"name": name} for name in ("psrr_100mhz", "eye", "decision_threshold", "noise_stretch", "absent")]
+    text = datasheet.unjudged_text(rows, statuses, report)
+    assert "- eye, missed: 50 mV (at least 60) at ss_cold" in text
+    assert "- decision_threshold, error, not pending: 2 of 4 runs gave no value" in text
+    assert "- absent, not run" in text
+    assert "psrr_100mhz" not in text and "noise_stretch" not in text
+    assert datasheet.unjudged_text(rows[:1], statuses, report).startswith("Every row")

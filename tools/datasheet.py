@@ -255,18 +255,25 @@ def sweep_reach(points):
 
 
 def row_statuses(report, pending):
-    """Status of each row that a run judged: met, pending or missed, and its stretch rows from the notes."""
+    """Status of each row that a run judged, and of its stretch rows from the notes.
+
+    A row that did not pass is pending where the report or the pending list says so. Otherwise it is missed, or
+    keeps the report's own word (error) where the run gave no value.
+    """
     name = report.get("name", "")
     keys = [key for key, _ in pending]
     spec = report["checks"].get("spec", {})
     statuses = {}
     for item in spec.get("items", []):
-        if item.get("status") == "pass":
+        status = item.get("status")
+        if status == "pass":
             statuses[item["name"]] = "met"
-        elif any(fnmatch.fnmatchcase(f"{name}:spec:{item['name']}", key) for key in keys):
+        elif item.get("pending") or any(fnmatch.fnmatchcase(f"{name}:spec:{item['name']}", key) for key in keys):
             statuses[item["name"]] = "pending"
-        else:
+        elif status == "fail":
             statuses[item["name"]] = "missed"
+        else:
+            statuses[item["name"]] = f"{status}, not pending"
     for note in spec.get("notes", []):
         if not note.startswith("stretch row "):
             continue
@@ -351,7 +358,7 @@ def electrical_table(rows, benches, values, statuses):
         source = SOURCES.get(bench, "")
         if not found:
             lines.append([row["about"], limit_text(row), "", "", "", row.get("unit", ""), source, row["name"],
-                          "not run"])
+                          statuses.get(row["name"], "not run")])
             continue
         least, typical, greatest = summary(found)
         lines.append([
@@ -404,6 +411,26 @@ def row_table(rows, values, statuses, names, corners=CORNERS):
     return table(["Parameter", "Row", "Limit", *corners, "Unit", "Status"], lines)
 
 
+def join_words(words):
+    if len(words) == len(CORNERS):
+        return "every corner"
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def unjudged_text(rows, statuses, report):
+    """Rows that the run did not pass and that are not pending or stretch, each with the report's own text."""
+    texts = {item["name"]: item.get("text", "") for item in report["checks"].get("spec", {}).get("items", [])}
+    lines = []
+    for row in rows:
+        status = statuses.get(row["name"], "not run")
+        if status not in ("met", "pending", "quoted", "stretch met", "stretch missed"):
+            text = texts.get(row["name"])
+            lines.append(f"- {row['name']}, {status}" + (f": {text}" if text else ""))
+    if not lines:
+        return "Every row that the run did not pass is on the pending list."
+    return "These rows were not passed by the run and are not on the pending list:\n\n" + "\n".join(lines)
+
+
 def shortfall_text(rows, values, statuses, names):
     """One sentence for each named row that is pending or missed, with its worst figure and the corners that miss."""
     by_name = {row["name"]: row for row in rows}
@@ -422,11 +449,11 @@ def shortfall_text(rows, values, statuses, names):
         missing = [corner for corner in CORNERS
                    if any(value.corner == corner and (value.value > row["max"] if high else value.value < row["min"])
                           for value in found)]
-        where = "every corner" if len(missing) == len(CORNERS) else ", ".join(missing)
-        on_list = "is on the pending list" if status == "pending" else "is missed and not on the pending list"
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        on_list = "It is on the pending list." if status == "pending" else "It is not on the pending list."
         sentences.append(
-            f"Row {name} {on_list}. It misses {limit_text(row)} {row.get('unit', '')} at {where}, "
-            f"and is worst at {worst.corner} with {number(worst.value)} {row.get('unit', '')}.".replace("  ", " "))
+            f"Row {name} misses its limit ({limit_text(row)}{unit}) at {join_words(missing)}, "
+            f"worst {number(worst.value)}{unit} at {worst.corner}. {on_list}")
     return " ".join(sentences) if sentences else "No row of this section is pending or missed."
 
 
@@ -594,7 +621,7 @@ MODEL_CHECKS = [
     ("Transistor -3 dB corner below the band, kHz", "low_corner_khz", "low_corner_found"),
     ("Model -3 dB corner below the band, kHz", "model_low_corner_khz", "model_low_corner_found"),
     ("Low-corner error of the model, %", "low_corner_error_pct"),
-    ("Transimpedance at DC from the fit, dBOhm", "zt_dc_dbohm"),
+    ("Magnitude of the transimpedance at DC from the fit, dBOhm", "zt_dc_dbohm"),
     ("Model PRBS-15 eye, mV", "eye_mv"),
     ("Code that calibration ends on, from the fitted steps", "trim_code"),
     ("Offset left at that code, half low, mV", "residue_mv"),
@@ -622,7 +649,6 @@ MODE_ROWS = [
 ]
 
 SPAN_LOW_FIGURES = [
-    ("Trim span, span low, mV", "span_low_mv"),
     ("LSB step at the outputs, span low, mV", "lsb_low_mv"),
 ]
 
@@ -676,6 +702,7 @@ def build(run, config, template, pending, core_run, core_config, modes):
         "core_run": run_name(core_report, core_config),
         "signoff": signoff_table([(config, report), (core_config, core_report)], pending_items),
         "electrical": electrical_table(rows, benches, values, statuses),
+        "unjudged": unjudged_text(rows, statuses, report),
         "corners": corner_table(rows, values),
         "pending": pending_table(pending_items),
         "psrr": row_table(rows, values, statuses, PSRR_ROWS),

@@ -281,7 +281,10 @@ def row_statuses(report, pending):
         if not match:
             raise DataError(f"cannot read the note {note!r}")
         state = match.group(2)
-        statuses[match.group(1)] = "quoted" if state == "measured" else f"stretch {'met' if state == 'met' else 'missed'}"
+        if state == "measured":
+            statuses[match.group(1)] = "quoted"
+        else:
+            statuses[match.group(1)] = "stretch met" if state == "met" else "stretch missed"
     return statuses
 
 
@@ -460,7 +463,8 @@ def shortfall_text(rows, values, statuses, names):
 def figure_table(figures, names, corners=CORNERS):
     """Named figures of a bench by corner, each with its description.
 
-    A name may come with the name of a found flag. Where the flag is 0 the figure is only a bound, so the cell says so.
+    A name may come with the name of a found flag. Where the flag is 0 the figure is only a bound, and the cell
+    says so.
     """
     lines = []
     for description, name, *flag in names:
@@ -543,7 +547,7 @@ def run_name(report, config):
 
 
 def signoff_table(reports, pending):
-    """Each check of each configuration's run, each item of its spec, fault and layout checks, and its stretch rows."""
+    """Each check of each run, with the items of its spec, fault and layout checks and its stretch rows."""
     lines = []
     for config, report in reports:
         statuses = row_statuses(report, pending)

@@ -422,16 +422,18 @@ Attempt 4 was found by comparing node transfers on the extracted core and the sc
 
 What remains at ss_hot is rgc_out, and csg with it, 3 to 4% short of vdd. The common-gate device's output conductance carries about 70 uA per volt into rgc_out there, and the vbg replica's node follows vdd at only 0.92 below the filter's pole. On the extracted core rgc_out also carries 18 fF to the substrate through the common-gate wells, which turns its supply swing into signal current at 100 MHz. A cascode on the common-gate device, with its gate near vss, would leave the common-gate device 0.14 V of VSD at ss_cold, and is left for a later step. psrr_1mhz and psrr_100mhz stay on the pending list with the figures below. psrr_10mhz is met at every corner.
 
+The figures of the final circuit, from the full sign-off run on the extracted core:
+
 | Corner | 1 MHz | 10 MHz | 100 MHz | 1 GHz |
 |---|---|---|---|---|
-| tt | -19.3 | -24.7 | -18.2 | +3.0 |
-| ss_hot | -14.9 | -20.1 | -14.4 | +3.5 |
-| ss_cold | -17.0 | -21.4 | -16.6 | +0.7 |
-| ff_cold | -22.0 | -27.1 | -21.6 | +0.8 |
+| tt | -20.1 | -25.6 | -18.4 | +2.7 |
+| ss_hot | -16.4 | -22.2 | -15.0 | +2.9 |
+| ss_cold | -17.0 | -21.4 | -16.5 | +0.5 |
+| ff_cold | -22.5 | -27.5 | -21.6 | +0.6 |
 
 ### What moved
 
-On the extracted core at the four CI corners, from single-corner runs: transimpedance at least 63.46 dBOhm (ss_cold, 63.80 before), bandwidth at least 855.4 MHz (ss_cold, 813.5 at ss_hot before), balance 0.844 to 1.126, phase margin at least 51.5 deg (ss_hot, 62.1 at ff_cold before, since the current-source load raises the loop's low-frequency gain and leaves the unity-gain frequency near gm2/CC). The noise average rose from 9.19 to about 11.3 pA/rtHz, mostly the bleed's channel noise (1.8 pA/rtHz a finger, eight fingers), so the 10 pA/rtHz stretch row is missed. Before vbp was filtered the reference's noise, copied 18 times, gave 13.65 pA/rtHz. The cal bench without mismatch settles vbg to within 0.7 mV of its final value by the first decision. The full sign-off run's figures are in the datasheet.
+From the full sign-off run on the extracted core (the datasheet gives every row): transimpedance at least 63.51 dBOhm (ss_cold, 63.80 before), bandwidth at least 842.7 MHz (ss_cold, 813.5 at ss_hot before), balance 0.839 to 1.015, phase margin at least 51.4 deg (ss_hot, 62.1 at ff_cold before, since the current-source load raises the loop's low-frequency gain and leaves the unity-gain frequency near gm2/CC). The noise average rose from 9.19 to 11.30 pA/rtHz (ss_hot), mostly the bleed's channel noise (1.8 pA/rtHz a finger, eight fingers), so the 10 pA/rtHz stretch row is missed. Before vbp was filtered the reference's noise, copied 18 times, gave 13.65 pA/rtHz. The offset before calibration reaches 66.4 mV over the 40 samples (48.0 before), and after calibration 6.72 mV at most (7.91 before). Power is 3.70 mW at tt (3.62 before).
 
 ### Fault vbg_filter_to_vss
 

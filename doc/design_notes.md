@@ -409,6 +409,7 @@ Runs are `signoff sim signoff/aurtide.toml psrr` and schematic runs of the same 
 | 3 | the same, drawn | -10.7, -19.4, -11.4 dB (ss_hot) | extracted core |
 | 4 | vbg filter at 100 kHz, DAC gate filter, vcas held to vdd, XCC shielded | -17.8, -21.2, -18.1 dB (ss_hot) | schematic |
 | 4 | the same, drawn | -14.9, -20.1, -14.4 dB (ss_hot) | extracted core |
+| 4 | with XMCR under a cascode and XMH at W 2 | -16.4, -21.4, -15.0 dB (10 MHz at ss_cold, the others at ss_hot) | extracted core, full sign-off run |
 
 In attempt 1 the sink's VDS of 0.2 V at ss_hot sat below its 0.27 to 0.33 V of saturation, so vbg followed vdd only 0.52 to 0.68 at 1 MHz. With an ideal sink the same schematic reached -17.8 dB at 1 MHz, which showed the remaining error in the common-source path: XMCS's output conductance and csg following rgc_out at 0.97. The cascode removed the first of these. A sink of W 160, L 4 left the replica node at 0.925 V per volt as L 2 did, so the sink's length is not what limits it, and the smaller device was kept.
 

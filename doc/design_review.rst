@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with the requirements and the plan alone, and each fault below was shown by a concrete case. The plan was then fixed. Later findings come from a second reading of the plan (13 and 14), from measuring the first landed circuit (15 to 17), from measuring the circuit with its core drawn and extracted (18 to 20), and from measuring the released circuit, its model and its supply (21 to 23), with a review of the plan beyond the specification (25 to 27). The last column names the run that covers each case. Runs are ``signoff sim signoff/aurtide.toml BENCH`` on the schematic unless stated, and their results are in the design notes.
+The plan was read by reviewers who had no part in it, with the requirements and the plan alone, and each fault below was shown by a concrete case. The plan was then fixed. Later findings come from a second reading of the plan (13 and 14), from measuring the first landed circuit (15 to 17), from measuring the circuit with its core drawn and extracted (18 to 20), and from measuring the released circuit, its model and its supply (21 to 23), with a review of the plan beyond the specification (25 to 27). Row F is the planted fault of the supply-rejection step. The last column names the run that covers each case. Runs are ``signoff sim signoff/aurtide.toml BENCH`` on the schematic unless stated, and their results are in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -112,33 +112,38 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - Minor
      - sim builds the GDS, the RTL and the model first, and writes the chain's eye and calibration trace to build/sim.
      - ``make sim`` on a fresh clone with an empty HOME: 217.41 mV of eye, 0 bit errors, 3.618 mW (design notes, fresh clone).
+   * - 21
+     - The comparator's kickback filter remembers the last decision. At ss_hot with +0.3 mV held after four low decisions the decisions alternate, since each decision's kick drains from XCFP and XCFN through the 9.5 kOhm feed with a time constant near 4 ns and part of it is still there 20 ns later.
+     - Costs margin
+     - The feed is 7.2 kOhm, the filter caps 100 fF, and the input pair W 16, L 1.5, so the kick drains between decisions while the filter still keeps it off the buffer outputs.
+     - comp prints ``memory_mv`` at every CI corner (levels of +-1 and +-0.3 mV held four cycles each after decisions of the opposite sign), project row comparator_memory (at most 0.1 mV): 0.007 to 0.031 mV. comparator_offset 1.12 mV sigma over 30 samples, decision_threshold +0.08 to +0.35 mV (design notes, comparator memory).
    * - 22
      - The model leaves out the low-frequency corner. The transistors' transimpedance falls from 67 to 40 dBOhm below 460 to 750 kHz, so the model's PRBS-15 eye shows no baseline wander.
      - Costs model fidelity
      - The model carries the corner as a zero and a pole fitted from the ac sweep from 1 kHz. Where a response has no corner (the fault rgc_load_short), the fit turns the shelf off and says so.
-     - model prints ``low_corner_khz``, ``model_low_corner_khz`` and ``low_corner_error_pct``, project row model_low_corner (at most 10%): 2.0 to 2.7% on the circuit with supply rejection. The runs bench (PRBS-15 window with the runs of 15 ones and 14 zeros) holds runs_eye and runs_errors (design notes, low-frequency corner and long runs).
+     - model prints ``low_corner_khz``, ``model_low_corner_khz`` and ``low_corner_error_pct``, project row model_low_corner (at most 10%): 0.12 to 1.09% in the final sign-off run. The runs bench (PRBS-15 window with the runs of 15 ones and 14 zeros) holds runs_eye and runs_errors (design notes, low-frequency corner and long runs).
    * - 23
      - The differential output follows the supply, +4.4 dB per volt at 100 MHz at tt and +5.9 dB at ss_hot on the extracted core, because the balun's bias is referred to vss.
      - Costs margin, no row in the specification
-     - vbg from a sink-fed replica filtered to vdd, a bleed under RD, a pfet source in place of RB, a cascode on the common-source device. The rows at 1, 10 and 100 MHz stay pending after three recorded attempts.
-     - psrr at every CI corner on the extracted core, rows psrr_1mhz, psrr_10mhz and psrr_100mhz (at most -20 dB): worst -10.7, -19.4 and -11.4 dB at ss_hot, pending with that analysis (design notes, supply rejection).
+     - vbg from a sink-fed replica filtered to vdd at 100 kHz, a bleed under RD, a pfet source in place of RB, cascodes on the common-source device and its replica, the DAC's unit gates filtered to vdd, and XCC's bottom plate shielded to vdd.
+     - psrr at every CI corner on the extracted core, rows psrr_1mhz, psrr_10mhz and psrr_100mhz (at most -20 dB): worst -16.4, -21.4 and -15.0 dB in the final sign-off run. psrr_10mhz is met, and the other two stay pending after four recorded attempts (design notes, supply rejection).
    * - 25
      - The supply budget left out RS. iin moves 0.14 V per volt through RB, which RS and the photodiode's 10 kOhm turn into 99 uA per volt of M1 current.
      - Blocks the psrr rows
-     - M2's load is a pfet source from a supply-referred bias, so iin moves 0.012 to 0.021 V per volt at 100 MHz. The local loop was measured again.
+     - M2's load is a pfet source from a supply-referred bias, so iin moves 0.010 to 0.036 V per volt at 100 MHz at tt, ss_hot and ff_cold. At ss_cold it still moves 0.15, since rgc.g sits 0.16 V below vdd there and leaves the load in triode. The local loop was measured again.
      - psrr probes iin at every CI corner. loop on the extracted core: 51.4 deg at worst (ss_hot), row stability and core_stability.
    * - 26
      - A vdd-referred vbg from a sink has no headroom at ss_hot with the released RD drop and VSG (vbg near 0 V against 0.25 V and up).
      - Blocks the fix of 23
      - A bleed supplies part of M1's current under RD, so vbg sits at 0.29 to 0.47 V over the CI corners, and the sink runs at the ibias diode's low density.
-     - cal prints ``vbg_v`` and ``sink_margin_v`` at every CI corner: 0.29 V and 0.16 V at worst (ss_cold), without mismatch on the extracted core.
+     - cal prints ``vbg_v`` and ``sink_margin_v`` for every sample at every CI corner: at least 0.276 V (ss_cold) and 0.141 V (ss_hot) in the final sign-off run.
    * - 27
      - A sink-fed vbg replica settles ten times slower from en than a resistor branch, and vbg still moving at the first decision returns as tens of mV of offset.
      - Blocks calibration
      - The replica runs at 100 uA, and the hold switch XMFH bypasses the vbg filter during reset and search.
-     - cal prints ``vbg_first_mv`` and ``vbg_done_mv``, vbg at the first decision and at done against its settled value: within 0.51 mV at every CI corner without mismatch. offset_after_cal over its samples in CI.
+     - cal prints ``vbg_first_mv`` and ``vbg_done_mv``, vbg at the first decision and at done against its value after done: 0.45 to 0.70 mV over every sample and corner, which is the hold switch's charge at release rather than settling. offset_after_cal at most 6.72 mV over 40 samples.
    * - F
      - Fault vbg_filter_to_vss: the vbg filter capacitor's bottom plate returned to vss in layout/core.tcl.
      - Planted fault
-     - The fault entry names psrr_10mhz, which passes at tt and ff_cold, since psrr_100mhz misses at every corner.
-     - ``signoff sim`` of psrr at tt with the patch: 10 MHz from -23.6 to +3.9 dB, 100 MHz to +3.5 dB. Caught in the faults check of ``signoff run signoff/aurtide.toml``.
+     - The fault entry names psrr_10mhz, which is met at every corner, since psrr_100mhz is pending.
+     - ``signoff sim`` of psrr at tt with the patch (third attempt): 10 MHz from -23.6 to +3.9 dB. Caught by psrr_10mhz in the faults check of the final ``signoff run signoff/aurtide.toml``.

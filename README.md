@@ -20,31 +20,47 @@ Every block is a transistor-level subcircuit in spice/, one block a file, and sp
 
 ## Results
 
-From `signoff run signoff/aurtide.toml` and `signoff run signoff/core.toml` in a timed CI run on a clean clone, 8 cores: SIGNOFF PASS for both, with nothing pending. The regulated cascode, its auxiliary amplifier and the balun are simulated from their extracted layout (capacitance only), and the buffer, DAC, comparator and bias from their schematics, so a row is "extracted" where the drawn cells carry its signal. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 100 C, res and cap high), ss_cold (1.71 V, 0 C, res and cap low) and ff_cold (1.89 V, 0 C, res and cap low). The datasheet (doc/datasheet.md, section "Electrical characteristics") holds every row at every corner, the model's parameters and the curves.
+From `signoff run signoff/aurtide.toml` (SIGNOFF OPEN: every row is met but the two supply-rejection rows psrr_1mhz and psrr_100mhz, which stand on the pending list) and `signoff run signoff/core.toml` (SIGNOFF PASS) on the final circuit, 8 cores. The regulated cascode, its auxiliary amplifier and the balun are simulated from their extracted layout (capacitance only), and the buffer, DAC, comparator and bias from their schematics, so a row is "extracted" where the drawn cells carry its signal. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 100 C, res and cap high), ss_cold (1.71 V, 0 C, res and cap low) and ff_cold (1.89 V, 0 C, res and cap low). The datasheet (doc/datasheet.md, section "Electrical characteristics") holds every row at every corner, the model's parameters and the curves.
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz | at least 60 dBOhm | 63.80 dBOhm | ss_cold | extracted | met |
-| -3 dB bandwidth | at least 600 MHz | 813.5 MHz | ss_hot | extracted | met, stretch 800 met |
-| Input-referred noise, 10 to 600 MHz | at most 15 pA/rtHz | 9.19 pA/rtHz | ss_hot | extracted | met, stretch 10 met |
-| Phase margin of the local loop | at least 45 deg | 62.1 deg | ff_cold | extracted | met |
+| Transimpedance at 100 MHz | at least 60 dBOhm | 63.51 dBOhm | ss_cold | extracted | met |
+| -3 dB bandwidth | at least 600 MHz | 842.7 MHz | ss_cold | extracted | met, stretch 800 met |
+| Input-referred noise, 10 to 600 MHz | at most 15 pA/rtHz | 11.30 pA/rtHz | ss_hot | extracted | met, stretch 10 missed |
+| Phase margin of the local loop | at least 45 deg | 51.4 deg | ss_hot | extracted | met |
 | PRBS-7 bit errors after calibration | 0 | 0 | every corner | extracted | met |
-| Eye at 1 Gb/s, 100 uA peak to peak | at least 60 mV | 152.2 mV | ss_cold | extracted | met |
-| Supply power | at most 20 mW | 3.62 mW | tt | extracted | met |
-| Offset after calibration, 10 samples a corner | at most 12 mV | 7.91 mV | tt, sample 3 | extracted | met |
-| Offset before calibration, 10 samples a corner | quoted | 48.0 mV | ss_hot | extracted | quoted |
-| Reset release to done | at most 1000 ns | 545.3 ns | ss_cold | extracted | met |
-| Trim span | at least 100 mV | 117.6 mV | ss_cold | extracted | met |
-| Comparator offset sigma, 30 samples | at most 2 mV | 1.14 mV | tt | schematic | met |
-| Model bandwidth error | at most 10% | 0.97% | ff_cold | model against extracted | met |
-| Model PRBS-15 eye, noiseless | at least 60 mV | 154.3 mV | ss_cold | model | met |
-| Logic testbench and reset test failures | 0 | 0 of 8800 checks | | RTL, Icarus | met |
+| Eye at 1 Gb/s, 100 uA peak to peak | at least 60 mV | 147.4 mV | ss_cold | extracted | met |
+| Supply power | at most 20 mW | 3.70 mW | tt | extracted | met |
+| Offset after calibration, 10 samples a corner | at most 12 mV | 6.72 mV | ss_hot, sample 6 | extracted | met |
+| Offset before calibration, 10 samples a corner | quoted | 66.4 mV | ss_hot | extracted | quoted |
+| Reset release to done | at most 1000 ns | 545.3 ns | ss_hot | extracted | met |
+| Trim span | at least 100 mV | 120.3 mV | ss_cold | extracted | met |
+| Comparator offset sigma, 30 samples | at most 2 mV | 1.12 mV | tt | schematic | met |
+| Model bandwidth error | at most 10% | 1.85% | ss_hot | model against extracted | met |
+| Model PRBS-15 eye, noiseless | at least 60 mV | 121.7 mV | ss_cold | model | met |
+| Logic testbench and reset test failures | 0 | 0 | | RTL, Icarus | met |
 | Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.108 ns (hold, fast) | | routed netlist | met |
 | Route violations | 0 | 0 | | routed netlist | met |
 
-The project adds rows of its own, all met at every corner: balun balance |v(bn)/v(bp)| at 100 MHz between 0.8 and 1.25 (0.970 to 1.056), iin at most 50 mV above vdd with en low and 100 uA of light (37.3 mV, ss_hot at 1.71 V), supply current with en low at most 60 uA (51.0 uA, the 50 uA reference included), the comparator's offset without mismatch within 2.5 mV (+0.10 to +0.50 mV), the comparator's latch never with both outputs high (0 ps) and deciding 1 mV within 2000 ps (1707 ps, ss_cold), and the whole circuit's decision threshold within 1 mV of zero (+0.06 to +0.51 mV) at a resolution of 0.5 mV or better.
+The project adds rows of its own. Those of earlier steps stay met at every corner: balun balance |v(bn)/v(bp)| at 100 MHz between 0.8 and 1.25 (0.839 to 1.015), iin at most 50 mV above vdd with en low and 100 uA of light (37.3 mV), supply current with en low at most 60 uA (51.2 uA, the 50 uA reference included), the comparator's offset without mismatch within 2.5 mV (+0.19 mV), its latch never with both outputs high (0 ps) and deciding 1 mV within 2000 ps (1591 ps, ss_cold), and the whole circuit's decision threshold within 1 mV of zero (+0.08 to +0.35 mV) at a resolution of 0.5 mV or better (0.43 mV). The rows of this step:
 
-The drawn core passes `signoff run signoff/core.toml`: zero DRC errors, LVS matched on the three cells, phase margin on the extracted core. The four planted faults are caught: dac_msb_weight by trim_span, rgc_load_short by model_eye, search_sense by logic_bench, and balun_load_open by the core's LVS.
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Supply rejection at 1 MHz, psrr_1mhz | at most -20 dB | -16.4 dB | ss_hot | pending |
+| Supply rejection at 10 MHz, psrr_10mhz | at most -20 dB | -21.4 dB | ss_cold | met |
+| Supply rejection at 100 MHz, psrr_100mhz | at most -20 dB | -15.0 dB | ss_hot | pending |
+| Supply rejection at 1 GHz, psrr_1ghz | quoted | +2.9 dB | ss_hot | quoted |
+| Comparator memory of its last decision, comparator_memory | at most 0.1 mV | 0.031 mV | ss_hot | met |
+| Model's low-frequency corner against the transistors', model_low_corner | at most 10% | 1.09% | ss_hot | met |
+| PRBS-15 window with the runs of 15 ones and 14 zeros, runs_eye, runs_errors | at least 60 mV, 0 errors | 125.8 mV, 0 | ss_cold | met |
+| Trim span with span low, trim_span_low | at least 50 mV | 63.7 mV | ss_cold | met |
+| Offset after calibration with span low, offset_after_cal_low | at most 12 mV | 6.78 mV | ss_hot | met |
+| 1.25 Gb/s, rate_eye, rate_function | at least 60 mV, 0 errors | 147.1 mV, 0 | ss_cold | met |
+| Wake-up from en, wake_time, wake_eye, wake_function | at most 1000 ns, at least 60 mV, 0 errors | 550.3 ns, 146.6 mV, 0 | ss_cold | met |
+
+Supply rejection is the differential output per volt of vdd with the photodiode cathode on a clean supply, on the extracted core. psrr_1mhz misses at ss_hot and ss_cold and psrr_100mhz also at tt, after four recorded attempts; the design notes (section "Supply rejection") and the pending list give the figures and what limits them. Data rate and input range are swept outside CI by `make modes`, whose report gives the highest rate and the largest input that pass at every corner.
+
+The drawn core passes `signoff run signoff/core.toml`: zero DRC errors, LVS matched on the three cells, phase margin on the extracted core. The five planted faults are caught: dac_msb_weight by trim_span, rgc_load_short by model_eye, search_sense by logic_bench, vbg_filter_to_vss by psrr_10mhz, and balun_load_open by the core's LVS.
 
 ## Use
 
@@ -59,6 +75,7 @@ make model      # the Verilog-A model, compiled by OpenVAF to build/model
 make logic      # the search logic's self-checking testbench and reset test in Icarus
 make flow       # the search logic through the stock OpenROAD flow on sky130_fd_sc_hd
 make crossings  # each block's shortest bench at the crossings, outside CI, writes doc/crossings.md
+make modes      # data rate 1.0 to 2.0 Gb/s and input 50 to 150 uA at the four corners, outside CI, writes doc/modes.md
 ```
 
 `.ci/run` installs what the checks use, runs `make check` and prints signoff/pending. While working on one block, run one bench at one corner, for example `signoff sim signoff/aurtide.toml comp --corner tt`.
@@ -69,4 +86,5 @@ make crossings  # each block's shortest bench at the crossings, outside CI, writ
 - doc/design_notes.md keeps each design failure with its cause and fix, the drawn core, and the records of the review runs.
 - doc/core_layout.png shows the drawn core. It is generated by `make layout` (layout/render.py).
 - doc/crossings.md is generated by `make crossings` and holds every row at the crossings of process, supply, temperature and passives.
+- doc/modes.md is generated by `make modes` (tools/modes_report.py) and holds the data-rate and input-range sweeps, failures included.
 - doc/datasheet.md is generated by `make datasheet` (tools/datasheet.py, tools/datasheet.md.in and tools/plots.py), with its PNG plots in doc/.

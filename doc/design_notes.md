@@ -421,7 +421,7 @@ Attempt 4 was found by comparing node transfers on the extracted core and the sc
 - The balun's balance sets how much of the supply the two paths cancel. XMCR at 3.0 or 3.2 um raised the balance at ss_cold but put 74 mV of systematic offset at ss_hot and cost 1 to 2 dB there, so it stays at 3.5 um.
 - Raising XMCB and XMCK to 50 uA for vcas gave NaN in the extracted XMCK fingers' body-resistance noise at ss_hot in the noise bench, and 10 uA with the cap does as well, so they stay at 10 uA.
 
-What remains at ss_hot is rgc_out, and csg with it, 3 to 4% short of vdd. The common-gate device's output conductance carries about 70 uA per volt into rgc_out there, and the vbg replica's node follows vdd at only 0.92 below the filter's pole. On the extracted core rgc_out also carries 18 fF to the substrate through the common-gate wells, which turns its supply swing into signal current at 100 MHz. A cascode on the common-gate device, with its gate near vss, would leave the common-gate device 0.14 V of VSD at ss_cold, and is left for a later step. psrr_1mhz and psrr_100mhz stay on the pending list with the figures below. psrr_10mhz is met at every corner.
+What remains at ss_hot is rgc_out, and csg with it, 3 to 4% short of vdd. The common-gate device's output conductance carries about 70 uA per volt into rgc_out there, and the vbg replica's node follows vdd at only 0.92 below the filter's pole. On the extracted core rgc_out also carries 18 fF to the substrate through the common-gate wells, which turns its supply swing into signal current at 100 MHz. A cascode on the common-gate device, with its gate near vss, would leave the common-gate device 0.14 V of VSD at ss_cold, and is left for a later step. At ss_cold iin still moves 0.15 V per volt at 100 MHz (0.01 to 0.04 at the other corners), since rgc.g sits only 0.16 V below vdd there and leaves M2's pfet load in triode; a wider M1, which would lower rgc.g, is the next step for that corner. psrr_1mhz and psrr_100mhz stay on the pending list with the figures below. psrr_10mhz is met at every corner.
 
 The figures of the final circuit, from the full sign-off run on the extracted core:
 

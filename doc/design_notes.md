@@ -642,3 +642,8 @@ The first full run with XMCRC missed offset_after_cal at ss_hot: 14.1 mV for a s
 - vbd, the DAC's unit gate, slewed from vdd to its level on the 2.8 uA of one reference diode and was still 70 mV above it at the first decision, so the trim grew after the search. Four diodes of the unit's size now carry the whole reference current, and vbd settles by 200 ns.
 - csg settled through XMH, a W 1 switch passing 0.8 V at ss_hot, with 2 pF of XCC behind it, and drifted 3 mV during the search, which the common-source device turns into 12 mV at the output. At W 4 it settled, but its charge at release put -6 mV on the output, which XRB takes 200 ns to drain. W 2 settles in time and leaves about -2 mV.
 - With the mismatch seeds reordered by the new devices, the residues over ten samples a corner are -7.6 to +3.2 mV (single-corner runs with 10 samples).
+
+### Modes and crossings on the final circuit
+
+`make modes` on the final circuit passes every data rate up to 2.0 Gb/s at every corner (smallest eye 109.5 mV at 2.0 Gb/s, ss_cold), and every input level up to 125 uA average. At 150 uA the eye closes at ss_hot with 27 errors, which is where review finding 29 puts the input device's cut-off during ones (near 130 uA at ss_hot). It was not probed further. `make crossings` meets every row at the six crossings but psrr_1mhz and psrr_100mhz (worst -15.3 and -14.3 dB at ss_1v71_0c) and the noise stretch (12.2 pA/rtHz at ff_1v71_100c). A first run of both shared the machine with `make datasheet`, whose layout step removed the GDS for a moment, and seven runs stopped with no layout; they were run again.
+

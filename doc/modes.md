@@ -12,27 +12,27 @@ Swept rate_gbps with level_ua = 50. Every point passes at every corner, up to 2 
 
 | rate_gbps (Gb/s) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 1 | 216.5 mV, 0 err | 260.1 mV, 0 err | 151.3 mV, 0 err | 177.6 mV, 0 err |
-| 1.25 | 217.6 mV, 0 err | 260.1 mV, 0 err | 151.7 mV, 0 err | 178.9 mV, 0 err |
-| 1.5 | 215.1 mV, 0 err | 252.6 mV, 0 err | 150.4 mV, 0 err | 180.0 mV, 0 err |
-| 1.75 | 214.5 mV, 0 err | 200.7 mV, 0 err | 144.2 mV, 0 err | 180.6 mV, 0 err |
-| 2 | 205.6 mV, 0 err | 149.4 mV, 0 err | 126.3 mV, 0 err | 180.2 mV, 0 err |
+| 1 | 218.7 mV, 0 err | 271.9 mV, 0 err | 146.6 mV, 0 err | 168.7 mV, 0 err |
+| 1.25 | 214.9 mV, 0 err | 271.9 mV, 0 err | 147.1 mV, 0 err | 169.7 mV, 0 err |
+| 1.5 | 211.8 mV, 0 err | 268.2 mV, 0 err | 141.6 mV, 0 err | 166.9 mV, 0 err |
+| 1.75 | 215.0 mV, 0 err | 216.8 mV, 0 err | 126.2 mV, 0 err | 166.6 mV, 0 err |
+| 2 | 195.8 mV, 0 err | 156.6 mV, 0 err | 109.5 mV, 0 err | 166.8 mV, 0 err |
 
 ## Input range
 
-Swept level_ua with rate_gbps = 1.0. Every point passes at every corner, up to 150 uA.
+Swept level_ua with rate_gbps = 1.0. Every point up to 125 uA passes at every corner. At 150 uA it fails at ss_hot.
 
 | level_ua (uA) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 50 | 216.5 mV, 0 err | 260.1 mV, 0 err | 151.3 mV, 0 err | 177.6 mV, 0 err |
-| 75 | 330.3 mV, 0 err | 390.2 mV, 0 err | 237.8 mV, 0 err | 269.4 mV, 0 err |
-| 100 | 445.7 mV, 0 err | 523.0 mV, 0 err | 329.6 mV, 0 err | 362.4 mV, 0 err |
-| 125 | 561.9 mV, 0 err | 620.8 mV, 0 err | 425.2 mV, 0 err | 456.6 mV, 0 err |
-| 150 | 676.9 mV, 0 err | 423.6 mV, 0 err | 522.8 mV, 0 err | 551.5 mV, 0 err |
+| 50 | 218.7 mV, 0 err | 271.9 mV, 0 err | 146.6 mV, 0 err | 168.7 mV, 0 err |
+| 75 | 335.9 mV, 0 err | 404.0 mV, 0 err | 233.6 mV, 0 err | 259.3 mV, 0 err |
+| 100 | 456.9 mV, 0 err | 546.5 mV, 0 err | 327.6 mV, 0 err | 353.0 mV, 0 err |
+| 125 | 564.7 mV, 0 err | 560.2 mV, 0 err | 427.1 mV, 0 err | 449.7 mV, 0 err |
+| 150 | 690.2 mV, 0 err | **-231.5 mV, 27 err** | 531.0 mV, 0 err | 542.7 mV, 0 err |
 
 ## Refused eyes
 
-None.
+- level_ua 150 uA at ss_hot: eye: eye is closed at every phase in the window.
 
 ## Failed runs
 

@@ -58,7 +58,7 @@ The project adds rows of its own. Those of earlier steps stay met at every corne
 | 1.25 Gb/s, rate_eye, rate_function | at least 60 mV, 0 errors | 147.1 mV, 0 | ss_cold | met |
 | Wake-up from en, wake_time, wake_eye, wake_function | at most 1000 ns, at least 60 mV, 0 errors | 550.3 ns, 146.6 mV, 0 | ss_cold | met |
 
-Supply rejection is the differential output per volt of vdd with the photodiode cathode on a clean supply, on the extracted core. psrr_1mhz misses at ss_hot and ss_cold and psrr_100mhz also at tt, after four recorded attempts; the design notes (section "Supply rejection") and the pending list give the figures and what limits them. Data rate and input range are swept outside CI by `make modes`, whose report gives the highest rate and the largest input that pass at every corner.
+Supply rejection is the differential output per volt of vdd with the photodiode cathode on a clean supply, on the extracted core. psrr_1mhz misses at ss_hot and ss_cold and psrr_100mhz also at tt, after four recorded attempts; the design notes (section "Supply rejection") and the pending list give the figures and what limits them. Data rate and input range are swept outside CI by `make modes`: every point passes at every corner up to 2.0 Gb/s and up to 125 uA average, and 150 uA fails at ss_hot.
 
 The drawn core passes `signoff run signoff/core.toml`: zero DRC errors, LVS matched on the three cells, phase margin on the extracted core. The five planted faults are caught: dac_msb_weight by trim_span, rgc_load_short by model_eye, search_sense by logic_bench, vbg_filter_to_vss by psrr_10mhz, and balun_load_open by the core's LVS.
 

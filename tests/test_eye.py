@@ -405,7 +405,7 @@ def runs_record(changes=()):
 
 
 def test_runs_window_from_the_command_line(tmp_path):
-    # The one weakened is the last of the run of 15; a weaker one in the lead-in is not sampled.
+    # The one weakened is the last of the run of 15; a weaker one in its lead-in is not sampled.
     bits = prbs.runs_bits()
     last_one = prbs.RUNS_LEAD_BITS + prbs.RUNS_BEFORE_WRAP - 1
     assert bits[last_one - 14:last_one + 2] == [1] * 15 + [0]

@@ -51,7 +51,7 @@ def prbs7(length=PERIOD):
 
 
 def runs_bits():
-    """The lead-in, then the window, taken cyclically from one PRBS-15 period."""
+    """Lead-in, then window, taken cyclically from one PRBS-15 period."""
     period = 2**RUNS_ORDER - 1
     sequence = prbs(RUNS_ORDER, period)
     first = period - RUNS_BEFORE_WRAP - RUNS_LEAD_BITS

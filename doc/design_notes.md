@@ -476,7 +476,7 @@ The shelf closes the model's PRBS-15 eye by 14 to 20%. The bench takes 14.5 to 1
 ### Long runs on the transistors
 The runs bench (benches/runs.sp, whole circuit as the chain bench) calibrates with 50 uA held, then sends 0 and 100 uA at 1 Gb/s from 1.0 us. PRBS-15 from the all-ones register ends its period on the run of 15 ones and starts it on the run of 14 zeros, so the window of 256 bits straddles the period's wrap: its last 64 bits and its first 192. The 512 bits of the period ahead of the window go first as a lead-in, 1.4 to 2.3 time constants of the shelf. tools/eye.py measures the window (`--pattern runs`), and the stimulus is benches/runs.inc from `python3 tools/prbs.py --pattern runs`. A run takes 39 s at tt.
 
-We ran the fitted model at each corner on the same stimulus (scratch decks from the model bench's own), to compare the window with and without the shelf and to check the lead-in:
+We ran the fitted model at each corner on the same stimulus (scratch decks from the model bench's own), to compare the window with and without the shelf and to check its lead-in:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

@@ -187,6 +187,8 @@ One timed run of `.ci/run` on a clean clone, with an empty HOME, on 8 cores took
 
 With the model, the logic bench, the flow and the threshold bench added, one timed run of `.ci/run` on a clean clone, with an empty HOME, on 8 cores took 10 min 35 s wall clock (58 min of CPU). `signoff run signoff/aurtide.toml` took 458 s for its 28 spec rows and 147 s for its three faults, and `signoff run signoff/core.toml` under 20 s, fault included. Both ended in SIGNOFF PASS with nothing pending. `make datasheet` in the same clone ran `signoff run signoff/aurtide.toml` once more, because the rule that regenerates benches/prbs7.inc made that file newer than the report, and got the same figures and verdict. The datasheet's inputs now leave the generated stimulus out. A second run of `.ci/run` on a clean clone, after the datasheet landed, took 9 min 49 s on 8 cores, ended in SIGNOFF PASS for both configurations with nothing pending, and wrote the same values.csv, figure for figure. No run on 2 cores has been timed.
 
+With the supply-rejection circuit and the psrr, runs, cal_low, rate and wake benches added (42 spec rows and four faults in signoff/aurtide.toml), one timed run of `.ci/run` on a clean clone, with an empty HOME, on 8 cores took 10 min 31 s wall clock (64 min of CPU). pytest ran 232 tests in 12 s, `signoff run signoff/aurtide.toml` took 480 s for its spec rows and 122 s for its faults and ended in SIGNOFF OPEN with only psrr_1mhz and psrr_100mhz failing, both on the pending list, and `signoff run signoff/core.toml` ended in SIGNOFF PASS. `make sim` in the same clone took 44 s. No run on 2 cores has been timed; at the 64 CPU minutes measured it would take about 35 minutes.
+
 ## Crossings
 
 We ran each block's shortest bench once at six crossings with `make crossings`: ss at 1.71 V and 0 C, ff at 1.71 V and 100 C, sf and fs at 1.8 V and 27 C, ss with res and cap low, and ff with res and cap high (both at 1.8 V and 27 C). The benches are ac, noise, loop, dac, comp, cal and powerdown, without mismatch, with the drawn cells extracted. The whole grid took 50 s on 6 cores. The chain bench was not run, since the whole circuit takes up to 180 s a run. The table is doc/crossings.md, generated from the runs.

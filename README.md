@@ -20,7 +20,7 @@ Every block is a transistor-level subcircuit in spice/, one block a file, and sp
 
 ## Results
 
-From `signoff run signoff/aurtide.toml` (SIGNOFF OPEN: every row is met but the two supply-rejection rows psrr_1mhz and psrr_100mhz, which stand on the pending list) and `signoff run signoff/core.toml` (SIGNOFF PASS) on the final circuit, 8 cores. The regulated cascode, its auxiliary amplifier and the balun are simulated from their extracted layout (capacitance only), and the buffer, DAC, comparator and bias from their schematics, so a row is "extracted" where the drawn cells carry its signal. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 100 C, res and cap high), ss_cold (1.71 V, 0 C, res and cap low) and ff_cold (1.89 V, 0 C, res and cap low). The datasheet (doc/datasheet.md, section "Electrical characteristics") holds every row at every corner, the model's parameters and the curves.
+From `signoff run signoff/aurtide.toml` (SIGNOFF OPEN: every row is met but the two supply-rejection rows psrr_1mhz and psrr_100mhz, which stand on the pending list) and `signoff run signoff/core.toml` (SIGNOFF PASS) in a timed `.ci/run` on a clean clone of the final circuit with an empty HOME, 8 cores, 10 min 31 s. Every row's figure in that run equals the one in the run that `make datasheet` read. The regulated cascode, its auxiliary amplifier and the balun are simulated from their extracted layout (capacitance only), and the buffer, DAC, comparator and bias from their schematics, so a row is "extracted" where the drawn cells carry its signal. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 100 C, res and cap high), ss_cold (1.71 V, 0 C, res and cap low) and ff_cold (1.89 V, 0 C, res and cap low). The datasheet (doc/datasheet.md, section "Electrical characteristics") holds every row at every corner, the model's parameters and the curves.
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|

@@ -29,11 +29,36 @@ Vspan span 0 {vdd}
 
 .control
 save vdd outp outn done
+
+* M1 FINGERS
+* Names of M1's six fingers in the extracted input stage, the lvt nfets of
+* aurtide_rgc in the run folder's cells.spice. Magic numbers them in its own
+* order, so the list must be read again whenever the drawn stage changes. A
+* name that no longer exists stops the run with an ngspice error.
+set m1_fingers = ( x0 x5 x6 x19 x20 x21 )
+set m1_path = "@m.xafe.xrgc."
+set m1_model = ".msky130_fd_pr__nfet_01v8_lvt[id]"
+foreach finger $m1_fingers
+  save $m1_path$finger$m1_model
+end
+
 tran 20p $&t_stop 0 100p
 let mid = v(vdd)[0]/2
 meas tran t_done when v(done)=$&mid rise=1
 let done_ns = t_done*1e9
 echo "done_ns = $&done_ns"
+
+* M1 CURRENT
+let m1_ua = 0*time
+foreach finger $m1_fingers
+  let m1_ua = m1_ua + $m1_path$finger$m1_model*1e6
+end
+let t_bits = start_ns*1e-9 + skip*unit_ps*1e-12
+let t_end = t_bits + count*unit_ps*1e-12
+let t_hold = start_ns*1e-9 - 50e-9
+let t_light = start_ns*1e-9
+meas tran m1_ones_min_ua min m1_ua from=$&t_bits to=$&t_end
+meas tran m1_hold_ua avg m1_ua from=$&t_hold to=$&t_light
 
 * EYE RECORD
 linearize outp outn

@@ -123,3 +123,30 @@ def test_sweep_without_values(tmp_path):
     outcome = run_tool(settings, RUNS, "--list")
     assert outcome.returncode == 2
     assert "no values" in outcome.stderr
+
+
+# M1 DURING ONES
+
+
+def test_current_row_adds_m1_to_the_cell(tmp_path):
+    settings = modes_report.read_settings(CASES / "settings_current.toml")
+    rates = modes_report.collect(settings, RUNS)["Data rate"]
+    assert rates[1.0]["slow"].current == pytest.approx(188.556)
+    assert rates[1.0]["fast"].current is None
+    assert modes_report.point_text(rates[1.0]["slow"]) == "150.2 mV, 0 err, M1 188.6 uA"
+    assert modes_report.point_text(rates[1.0]["fast"]) == "181.7 mV, 0 err"
+
+    output = tmp_path / "modes.md"
+    run_tool(CASES / "settings_current.toml", RUNS, "--output", output)
+    assert "| 1 | 150.2 mV, 0 err, M1 188.6 uA | 181.7 mV, 0 err |" in output.read_text()
+
+
+def test_unmeasured_current_leaves_the_point_standing():
+    settings = modes_report.read_settings(CASES / "settings_current.toml")
+    point = modes_report.collect(settings, RUNS)["Data rate"][1.5]["slow"]
+    assert point.state == "pass"
+    assert point.current is None
+
+
+def test_without_a_current_row_nothing_is_added(table):
+    assert table["Data rate"][1.0]["slow"].current is None

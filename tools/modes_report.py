@@ -26,6 +26,7 @@ class Point:
     eye: float | None = None
     errors: float | None = None
     note: str = ""
+    current: float | None = None  # M1 during ones, uA
 
 
 # SETTINGS
@@ -88,11 +89,24 @@ def refused_eye(detail):
     return Point("fail", figures["eye_mv"], figures["bit_errors"], match[1])
 
 
-def judge(path, eye_row, errors_row):
+def current_of(printed, current_row):
+    """M1's current that a run printed under its quoted row, or None."""
+    if not current_row or current_row not in printed:
+        return None
+    cell = cell_of(*printed[current_row])
+    return cell.value if cell.state != "failed" else None
+
+
+def judge(path, eye_row, errors_row, current_row=None):
     printed, reason = read_log(path)
     if printed is None:
         return Point("failed", note=reason)
+    point = judge_rows(printed, eye_row, errors_row)
+    point.current = current_of(printed, current_row)
+    return point
 
+
+def judge_rows(printed, eye_row, errors_row):
     cells = {}
     for row in (eye_row, errors_row):
         if row not in printed:
@@ -120,7 +134,8 @@ def collect(settings, runs):
         for value, point in zip(sweep["values"], sweep_points(sweep)):
             folder = Path(runs) / point_name(point)
             rows[value] = {
-                corner: judge(folder / f"{corner}.log", settings["eye_row"], settings["errors_row"])
+                corner: judge(folder / f"{corner}.log", settings["eye_row"], settings["errors_row"],
+                              settings.get("current_row"))
                 for corner in settings["corners"]
             }
         table[sweep["name"]] = rows
@@ -144,6 +159,8 @@ def point_text(point):
     if point.eye is None:
         return "failed"
     text = f"{point.eye:.1f} mV, {point.errors:g} err"
+    if point.current is not None:
+        text += f", M1 {point.current:.1f} uA"
     return text if point.state == "pass" else f"**{text}**"
 
 
@@ -171,7 +188,9 @@ def render(settings, table, config, bench):
         f"{settings['eye_row']} and {settings['errors_row']} are both met, and a run that crashed or printed "
         "no figure counts as a failure. Cells give the eye and the bit errors, failing ones in bold. "
         "Where the eye tool refused an eye (closed at every phase, or best at the edge of its window), "
-        "its figures are shown as a failing point.",
+        "its figures are shown as a failing point."
+        + (f" Where a run printed row {settings['current_row']}, the cell also gives the input device M1's lowest "
+           "drain current over the data window." if settings.get("current_row") else ""),
         "",
         "Points run, each at " + ", ".join(corners) + ": "
         + ", ".join(f"`{path.parent.name}`" for path in run_logs(settings, ".")[:: len(corners)]) + ".",

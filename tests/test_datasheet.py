@@ -207,3 +207,13 @@ def test_rows_not_passed_and_not_pending_are_listed():
     assert "- absent, not run" in text
     assert "psrr_100mhz" not in text and "noise_stretch" not in text
     assert datasheet.unjudged_text(rows[:1], statuses, report).startswith("Every row")
+
+
+def test_supply_and_ground_tables_name_rows_of_the_configuration(monkeypatch):
+    root = Path(__file__).resolve().parent.parent
+    monkeypatch.chdir(root)
+    rows, benches = datasheet.read_rows("signoff/aurtide.toml")
+    names = {row["name"] for row in rows}
+    assert {name for _, name in datasheet.PSRR_ROWS + datasheet.GROUND_ROWS} <= names
+    assert "ground" in benches and "ground" in datasheet.SOURCES
+    assert "{{ground}}" in Path("tools/datasheet.md.in").read_text()

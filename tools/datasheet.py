@@ -28,6 +28,7 @@ SOURCES = {
     "powerdown": "extracted core",
     "threshold": "extracted core",
     "psrr": "extracted core",
+    "ground": "extracted core",
     "cal_low": "extracted core",
     "rate": "extracted core",
     "wake": "extracted core",
@@ -639,6 +640,17 @@ PSRR_ROWS = [
     ("1 GHz", "psrr_1ghz"),
 ]
 
+GROUND_ROWS = [
+    ("vss alone, 1 MHz", "ground_1mhz"),
+    ("vss alone, 10 MHz", "ground_10mhz"),
+    ("vss alone, 100 MHz", "ground_100mhz"),
+    ("vss alone, 1 GHz", "ground_1ghz"),
+    ("vdd and vss together, 1 MHz", "rails_1mhz"),
+    ("vdd and vss together, 10 MHz", "rails_10mhz"),
+    ("vdd and vss together, 100 MHz", "rails_100mhz"),
+    ("vdd and vss together, 1 GHz", "rails_1ghz"),
+]
+
 MODE_ROWS = [
     ("Span low: trim span", "trim_span_low"),
     ("Span low: offset after calibration, within reach", "offset_after_cal_low"),
@@ -711,6 +723,7 @@ def build(run, config, template, pending, core_run, core_config, modes):
         "pending": pending_table(pending_items),
         "psrr": row_table(rows, values, statuses, PSRR_ROWS),
         "psrr_shortfall": shortfall_text(rows, values, statuses, [name for _, name in PSRR_ROWS]),
+        "ground": row_table(rows, values, statuses, GROUND_ROWS),
         "modes": row_table(rows, values, statuses, MODE_ROWS),
         "span_low": figure_table(dac, SPAN_LOW_FIGURES),
         "span_low_samples": sample_table(sample_figures(run, "cal_low"), SPAN_LOW_SAMPLES),

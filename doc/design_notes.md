@@ -649,3 +649,26 @@ The first full run with XMCRC missed offset_after_cal at ss_hot: 14.1 mV for a s
 
 `make modes` on the final circuit passes every data rate up to 2.0 Gb/s at every corner (smallest eye 109.5 mV at 2.0 Gb/s, ss_cold), and every input level up to 125 uA average. At 150 uA the eye closes at ss_hot with 27 errors, which is where review finding 29 puts the input device's cut-off during ones (near 130 uA at ss_hot). It was not probed further. `make crossings` meets every row at the six crossings but psrr_1mhz and psrr_100mhz (worst -15.3 and -14.3 dB at ss_1v71_0c) and the noise stretch (12.2 pA/rtHz at ff_1v71_100c). A first run of both shared the machine with `make datasheet`, whose layout step removed the GDS for a moment, and seven runs stopped with no layout; they were run again.
 
+
+## Ground
+
+The psrr bench moves vdd alone with vss on the bench ground. iin sits about one VGS above vss and follows it, so a bounce of the IP's vss against the photodiode's return drives a current through the photodiode's 10 kOhm and 0.35 pF that the front end amplifies as signal (review finding 39). By hand, with the transimpedance of the ac bench, that is about -5 dB per volt at 100 MHz at tt.
+
+The ground bench (benches/ground.sp) puts the IP's vss on a node of its own, driven from the bench ground with 1 V of ac. The photodiode cathode's source, the 50 uA reference with its 1 MOhm and the 100 fF limiting-amplifier loads return to the bench ground. The control pins follow the IP's own rails (the code bits through sources that copy vdd - vss), as they would from the search logic. One run moves vss alone with vdd clean against the bench ground, the other moves vdd and vss together. Each figure is the worse of codes 10000 and 01000 with the half unit on dacp and 50 uA held, in dB of differential output per volt.
+
+Nothing of the IP is tied to node 0. In the run folder's cells.spice the kit buffers and inverters take VGND and VNB from vss, the extracted cells have their bulks and substrate capacitances on vss or vdd, and the kit's MOS, resistor and MIM models keep their bulk or substrate as a terminal. The bench also checks it at its operating point: the current that the bench sources put into the IP and the current that leaves by vss agree to within 1e-7 uA at every corner (gnd_return_error_ua).
+
+Figures from `signoff sim signoff/aurtide.toml ground --corner tt,ss_hot,ss_cold,ff_cold -j 2 --samples 0`, input stage and balun extracted, the other blocks schematic:
+
+| Corner | vss, 1 MHz | vss, 10 MHz | vss, 100 MHz | vss, 1 GHz | both, 1 MHz | both, 10 MHz | both, 100 MHz | both, 1 GHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | -17.8 | -13.7 | -7.0 | +8.9 | -13.9 | -12.7 | -5.3 | +11.3 |
+| ss_hot | -16.4 | -11.9 | -5.3 | +7.4 | -11.4 | -10.6 | -3.2 | +9.6 |
+| ss_cold | -24.7 | -15.4 | -11.2 | +0.3 | -18.0 | -16.2 | -8.8 | +5.8 |
+| ff_cold | -19.8 | -15.7 | -8.9 | +7.7 | -16.6 | -14.9 | -7.5 | +10.0 |
+
+The bench also prints the hand figure, the photodiode's admittance times the transimpedance from a run with 1 A of ac in the photocurrent and clean supplies. With both rails moving the simulation lies within 0.1 dB of it at every corner and frequency (at 100 MHz -5.34 against -5.35 dB at tt, -3.18 against -3.19 at ss_hot). The IP then moves as a whole and the photodiode current is the only input.
+
+With vss alone the figures are 1.7 to 7 dB lower, because moving vss alone also lowers the IP's own supply by 1 V. The output's response to its supply, which the psrr bench measures on vdd (-19.1 dB at 100 MHz and +2.3 dB at 1 GHz at tt, code 10000), partly cancels the photodiode current. The photodiode current itself is close to the hand value: at tt iin follows vss to within 1% at 100 MHz (239 uA per volt against 242) and overshoots it at 1 GHz (2308 against 2201 uA per volt), where the input stage's impedance has risen. At ss_cold iin follows vss only 0.85 at 100 MHz (206 uA per volt), the corner at which iin also moves 0.15 V per volt of supply, and the cancellation is largest there.
+
+No change inside the IP can reject this path, since the current is indistinguishable from light. The datasheet states that the photodiode's cathode must return to the IP's vss pad, directly or through the decoupling of its own supply, or share one ground with the IP's vss. The eight figures are quoted rows without limits (ground_1mhz to ground_1ghz for vss alone, rails_1mhz to rails_1ghz for both). The decoupling that the lane needs is to be sized from them.

@@ -54,7 +54,6 @@ meas ac gnd_reset_1g find out at=1e9
 meas ac gnd_pd_1m find pd_ua at=1e6
 meas ac gnd_pd_100m find pd_ua at=1e8
 meas ac gnd_pd_1g find pd_ua at=1e9
-wrdata ground_gnd.txt out
 
 * VSS ALONE, CODE 01000
 alterparam bit4=0
@@ -78,7 +77,6 @@ meas ac rail_reset_1m find out at=1e6
 meas ac rail_reset_10m find out at=1e7
 meas ac rail_reset_100m find out at=1e8
 meas ac rail_reset_1g find out at=1e9
-wrdata ground_rail.txt out
 
 * VDD AND VSS TOGETHER, CODE 01000
 alterparam bit4=0

@@ -667,8 +667,8 @@ Figures from `signoff sim signoff/aurtide.toml ground --corner tt,ss_hot,ss_cold
 | ss_cold | -24.7 | -15.4 | -11.2 | +0.3 | -18.0 | -16.2 | -8.8 | +5.8 |
 | ff_cold | -19.8 | -15.7 | -8.9 | +7.7 | -16.6 | -14.9 | -7.5 | +10.0 |
 
-The bench also prints the hand figure, the photodiode's admittance times the transimpedance from a run with 1 A of ac in the photocurrent and clean supplies. With both rails moving the simulation lies within 0.1 dB of it at every corner and frequency (at 100 MHz -5.34 against -5.35 dB at tt, -3.18 against -3.19 at ss_hot). The IP then moves as a whole and the photodiode current is the only input.
+The bench also prints the hand figure, the photodiode's admittance times the transimpedance from a run with 1 A of ac in the photocurrent and clean supplies. With both rails moving the simulation lies within 0.2 dB of it at 1 MHz, 100 MHz and 1 GHz at every corner (at 100 MHz -5.34 against -5.35 dB at tt, -3.18 against -3.19 at ss_hot). The IP then moves as a whole and the photodiode current is the only input.
 
-With vss alone the figures are 1.7 to 7 dB lower, because moving vss alone also lowers the IP's own supply by 1 V. The output's response to its supply, which the psrr bench measures on vdd (-19.1 dB at 100 MHz and +2.3 dB at 1 GHz at tt, code 10000), partly cancels the photodiode current. The photodiode current itself is close to the hand value: at tt iin follows vss to within 1% at 100 MHz (239 uA per volt against 242) and overshoots it at 1 GHz (2308 against 2201 uA per volt), where the input stage's impedance has risen. At ss_cold iin follows vss only 0.85 at 100 MHz (206 uA per volt), the corner at which iin also moves 0.15 V per volt of supply, and the cancellation is largest there.
+With vss alone the figures are 0.8 to 6.7 dB lower, because moving vss alone also lowers the IP's own supply by 1 V. The output's response to its supply, which the psrr bench measures on vdd (-19.1 dB at 100 MHz and +2.3 dB at 1 GHz at tt, code 10000), partly cancels the photodiode current. The photodiode current itself is close to the hand value: at tt iin follows vss to within 2% at 100 MHz (239 uA per volt against 242) and overshoots it at 1 GHz (2308 against 2201 uA per volt), where the input stage's impedance has risen. At ss_cold iin follows vss only 0.85 at 100 MHz (206 uA per volt), the corner at which iin also moves 0.15 V per volt of supply, and the cancellation is largest there.
 
 No change inside the IP can reject this path, since the current is indistinguishable from light. The datasheet states that the photodiode's cathode must return to the IP's vss pad, directly or through the decoupling of its own supply, or share one ground with the IP's vss. The eight figures are quoted rows without limits (ground_1mhz to ground_1ghz for vss alone, rails_1mhz to rails_1ghz for both). The decoupling that the lane needs is to be sized from them.

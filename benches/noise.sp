@@ -20,6 +20,13 @@ Iph vdd_pd iin dc 50u ac 1
 
 .control
 op
+
+* BLEED HEADROOM
+* The bleed's replica in the bias block runs at XMB's density, so its
+* saturation voltage stands for the bleed's.
+let bleed_margin_v = v(xafe.xrgc.bsrc) - v(xafe.rgc_out) - @m.xafe.xbias.xmbr.msky130_fd_pr__pfet_01v8[vdsat]
+echo "bleed_margin_v = $&bleed_margin_v"
+
 noise v(outp,outn) Iph lin 591 1e7 6e8 1
 
 * SPECTRUM FOR THE DATASHEET

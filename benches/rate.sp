@@ -35,7 +35,7 @@ save vdd outp outn done
 * aurtide_rgc in the run folder's cells.spice. Magic numbers them in its own
 * order, so the list must be read again whenever the drawn stage changes. A
 * name that no longer exists stops the run with an ngspice error.
-set m1_fingers = ( x0 x5 x6 x19 x20 x21 )
+set m1_fingers = ( x1 x5 x6 x20 x21 x22 )
 set m1_path = "@m.xafe.xrgc."
 set m1_model = ".msky130_fd_pr__nfet_01v8_lvt[id]"
 foreach finger $m1_fingers

@@ -204,7 +204,7 @@ proc mim {name w l x y} {
 # INPUT STAGE
 load aurtide_rgc
 rect m1 -0.5 -0.5 20 0.4
-rect m2 -0.5 41.1 32 41.9
+rect m2 -0.5 41.1 40 41.9
 
 mos XMF nfet_01v8 20 0.15 4 3.0 3.685
 mos XM1 nfet_01v8_lvt 30 0.15 6 10.5 3.685
@@ -213,7 +213,9 @@ res XRS 5.73 27.6 3.5 24.245
 res XRD 5.73 26.7 11.5 23.795
 chain XRS 1 t
 chain XRD 1 t
-mos XMB pfet_01v8 80 0.5 8 25.0 24.0
+mos XMB pfet_01v8 80 0.35 8 25.0 24.0
+res XRBS 5.73 22 35.0 26.0
+chain XRBS 1 t
 
 # vss
 via1 {*}[xy XMF.s]
@@ -256,16 +258,19 @@ via2 $bleed_d [y XMB.d]
 via3 $bleed_d [y XMB.d]
 wire m4 0.6 $bleed_d [y XMB.d] $bleed_d 7.5 11.5 7.5
 via3 11.5 7.5
-via2 [x XMB.s] [y XMB.s]
 via1 {*}[xy XMB.ring] x
 wire m2 0.4 {*}[xy XMB.ring] [x XMB.ring] 41.5
-via2 [x XMB.s] 41.5
-wire m3 0.4 [x XMB.s] [y XMB.s] [x XMB.s] 41.5
+wire m2 0.4 {*}[xy XRBS.a] [x XRBS.a] 41.5
+
+# bsrc, the bleed's degeneration
+via2 {*}[xy XMB.s]
+via2 {*}[xy XRBS.b]
+wire m3 0.4 {*}[xy XMB.s] [x XMB.s] [y XRBS.b] {*}[xy XRBS.b]
 
 pin iin m2 14.5 [y XM1.s]
 pin out m3 11.5 7.0
 pin g m1 {*}[xy XM1.g]
-pin vbp m1 {*}[xy XMB.g]
+pin vbb m1 {*}[xy XMB.g]
 pin en m2 8.0 0
 pin vdd m2 10 41.5
 pin vss m1 10 -0.05
@@ -609,9 +614,9 @@ pin vbn m2 100.0 10.5
 load aurtide_core
 box values 0 0 0 0
 getcell aurtide_rgc
-box values 36 0 36 0
+box values 44 0 44 0
 getcell aurtide_aux
-box values 72 0 72 0
+box values 80 0 80 0
 getcell aurtide_balun
 
 # OUTPUT

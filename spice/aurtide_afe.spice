@@ -6,10 +6,10 @@ Xbuf_span span vss vss vdd vdd span_int sky130_fd_sc_hd__buf_1
 Xbuf_q decision vss vss vdd vdd q sky130_fd_sc_hd__buf_1
 
 * BIAS
-Xbias ibias en_int span_int half vbc vbf vbd vbp vdd vss aurtide_bias
+Xbias ibias en_int span_int half vbc vbf vbd vbp vbb vdd vss aurtide_bias
 
 * INPUT STAGE
-Xrgc iin rgc_out rgc_g en_int vbp vdd vss aurtide_rgc
+Xrgc iin rgc_out rgc_g en_int vbb vdd vss aurtide_rgc
 Xaux iin rgc_g vbc vbp vdd vss aurtide_aux
 
 * BALUN AND TRIM

@@ -1,4 +1,4 @@
-.subckt aurtide_bias ibias en span hold vbc vbf vbd vbp vdd vss
+.subckt aurtide_bias ibias en span hold vbc vbf vbd vbp vbb vdd vss
 
 * REFERENCE
 XMN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1  ; ibias diode at 1.25 uA/um, so that the balun's replica sink copies it saturated at 0.15 V; L 2 for output resistance
@@ -10,7 +10,7 @@ XMPF vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=
 * ENABLE
 * With en low the follower reference is cut and vbf is pulled to vdd, which
 * turns off the buffer sources and the cascode bias behind it.
-XMNS nfoot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.6 ps=23.2  ; footer, 3 mV at 50 uA so the copy errs by 1%
+XMNS nfoot en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=34.8 ps=46.4  ; footer of three 50 uA copies, 3 mV so that each errs by 1%
 XMFU vbf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbf to vdd with en low
 
 * SUPPLY-REFERRED SOURCE BIAS
@@ -22,6 +22,17 @@ XMN2 vbpd ibias nfoot vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd
 XMPB vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.4 ps=42.8  ; reference diode at 2.5 uA/um, so that its copies saturate near 0.17 V
 XRVP vbpd vbp vss sky130_fd_pr__res_high_po w=0.35 l=44  ; 40 kOhm, 5 MHz pole with the 0.8 pF of the copies' gates
 XMBU vbpd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbp to vdd with en low
+
+* BLEED BIAS
+* The bleed is degenerated, so its gate comes from a replica with the same
+* degeneration. Its noise is filtered against MIM to vdd, so that the bleed
+* holds its VSG when vdd moves.
+XMN3 vbbd ibias nfoot vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1  ; copies 50 uA into the bleed reference
+XMBR vbbd vbbd bref vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.35 nf=5 ad=3.26 as=3.92 pd=25.9 ps=31.0  ; replica of XMB at 47 uA and the bleed's density, so that its saturation voltage stands for the bleed's
+XRBR vdd bref vss sky130_fd_pr__res_high_po w=5.73 l=84  ; XRBS's drop at the replica's current, sets the bleed at 160 uA
+XRVB vbbd vbb vss sky130_fd_pr__res_high_po w=0.35 l=44  ; 40 kOhm, 2.2 MHz pole with XCVB, settles from en within the wait
+XCVB vbb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF to vdd, so that the replica's noise is out of the band
+XMBBU vbbd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbb to vdd with en low
 
 * CASCODE BIAS
 XMPC vbc vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; cascode bias current, 46 uA

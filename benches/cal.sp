@@ -11,11 +11,11 @@ Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q_buf outp out
 Iph vdd_pd iin dc 50u
 Vspan span 0 {vdd}
 
-* STOP 90 NS AFTER THE DESIGNED DONE
-.csparam t_stop = {t_release + en_delay + 645n}
+* STOP 1060 NS AFTER THE DESIGNED DONE
+.csparam t_stop = {t_release + en_delay + 1615n}
 
 .control
-save vdd iin outp outn clk rst_n done code4 code3 code2 code1 code0 cmp_clk xafe.vbg xafe.bp xafe.bn xafe.rgc_out
+save vdd iin outp outn clk rst_n done code4 code3 code2 code1 code0 cmp_clk xafe.vbg xafe.bp xafe.bn xafe.rgc_out xafe.vbp xafe.vbc
 + xafe.xbalun.stack xafe.xbalun.sfoot @m.xafe.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
 tran 50p $&t_stop 0 100p
 let vd = v(outp) - v(outn)
@@ -30,15 +30,38 @@ let cal_time_ns = (t_done - t_rel)*1e9
 let cal_cycles = floor((t_done - t_edge)/20n + 1e-3) + 1
 
 * OFFSETS
+* The residue is read twice, since the bias filters and csg settle from the
+* release of hold over several hundred ns. The row takes the larger.
 let before_from = t_first_cmp - 20n
 let before_to = t_first_cmp - 1n
 let after_from = t_done + 30n
 let after_to = t_done + 90n
+let late_from = t_done + 1000n
+let late_to = t_done + 1060n
 meas tran before avg vd from=$&before_from to=$&before_to
 meas tran after avg vd from=$&after_from to=$&after_to
+meas tran late avg vd from=$&late_from to=$&late_to
 let offset_before_mv = abs(before)*1e3
-let offset_after_mv = abs(after)*1e3
-let offset_after_signed_mv = after*1e3
+let offset_after_30ns_signed_mv = after*1e3
+let offset_after_1us_signed_mv = late*1e3
+let offset_after_30ns_mv = abs(after)*1e3
+let offset_after_1us_mv = abs(late)*1e3
+let late_larger = offset_after_1us_mv ge offset_after_30ns_mv
+let offset_after_mv = late_larger*offset_after_1us_mv + (1 - late_larger)*offset_after_30ns_mv
+let offset_after_signed_mv = late_larger*offset_after_1us_signed_mv + (1 - late_larger)*offset_after_30ns_signed_mv
+let offset_drift_mv = offset_after_1us_signed_mv - offset_after_30ns_signed_mv
+
+* VBP STEP AT THE RELEASE OF HOLD
+let hold_from = t_done - 20n
+let hold_to = t_done - 1n
+meas tran vbp_hold avg v(xafe.vbp) from=$&hold_from to=$&hold_to
+meas tran vbp_late avg v(xafe.vbp) from=$&late_from to=$&late_to
+let vbp_step_mv = (vbp_late - vbp_hold)*1e3
+meas tran vbp_first find v(xafe.vbp) at=$&t_first_cmp
+meas tran vbc_first find v(xafe.vbc) at=$&t_first_cmp
+meas tran vbc_late avg v(xafe.vbc) from=$&late_from to=$&late_to
+let vbp_first_mv = (vbp_first - vbp_hold)*1e3
+let vbc_first_mv = (vbc_first - vbc_late)*1e3
 
 * FINAL CODE AND BALUN LEVELS
 * The drawn balun is simulated from its extraction, which holds XMCG and XMCS
@@ -78,6 +101,14 @@ let out_cm_v = out_cm
 echo "offset_before_mv = $&offset_before_mv"
 echo "offset_after_mv = $&offset_after_mv"
 echo "offset_after_signed_mv = $&offset_after_signed_mv"
+echo "offset_after_30ns_mv = $&offset_after_30ns_mv"
+echo "offset_after_30ns_signed_mv = $&offset_after_30ns_signed_mv"
+echo "offset_after_1us_mv = $&offset_after_1us_mv"
+echo "offset_after_1us_signed_mv = $&offset_after_1us_signed_mv"
+echo "offset_drift_mv = $&offset_drift_mv"
+echo "vbp_step_mv = $&vbp_step_mv"
+echo "vbp_first_mv = $&vbp_first_mv"
+echo "vbc_first_mv = $&vbc_first_mv"
 echo "cal_time_ns = $&cal_time_ns"
 echo "cal_cycles = $&cal_cycles"
 echo "final_code = $&final_code"

@@ -17,11 +17,20 @@ XMFU vbf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * vbp sits a fixed VSG below vdd, so that the sources it biases carry the same
 * current whatever vdd does.
 * Its copies carry 18 times the reference current, so the reference's noise
-* is filtered by XRVP against their own gate capacitance, which is mostly to vdd.
+* and XRVP's own are filtered far below the band, mostly by XCVP to vdd.
 XMN2 vbpd ibias nfoot vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1  ; copies 50 uA into the source reference
 XMPB vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.4 ps=42.8  ; reference diode at 2.5 uA/um, so that its copies saturate near 0.17 V
-XRVP vbpd vbp vss sky130_fd_pr__res_high_po w=0.35 l=44  ; 40 kOhm, 5 MHz pole with the 0.8 pF of the copies' gates
+XRVP vbpd vbp vss sky130_fd_pr__res_high_po w=0.35 l=142  ; 130 kOhm, 430 kHz pole with XCVP, XCVS and the copies' gates
+XCVP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34  ; 2.3 pF to vdd, holds the copies' VSG above the pole and takes the bypass charge
+* A small part of the filter goes to vss, so that above the pole vbp follows
+* vdd at about 0.95. The copies' current then rises a little with vdd and
+* makes up for rgc_out falling short of vdd. With the whole filter on vdd,
+* psrr_10mhz rose from -22.2 to -15.3 dB at ss_hot.
+XCVS vbp vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5  ; 0.13 pF, set by psrr_1mhz and psrr_10mhz over the corners
 XMBU vbpd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbp to vdd with en low
+* The filter takes about 1 us to settle, so XMPH bypasses XRVP while hold is
+* high (reset and search) and vbp settles from en before the first decision.
+XMPH vbpd hold vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; bypass, its release charge lands on XCVP
 
 * CASCODE BIAS
 XMPC vbc vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; cascode bias current, 46 uA

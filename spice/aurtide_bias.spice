@@ -34,8 +34,13 @@ XMPH vbpd hold vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 
 * CASCODE BIAS
 XMPC vbc vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; cascode bias current, 46 uA
-XRC vbc cdiode vss sky130_fd_pr__res_high_po w=1 l=20  ; lifts vbc by 0.3 V above the diode for M3 headroom
+XRC vbc cdiode vss sky130_fd_pr__res_high_po w=1.41 l=28.7  ; 6.6 kOhm, lifts vbc by 0.3 V above the diode for M3 headroom
 XMNC cdiode cdiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; vbc diode, tracks VGS of M3
+* XMPC's and XMN1's noise reaches the input through M3's gate. The filter
+* capacitor goes to vdd, since with vbc following vdd above the pole the
+* 100 MHz supply figure is 3 to 5 dB lower at tt and the slow corners than
+* with the capacitor on vss.
+XCBC vbc vdd sky130_fd_pr__cap_mim_m3_1 w=18 l=18  ; 0.65 pF, 28 MHz pole with XRC and the diode, so that vbc settles from en within the wait
 
 * DAC REFERENCE
 * The reference current is (vdd - VGS)/R through an nfet diode. A pfet diode

@@ -20,13 +20,8 @@ XMFU vbf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * and XRVP's own are filtered far below the band, mostly by XCVP to vdd.
 XMN2 vbpd ibias nfoot vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1  ; copies 50 uA into the source reference
 XMPB vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.4 ps=42.8  ; reference diode at 2.5 uA/um, so that its copies saturate near 0.17 V
-XRVP vbpd vbp vss sky130_fd_pr__res_high_po w=0.35 l=142  ; 130 kOhm, 430 kHz pole with XCVP, XCVS and the copies' gates
+XRVP vbpd vbp vss sky130_fd_pr__res_high_po w=0.35 l=142  ; 130 kOhm, 430 kHz pole with XCVP and the copies' gates
 XCVP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34  ; 2.3 pF to vdd, holds the copies' VSG above the pole and takes the bypass charge
-* A small part of the filter goes to vss, so that above the pole vbp follows
-* vdd at about 0.95. The copies' current then rises a little with vdd and
-* makes up for rgc_out falling short of vdd. With the whole filter on vdd,
-* psrr_10mhz rose from -22.2 to -15.3 dB at ss_hot.
-XCVS vbp vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5  ; 0.13 pF, set by psrr_1mhz and psrr_10mhz over the corners
 XMBU vbpd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbp to vdd with en low
 * The filter takes about 1 us to settle, so XMPH bypasses XRVP while hold is
 * high (reset and search) and vbp settles from en before the first decision.
@@ -34,13 +29,17 @@ XMPH vbpd hold vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 
 * BLEED BIAS
 * The bleed is degenerated, so its gate comes from a replica with the same
-* degeneration. Its noise is filtered against MIM to vdd, so that the bleed
-* holds its VSG when vdd moves.
+* degeneration, filtered out of the band.
 XMN3 vbbd ibias nfoot vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1  ; copies 50 uA into the bleed reference
 XMBR vbbd vbbd bref vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.35 nf=5 ad=3.26 as=3.92 pd=25.9 ps=31.0  ; replica of XMB at 47 uA and the bleed's density, so that its saturation voltage stands for the bleed's
 XRBR vdd bref vss sky130_fd_pr__res_high_po w=5.73 l=84  ; XRBS's drop at the replica's current, sets the bleed at 160 uA
-XRVB vbbd vbb vss sky130_fd_pr__res_high_po w=0.35 l=44  ; 40 kOhm, 2.2 MHz pole with XCVB, settles from en within the wait
+XRVB vbbd vbb vss sky130_fd_pr__res_high_po w=0.35 l=44  ; 40 kOhm, 1.8 MHz pole with XCVB and XCBS, settles from en within the wait
 XCVB vbb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF to vdd, so that the replica's noise is out of the band
+* About a sixth of the filter goes to vss, so that vbb follows vdd at about
+* 0.85 above the pole, as the replica makes it do below. The bleed's current
+* then rises with vdd and makes up for rgc_out falling short of vdd. With the
+* whole filter on vdd, psrr_10mhz rose to -12.9 dB at ss_hot.
+XCBS vbb vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5  ; 0.37 pF, set by psrr_10mhz at ss_cold and psrr_100mhz at ff_cold
 XMBBU vbbd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbb to vdd with en low
 
 * CASCODE BIAS

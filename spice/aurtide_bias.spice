@@ -33,13 +33,16 @@ XMPH vbpd hold vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XMN3 vbbd ibias nfoot vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1  ; copies 50 uA into the bleed reference
 XMBR vbbd vbbd bref vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.35 nf=5 ad=3.26 as=3.92 pd=25.9 ps=31.0  ; replica of XMB at 47 uA and the bleed's density, so that its saturation voltage stands for the bleed's
 XRBR vdd bref vss sky130_fd_pr__res_high_po w=5.73 l=84  ; XRBS's drop at the replica's current, sets the bleed at 160 uA
-XRVB vbbd vbb vss sky130_fd_pr__res_high_po w=0.35 l=44  ; 40 kOhm, 1.8 MHz pole with XCVB and XCBS, settles from en within the wait
+XRVB vbbd vbb vss sky130_fd_pr__res_high_po w=0.35 l=44  ; 40 kOhm, 1.8 MHz pole with XCVB and XCBS
 XCVB vbb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF to vdd, so that the replica's noise is out of the band
 * About a sixth of the filter goes to vss, so that vbb follows vdd at about
 * 0.85 above the pole, as the replica makes it do below. The bleed's current
 * then rises with vdd and makes up for rgc_out falling short of vdd. With the
 * whole filter on vdd, psrr_10mhz rose to -12.9 dB at ss_hot.
 XCBS vbb vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5  ; 0.37 pF, set by psrr_10mhz at ss_cold and psrr_100mhz at ff_cold
+* The filter settles with about 120 ns, so XMBH bypasses XRVB while hold is
+* high and the bleed settles from en before the first decision.
+XMBH vbbd hold vbb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; bypass, its release charge lands on XCVB
 XMBBU vbbd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbb to vdd with en low
 
 * CASCODE BIAS

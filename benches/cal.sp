@@ -16,7 +16,7 @@ Vspan span 0 {vdd}
 
 .control
 save vdd iin outp outn clk rst_n done code4 code3 code2 code1 code0 cmp_clk xafe.vbg xafe.bp xafe.bn xafe.rgc_out xafe.vbp xafe.vbc
-+ xafe.xbalun.stack xafe.xbalun.sfoot @m.xafe.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
++ xafe.xbalun.stack xafe.xbalun.sfoot xafe.xbalun.csg xafe.xbalun.csr xafe.xbias.vbdd xafe.vbd @m.xafe.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
 * A largest step of 300 ps gives the codes and residues of 100 ps to within
 * 0.01 mV at the four corners, at about a third of the run time.
 tran 50p $&t_stop 0 300p
@@ -65,6 +65,21 @@ meas tran vbc_late avg v(xafe.vbc) from=$&late_from to=$&late_to
 let vbp_first_mv = (vbp_first - vbp_hold)*1e3
 let vbc_first_mv = (vbc_first - vbc_late)*1e3
 
+* STEPS OF THE HELD NODES AT THE RELEASE
+* Each held node against the node that held it, 30 to 90 ns after done. The
+* hold switches' charge leaves these steps, which then decay through the
+* filters: csg through XRB in about 200 ns, vbg through XRF and vbd through
+* XRDF in about 1.6 and 1 us.
+let csg_gap = v(xafe.xbalun.csg) - v(xafe.xbalun.csr)
+let vbg_gap = v(xafe.vbg) - v(xafe.xbalun.stack)
+let vbd_gap = v(xafe.vbd) - v(xafe.xbias.vbdd)
+meas tran csg_gap_avg avg csg_gap from=$&after_from to=$&after_to
+meas tran vbg_gap_avg avg vbg_gap from=$&after_from to=$&after_to
+meas tran vbd_gap_avg avg vbd_gap from=$&after_from to=$&after_to
+let csg_step_mv = csg_gap_avg*1e3
+let vbg_step_mv = vbg_gap_avg*1e3
+let vbd_step_mv = vbd_gap_avg*1e3
+
 * FINAL CODE AND BALUN LEVELS
 * The drawn balun is simulated from its extraction, which holds XMCG and XMCS
 * finger by finger, so their currents are not probed here.
@@ -111,6 +126,9 @@ echo "offset_drift_mv = $&offset_drift_mv"
 echo "vbp_step_mv = $&vbp_step_mv"
 echo "vbp_first_mv = $&vbp_first_mv"
 echo "vbc_first_mv = $&vbc_first_mv"
+echo "csg_step_mv = $&csg_step_mv"
+echo "vbg_step_mv = $&vbg_step_mv"
+echo "vbd_step_mv = $&vbd_step_mv"
 echo "cal_time_ns = $&cal_time_ns"
 echo "cal_cycles = $&cal_cycles"
 echo "final_code = $&final_code"

@@ -20,7 +20,7 @@ XMFU vbf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * and XRVP's own are filtered far below the band, mostly by XCVP to vdd.
 XMN2 vbpd ibias nfoot vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1  ; copies 50 uA into the source reference
 XMPB vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.4 ps=42.8  ; reference diode at 2.5 uA/um, so that its copies saturate near 0.17 V
-XRVP vbpd vbp vss sky130_fd_pr__res_high_po w=0.35 l=142  ; 130 kOhm, 430 kHz pole with XCVP, XCVS and the copies' gates
+XRVP vbpd vbp vss sky130_fd_pr__res_high_po w=0.35 l=142  ; 130 kOhm, 380 kHz pole with XCVP, XCVS and the 0.8 pF of the copies' gates
 XCVP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34  ; 2.3 pF to vdd, holds the copies' VSG above the pole and takes the bypass charge
 * A small part of the filter goes to vss, so that above the pole vbp follows
 * vdd at about 0.95. The copies' current then rises a little with vdd and
@@ -40,7 +40,7 @@ XMNC cdiode cdiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.
 * capacitor goes to vdd, since with vbc following vdd above the pole the
 * 100 MHz supply figure is 3 to 5 dB lower at tt and the slow corners than
 * with the capacitor on vss.
-XCBC vbc vdd sky130_fd_pr__cap_mim_m3_1 w=18 l=18  ; 0.65 pF, 28 MHz pole with XRC and the diode, so that vbc settles from en within the wait
+XCBC vbc vdd sky130_fd_pr__cap_mim_m3_1 w=18 l=18  ; 0.65 pF, 25 MHz pole with XRC and the diode, so that vbc settles from en within the wait
 
 * DAC REFERENCE
 * The reference current is (vdd - VGS)/R through an nfet diode. A pfet diode

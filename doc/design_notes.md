@@ -649,3 +649,84 @@ The first full run with XMCRC missed offset_after_cal at ss_hot: 14.1 mV for a s
 
 `make modes` on the final circuit passes every data rate up to 2.0 Gb/s at every corner (smallest eye 109.5 mV at 2.0 Gb/s, ss_cold), and every input level up to 125 uA average. At 150 uA the eye closes at ss_hot with 27 errors, which is where review finding 29 puts the input device's cut-off during ones (near 130 uA at ss_hot). It was not probed further. `make crossings` meets every row at the six crossings but psrr_1mhz and psrr_100mhz (worst -15.3 and -14.3 dB at ss_1v71_0c) and the noise stretch (12.2 pA/rtHz at ff_1v71_100c). A first run of both shared the machine with `make datasheet`, whose layout step removed the GDS for a moment, and seven runs stopped with no layout; they were run again.
 
+
+## Bias filters and the residue after done
+
+vbp and vbc are now filtered well below the band, and the calibration benches read the residue twice, 30 ns and 1 us after done.
+
+- vbp: XRVP is 130 kOhm into 2.3 pF of MIM to vdd (XCVP) and 0.13 pF to vss (XCVS), a pole near 380 kHz with the copies' gates. While hold is high (reset and search) an nfet (XMPH, W 1) bypasses XRVP, so vbp settles from en before the first decision, and at the release its charge lands on XCVP.
+- vbc: 0.65 pF of MIM to vdd (XCBC) against XRC and the diode, a pole near 25 MHz, so vbc settles from en within the 16-cycle wait and needs no bypass. XRC moved to the drawn width of 1.41 um at the same 6.6 kOhm, and vbc moved by under 2 mV.
+- vbf is not filtered, since its noise is common mode at the outputs (design review, finding 37).
+
+The noise and psrr runs are `signoff sim signoff/aurtide.toml noise psrr loop --corner tt,ss_hot,ss_cold,ff_cold -j 2`, with the input stage and balun from the extracted core and the bias block from its schematic. The cal runs are `signoff sim signoff/aurtide.toml cal cal_low --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2`, on the same netlists. "Before" is the released circuit.
+
+| Figure | Corner | Before | vbp filter | vbp and vbc filters |
+|---|---|---|---|---|
+| in_avg_pa (pA/rtHz) | tt | 10.86 | 10.42 | 10.03 |
+| | ss_hot | 11.30 | 10.93 | 10.56 |
+| | ss_cold | 11.20 | 10.74 | 10.53 |
+| | ff_cold | 11.28 | 10.79 | 10.20 |
+| psrr 1, 10, 100 MHz (dB) | tt | -20.1, -25.6, -18.4 | -22.7, -39.0, -17.9 | -22.4, -29.5, -19.9 |
+| | ss_hot | -16.4, -22.2, -15.0 | -20.6, -28.5, -15.0 | -20.4, -28.3, -18.5 |
+| | ss_cold | -17.0, -21.4, -16.5 | -20.4, -23.0, -16.1 | -20.3, -23.2, -18.8 |
+| | ff_cold | -22.5, -27.5, -21.6 | -23.3, -35.2, -20.5 | -22.9, -27.7, -18.5 |
+| psrr 1 GHz (dB), worst | | +2.9 (ss_hot) | +2.8 (ss_hot) | +0.5 (ss_hot) |
+| phase_margin_deg | tt, ss_hot, ss_cold, ff_cold | 52.2, 51.4, 68.5, 55.1 | 51.4, 50.2, 65.0, 54.3 | 50.9, 51.3, 66.3, 51.7 |
+
+In the bias block XRVP now gives 0.25 pA/rtHz at ss_hot (2.59 before), XMN1 0.25 (1.44) and XMPC 0.21 (1.83), and the block as a whole under 0.5 pA/rtHz. What remains above the 10 pA/rtHz stretch row is the bleed, the balun and the auxiliary amplifier. psrr_1mhz is now met at every corner, psrr_10mhz keeps 3.2 dB of margin (ss_cold), and psrr_100mhz, still pending, is 3.5 dB better at ss_hot.
+
+The residue without mismatch, in mV at done + 30 ns and done + 1 us, from the cal and cal_low runs above:
+
+| Bench | Circuit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| cal | before | -2.20, +0.19 | -7.02, -4.44 | +1.69, +2.70 | -6.53, -4.23 |
+| cal | vbp filter | -1.74, +0.12 | -6.57, -4.52 | +2.00, +2.67 | -6.12, -4.28 |
+| cal | vbp and vbc filters | -1.74, +0.12 | -6.57, -4.52 | +2.00, +2.68 | -6.12, -4.28 |
+| cal_low | before | -3.46, -0.75 | -2.39, +0.12 | -1.52, -0.38 | -3.77, -1.37 |
+| cal_low | vbp and vbc filters | -3.01, -0.82 | -1.93, +0.04 | -1.20, -0.40 | -3.36, -1.41 |
+
+The final codes (13, 14, 13, 13 for cal and 10, 13, 10, 11 for cal_low) and the calibration time (545.2 to 545.3 ns) did not change. offset_after_mv is now the larger magnitude of the two readings, 1.74, 6.57, 2.68 and 6.12 mV, and offset_after_reach_mv 3.01, 1.93, 1.20 and 3.36 mV. At ss_cold the later reading is the larger.
+
+With mismatch, `signoff sim signoff/aurtide.toml cal --corner tt,ss_hot --samples 10 -j 2` on the final circuit gives offset_after_mv of at most 7.19 mV (tt, sample 9, the earlier reading) and 4.85 mV at ss_hot (sample 5, the later reading), final codes 8 to 22 and calibration times of 545.2 to 545.3 ns. Every sample moves by +1.6 to +2.4 mV between the two readings.
+
+As a check of the whole circuit, the chain bench at tt gives an eye of 219.2 mV, 0 bit errors and 3.70 mW, and the wake bench at ss_hot wakes in 550.3 ns with an eye of 274.6 mV and 0 bit errors (`signoff sim signoff/aurtide.toml chain --corner tt` and `wake --corner ss_hot`, extracted core). The other corners of these benches were not run.
+
+### Supply rejection with the whole vbp filter on vdd (ss_hot)
+With all of the filter capacitance on vdd, psrr_10mhz rose from -22.2 to -15.3 dB and psrr_1mhz from -16.4 to -15.5 dB at ss_hot. Node transfers from a copy of the psrr deck showed vbp following vdd at 0.992 from 1 to 100 MHz, where the released circuit's vbp, filtered by the copies' own gates, followed at 0.983 at 1 MHz and 0.96 above 10 MHz. That shortfall had let the bleed and XMPL carry a little more current as vdd rose, which made up for rgc_out falling short of vdd (0.972 at 10 MHz before, 0.958 with the filter on vdd). A small part of the filter now goes to vss. The size of XCVS was set from psrr runs at ss_hot and ss_cold:
+
+| XCVS (um) | 1 MHz | 10 MHz | 100 MHz |
+|---|---|---|---|
+| none | -15.5, -17.8 | -15.3, -16.7 | -13.7, -14.3 |
+| 7 | -20.2, -20.1 | -25.4, -21.9 | -15.0, -16.0 |
+| 8 | -20.9, -20.6 | -33.7, -24.3 | -14.8, -16.3 |
+| 9 | -20.7, -21.0 | -30.5, -28.1 | -14.3, -16.5 |
+| 10 | -19.5, -21.2 | -23.1, -35.9 | -13.5, -16.5 |
+
+The figures are at ss_hot and ss_cold, in that order, with no capacitor on vbc. At 100 MHz the vbc filter then decided the figure. With XCVS at 7.5 um, 0.65 pF from vbc to vss gave -13.9 dB at ss_hot, no capacitor -15.0 dB and the same capacitor to vdd -18.5 dB. XCVS at 7.5 um with vbc's capacitor on vdd was kept from runs at 7, 7.5 and 8 um over the four corners, as the best 1 MHz figure that keeps 100 MHz at -18.5 dB or lower. The gain depends on the bleed's and XMPL's gm, so XCVS must be set again whenever the bleed or M2's load changes.
+
+### Offset after calibration still moving 1 us after done (every corner)
+With the residue read 30 ns and 1 us after done, the released circuit moved by +2.38, +2.58, +1.01 and +2.29 mV (tt, ss_hot, ss_cold, ff_cold), as the design review reported (finding 31). We held the trim for 1.6 us after done in a copy of the cal deck at ss_hot on the extracted core, probed the held nodes, and tied one hold switch at a time to vdd:
+
+| Switches held on | Offset change, done + 30 ns to + 1.55 us (mV) |
+|---|---|
+| none | +2.91 |
+| XMH (csg), its wire coupling to hold moved to vss | +0.49 |
+| XMFH (vbg), its wire coupling to hold moved to vss | +1.99 |
+| XMDH (vbd) | +2.89 |
+| all three | +0.10, settled within 100 ns |
+
+The cause is the channel and overlap charge of XMH and XMFH when hold falls, together with about 0.2 fF of extracted wiring from hold to each of csg and vbg. csg drops by 0.39 to 0.61 mV against csr and vbg by 0.47 to 0.62 mV against stack (extracted, four corners, now printed by the cal bench as csg_step_mv and vbg_step_mv). Each step then decays through its filter, csg through XRB in about 200 ns and vbg through XRF in about 1.6 us, and the common-source device turns csg into about 4 mV per mV at the output. XMDH leaves 1 mV on vbd, but vbd moves every unit together and the output does not see it. The half unit and the comparator clock stopping together move the output by 0.1 mV, settled within 100 ns of done, and the vbp bypass leaves a step of only -0.01 to -0.03 mV on vbp (vbp_step_mv).
+
+The fix belongs in the balun. An inverter of two devices gives the complement of hold, and a dummy nfet on each held node, with drain and source tied to it and its gate on the complement, takes the charge back at the release. It was tried on copies of the cal runs of the filtered circuit, with the balun's netlist edited there:
+
+| Netlist | Dummies on csg, vbg (W um, L 0.15) | Change from + 30 ns to + 1 us (mV), tt, ss_hot, ss_cold, ff_cold | csg step (mV) | vbg step (mV) |
+|---|---|---|---|---|
+| schematic | none | +1.26, +1.45, +0.45, +1.26 | -0.27 to -0.43 | -0.35 to -0.48 |
+| schematic | 0.8, 0.42 | -0.18, -0.04, -0.12, -0.07 | 0.00 to +0.06 | -0.07 |
+| extracted | none | +1.86, +2.05, +0.67, +1.84 | -0.39 to -0.61 | -0.47 to -0.62 |
+| extracted | 1.2, 0.7 | -0.34, -0.22, -0.16, -0.23 | +0.04 to +0.09 | 0.00 to +0.02 |
+
+The final codes and calibration times did not change. The extracted core needs wider dummies than the schematic because of the wire coupling from hold, so the drawn sizes must be set from csg_step_mv and vbg_step_mv on the new extraction, where the complement's own wiring adds to the dummies. Running the complement beside hold near csg and vbg would cancel the wire coupling as well. Until then the rows read the larger of the two residues.
+
+### Run time of the calibration benches
+At the released 100 ps largest step the extra microsecond took cal from 36 to 102 s at tt. A largest step of 300 ps gives the same codes, and residues within 0.01 mV of the 100 ps runs, at the four corners for both benches. Run side by side under the same load at ss_hot, cal took 46.8 s against 46.1 s for the released bench, and cal_low 72.6 s against 82.2 s, so the longer benches add no CI time.

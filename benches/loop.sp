@@ -16,7 +16,7 @@ Cwire_iin iin 0 30f
 Xbias ibias en en 0 vbc vbf vbd vbp vbb vdd 0 aurtide_bias
 Xrgc iin rgc_out probe_g en vbb vdd 0 aurtide_rgc
 Xaux iin probe_a vbc vbp vdd 0 aurtide_aux
-Xbalun rgc_out bp bn vbg ibias en 0 vdd 0 aurtide_balun
+Xbalun rgc_out bp bn vbg ibias en 0 vdd vdd 0 aurtide_balun
 Xbuffer bp bn outp outn vbf vdd 0 aurtide_buffer
 
 * TIAN PROBE

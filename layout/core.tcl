@@ -334,6 +334,10 @@ mos XMH nfet_01v8 2 0.15 1 19.5 2.7
 # loads, common-centroid: dummy, P, N, N, P, dummy
 res XRL 5.73 [segment 30.2 2] 41.5 11.195 6
 
+# hold charge dummies, below the hold line
+mos XMHD nfet_01v8 0.85 0.15 1 19.5 -4.6
+mos XMFD nfet_01v8 0.7 0.15 1 68.0 -4.6
+
 # vbg footer, pull-up and filter
 mos XMSFT nfet_01v8 10 0.15 2 64.0 3.685
 mos XMFH nfet_01v8 1 0.15 1 68.0 1.685
@@ -600,12 +604,38 @@ foreach {device yv} {XMH 1.8 XMFH 1.1} {
 }
 wire m2 0.4 [x XMH.g] -1.2 [x XMFH.g] -1.2
 
+# holdb, beside hold
+foreach device {XMHD XMFD} {
+    via1 [x $device.g] -3.9
+    wire m2 0.3 [x $device.g] -3.9 [x $device.g] -2.2
+}
+wire m2 0.4 [x XMHD.g] -2.2 [x XMFD.g] -2.2
+
+# dummies: drain and source on the held node, ring on vss
+foreach {device node_x tie_x} {XMHD 20.5 21.2 XMFD 68.3 69.7} {
+    wire m2 0.3 {*}[xy $device.d] {*}[xy $device.s]
+    via2 $node_x [y $device.d]
+    wire m1 0.26 {*}[xy $device.ring] $tie_x [y $device.ring] $tie_x 0
+}
+wire m3 0.4 20.5 [y XMHD.d] 20.5 [y XMH.s]
+wire m3 0.4 68.3 [y XMFD.d] 68.3 [y XMFH.s]
+# The dummies' narrow fingers leave drain and source contacts closer than
+# m1 and m2 spacing, and both are one net, so each is filled as one.
+foreach {device x0} {XMHD 19.5 XMFD 68.0} {
+    rect m2 [expr {$x0 - 0.4}] [expr {[y $device.s] - 0.13}] [expr {[x $device.d] + 0.2}] [expr {[y $device.d] + 0.13}]
+    foreach column {-0.24 0.24} {
+        set xc [expr {$x0 + $column}]
+        rect m1 [expr {$xc - 0.13}] [expr {[y $device.s] - 0.16}] [expr {$xc + 0.13}] [expr {[y $device.d] + 0.16}]
+    }
+}
+
 pin in m2 25.0 [y XMCGA.s]
 pin bp m2 36.5 [y XMCGB.d]
 pin bn m3 [x XRL.3.t] 21.5
 pin vbg m2 40.0 21.7
 pin en m2 63.0 27.6
 pin hold m2 40.0 -1.2
+pin holdb m2 40.0 -2.2
 pin vdd m2 5.0 30.6
 pin vss m1 5.0 -0.05
 pin vbn m2 100.0 10.5

@@ -1,4 +1,4 @@
-.subckt aurtide_balun in bp bn vbg vbn en hold vdd vss
+.subckt aurtide_balun in bp bn vbg vbn en hold holdb vdd vss
 
 * COMMON GATE
 XMCG bp vbg in in sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=18 ad=13.05 as=14.5 pd=102.6 ps=116  ; gm 2.2 mS at 175 uA; L of XMCS so that the two gm track over corners; own well at its source
@@ -29,6 +29,14 @@ XMCRC csr vcas crx vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.6
 * charges in a few ns and the search sees the data-mode bias. After the
 * search XRB alone holds it. An nfet, since csg sits below a pfet's VSG.
 XMH csr hold csg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; settles XCC from en before the first decision at ss_hot, where W 1 left 3 mV of drift; W 4 put 6 mV of charge on the output at release
+
+* HOLD CHARGE DUMMIES
+* When hold falls, XMH and XMFH leave their channel charge on csg and vbg,
+* which then drains through XRB and XRF and moves the trimmed offset for a
+* microsecond after done. A dummy on each node, drain and source tied to it
+* and its gate on the complement of hold, takes the charge back.
+XMHD csg holdb csg vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 nf=1 ad=0.247 as=0.247 pd=2.28 ps=2.28  ; W set from csg_step_mv on the extracted balun, within 0.05 mV of zero at every corner
+XMFD vbg holdb vbg vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  ; W 0.7, the narrowest whose contacts draw clean, leaves vbg 0.13 to 0.20 mV high at the release, which moves the output by under 0.13 mV
 
 * LOADS
 XRLP bp vss vss sky130_fd_pr__res_high_po w=5.73 l=30.2  ; 1.9 kOhm, bp at 0.44 V; wide for matching

@@ -217,3 +217,12 @@ def test_supply_and_ground_tables_name_rows_of_the_configuration(monkeypatch):
     assert {name for _, name in datasheet.PSRR_ROWS + datasheet.GROUND_ROWS} <= names
     assert "ground" in benches and "ground" in datasheet.SOURCES
     assert "{{ground}}" in Path("tools/datasheet.md.in").read_text()
+
+
+def test_noise_table_names_figures_that_the_bench_prints():
+    printed = {"in_avg_pa", "bleed_margin_v"}
+    blocks = {"rgc", "aux", "balun", "rpd", "buffer", "dac", "bias", "comp"}
+    for _, name in datasheet.NOISE_FIGURES:
+        assert name in printed or name[len("noise_block_"):-len("_pa")] in blocks
+    root = Path(__file__).resolve().parent.parent
+    assert "{{noise}}" in (root / "tools" / "datasheet.md.in").read_text()

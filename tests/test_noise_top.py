@@ -41,8 +41,16 @@ def test_command_prints_largest_first():
     outcome = run_tool(CASES / "noise_contrib.txt")
     assert outcome.returncode == 0, outcome.stderr
     names = [line.split(" = ")[0] for line in outcome.stdout.splitlines()]
-    assert names == ["noise_xrgc_xrd_pa", "noise_xaux_xm2_pa", "noise_rpd_pa"]
+    assert names[:3] == ["noise_xrgc_xrd_pa", "noise_xaux_xm2_pa", "noise_rpd_pa"]
+    assert names[3:] == ["noise_block_rgc_pa", "noise_block_aux_pa", "noise_block_rpd_pa"]
     assert float(outcome.stdout.splitlines()[1].split(" = ")[1]) == pytest.approx(3e-8 * SCALE * 1e12, abs=1e-3)
+
+
+def test_blocks_add_devices_as_squares():
+    table = [("xafe.xbalun.x12", 3e-12), ("xafe.xrgc.x2", 1e-12), ("xafe.xbalun.x40.x0", 4e-12), ("rpd", 2e-12)]
+    grouped = noise_top.blocks(table)
+    assert [name for name, _ in grouped] == ["balun", "rpd", "rgc"]
+    assert dict(grouped)["balun"] == pytest.approx(5e-12)
 
 
 # ORDER
@@ -58,6 +66,12 @@ def test_order_follows_values(first, second):
     _, table = noise_top.contributions(values)
     expected = ["xafe.xa.xm1", "xafe.xb.xm1"] if first > second else ["xafe.xb.xm1", "xafe.xa.xm1"]
     assert [key for key, _ in table] == expected
+
+
+@pytest.mark.parametrize("first, second", [(4e-12, 1e-12), (1e-12, 4e-12)])
+def test_block_order_follows_values(first, second):
+    grouped = noise_top.blocks([("xafe.xa.xm1", first), ("xafe.xb.xm1", second)])
+    assert [name for name, _ in grouped] == (["a", "b"] if first > second else ["b", "a"])
 
 
 # BAD INPUT

@@ -651,6 +651,19 @@ GROUND_ROWS = [
     ("vdd and vss together, 1 GHz", "rails_1ghz"),
 ]
 
+NOISE_FIGURES = [
+    ("Averaged input noise, 10 to 600 MHz, pA/rtHz", "in_avg_pa"),
+    ("Input stage, aurtide_rgc (M1, RD, RS, the bleed)", "noise_block_rgc_pa"),
+    ("Auxiliary amplifier, aurtide_aux", "noise_block_aux_pa"),
+    ("Balun, aurtide_balun", "noise_block_balun_pa"),
+    ("Photodiode's 10 kOhm (the source)", "noise_block_rpd_pa"),
+    ("Buffer, aurtide_buffer", "noise_block_buffer_pa"),
+    ("Trim DAC, aurtide_dac", "noise_block_dac_pa"),
+    ("Bias, aurtide_bias", "noise_block_bias_pa"),
+    ("Comparator, aurtide_comp", "noise_block_comp_pa"),
+    ("Bleed's VSD less its saturation voltage, V", "bleed_margin_v"),
+]
+
 MODE_ROWS = [
     ("Span low: trim span", "trim_span_low"),
     ("Span low: offset after calibration, within reach", "offset_after_cal_low"),
@@ -731,6 +744,7 @@ def build(run, config, template, pending, core_run, core_config, modes):
         "dac": figure_table(dac, DAC_FIGURES),
         "levels": figure_table(bench_figures(run, "chain"), CHAIN_FIGURES),
         "ac": figure_table(bench_figures(run, "ac"), AC_FIGURES),
+        "noise": figure_table(bench_figures(run, "noise"), NOISE_FIGURES),
         "dac_model": dac_table(model),
         "model": figure_table(model, MODEL_FIGURES),
         "model_checks": figure_table(model, MODEL_CHECKS),

@@ -67,6 +67,25 @@ def contributions(values):
     return values[TOTAL] / math.sqrt(BAND_HZ), table
 
 
+def block(key):
+    """The block of the front end that a device key belongs to, or the key itself outside it."""
+    path = key.split(".")
+    if path[0] == "xafe" and len(path) > 1:
+        return path[1][1:] if path[1].startswith("x") else path[1]
+    return key
+
+
+def blocks(table):
+    """Per-block input noise from the per-device table, added as squares, largest first."""
+    squares = {}
+    for key, value in table:
+        name = block(key)
+        squares[name] = squares.get(name, 0.0) + value ** 2
+    grouped = [(name, math.sqrt(square)) for name, square in squares.items()]
+    grouped.sort(key=lambda item: item[1], reverse=True)
+    return grouped
+
+
 def figure_name(key):
     path = [part for part in key.split(".") if part != "xafe"]
     return "noise_" + "_".join(path) + "_pa"
@@ -94,6 +113,8 @@ def main(argv=None):
 
     for key, value in table[:options.top]:
         print(f"{figure_name(key)} = {value * 1e12:.3f}")
+    for name, value in blocks(table):
+        print(f"noise_block_{name}_pa = {value * 1e12:.3f}")
     return 0
 
 

@@ -677,7 +677,7 @@ No change inside the IP can reject this path, since the current is indistinguish
 
 vbp and vbc are now filtered well below the band, and the calibration benches read the residue twice, 30 ns and 1 us after done.
 
-- vbp: XRVP is 130 kOhm into 2.3 pF of MIM to vdd (XCVP) and 0.13 pF to vss (XCVS), a pole near 380 kHz with the copies' gates. While hold is high (reset and search) an nfet (XMPH, W 1) bypasses XRVP, so vbp settles from en before the first decision, and at the release its charge lands on XCVP.
+- vbp: XRVP is 130 kOhm into 2.3 pF of MIM to vdd (XCVP), a pole near 450 kHz with XMPL's gates. While hold is high (reset and search) an nfet (XMPH, W 1) bypasses XRVP, so vbp settles from en before the first decision, and at the release its charge lands on XCVP. A first version also had 0.13 pF to vss (XCVS), set as below, which was taken out once the bleed left vbp (section "Noise").
 - vbc: 0.65 pF of MIM to vdd (XCBC) against XRC and the diode, a pole near 25 MHz, so vbc settles from en within the 16-cycle wait and needs no bypass. XRC moved to the drawn width of 1.41 um at the same 6.6 kOhm, and vbc moved by under 2 mV.
 - vbf is not filtered, since its noise is common mode at the outputs (design review, finding 37).
 
@@ -725,7 +725,7 @@ With all of the filter capacitance on vdd, psrr_10mhz rose from -22.2 to -15.3 d
 | 9 | -20.7, -21.0 | -30.5, -28.1 | -14.3, -16.5 |
 | 10 | -19.5, -21.2 | -23.1, -35.9 | -13.5, -16.5 |
 
-The figures are at ss_hot and ss_cold, in that order, with no capacitor on vbc. At 100 MHz the vbc filter then decided the figure. With XCVS at 7.5 um, 0.65 pF from vbc to vss gave -13.9 dB at ss_hot, no capacitor -15.0 dB and the same capacitor to vdd -18.5 dB. XCVS at 7.5 um with vbc's capacitor on vdd was kept from runs at 7, 7.5 and 8 um over the four corners, as the best 1 MHz figure that keeps 100 MHz at -18.5 dB or lower. The gain depends on the bleed's and XMPL's gm, so XCVS must be set again whenever the bleed or M2's load changes.
+The figures are at ss_hot and ss_cold, in that order, with no capacitor on vbc. At 100 MHz the vbc filter then decided the figure. With XCVS at 7.5 um, 0.65 pF from vbc to vss gave -13.9 dB at ss_hot, no capacitor -15.0 dB and the same capacitor to vdd -18.5 dB. XCVS at 7.5 um with vbc's capacitor on vdd was kept from runs at 7, 7.5 and 8 um over the four corners, as the best 1 MHz figure that keeps 100 MHz at -18.5 dB or lower. The gain depends on the bleed's and XMPL's gm, so XCVS had to be set again when the bleed changed. With the degenerated bleed on a line of its own (section "Noise") any XCVS made every figure worse, and the same compensation now comes from the bleed's own filter.
 
 ### Offset after calibration still moving 1 us after done (every corner)
 With the residue read 30 ns and 1 us after done, the released circuit moved by +2.38, +2.58, +1.01 and +2.29 mV (tt, ss_hot, ss_cold, ff_cold), as the design review reported (finding 31). We held the trim for 1.6 us after done in a copy of the cal deck at ss_hot on the extracted core, probed the held nodes, and tied one hold switch at a time to vdd:
@@ -740,7 +740,7 @@ With the residue read 30 ns and 1 us after done, the released circuit moved by +
 
 The cause is the channel and overlap charge of XMH and XMFH when hold falls, together with about 0.2 fF of extracted wiring from hold to each of csg and vbg. csg drops by 0.39 to 0.61 mV against csr and vbg by 0.47 to 0.62 mV against stack (extracted, four corners, now printed by the cal bench as csg_step_mv and vbg_step_mv). Each step then decays through its filter, csg through XRB in about 200 ns and vbg through XRF in about 1.6 us, and the common-source device turns csg into about 4 mV per mV at the output. XMDH leaves 1 mV on vbd, but vbd moves every unit together and the output does not see it. The half unit and the comparator clock stopping together move the output by 0.1 mV, settled within 100 ns of done, and the vbp bypass leaves a step of only -0.01 to -0.03 mV on vbp (vbp_step_mv).
 
-The fix belongs in the balun. An inverter of two devices gives the complement of hold, and a dummy nfet on each held node, with drain and source tied to it and its gate on the complement, takes the charge back at the release. It was tried on copies of the cal runs of the filtered circuit, with the balun's netlist edited there:
+The fix belongs in the balun, and it is now drawn (section "Noise", hold charge dummies). An inverter of two devices gives the complement of hold, and a dummy nfet on each held node, with drain and source tied to it and its gate on the complement, takes the charge back at the release. It was tried on copies of the cal runs of the filtered circuit, with the balun's netlist edited there:
 
 | Netlist | Dummies on csg, vbg (W um, L 0.15) | Change from + 30 ns to + 1 us (mV), tt, ss_hot, ss_cold, ff_cold | csg step (mV) | vbg step (mV) |
 |---|---|---|---|---|
@@ -753,3 +753,63 @@ The final codes and calibration times did not change. The extracted core needs w
 
 ### Run time of the calibration benches
 At the released 100 ps largest step the extra microsecond took cal from 36 to 102 s at tt. A largest step of 300 ps gives the same codes, and residues within 0.01 mV of the 100 ps runs, at the four corners for both benches. Run side by side under the same load at ss_hot, cal took 46.8 s against 46.1 s for the released bench, and cal_low 72.6 s against 82.2 s, so the longer benches add no CI time.
+
+## Noise
+
+The supply fix left the averaged input noise at 10.86 to 11.30 pA/rtHz over the CI corners on the extracted core, against 9.19 before it, and the 10 pA/rtHz stretch row missed at every corner (design review, finding 30). We brought it back to 9.09 to 9.81 pA/rtHz with three changes and held every met row:
+
+- The bleed XMB is degenerated by 1.3 kOhm (XRBS, drawn in aurtide_rgc) and biased from a replica of its own (XMBR and XRBR at 47 uA, a third of its width) on a new line vbb, in place of eight copies of the vbp diode. Its 160 uA then costs the noise of about 4kT/R of its degeneration, 2.5 pA/rtHz with the device's own share at ss_hot, where the undegenerated bleed gave 5.04.
+- vbp and vbc are filtered out of the band (section "Bias filters and the residue after done"), and vbb too, at 300 kHz with a bypass on hold.
+- XMN3 for the bleed's reference shares the copies' footer, which was widened to W 30 so that the three 50 uA copies each lose 1%.
+
+The project row noise_10pa holds noise.in_avg_pa at 10 pA/rtHz at every corner, and bleed_margin holds the bleed's VSD above its replica's saturation voltage (noise bench, bleed_margin_v, 62 mV at ss_hot).
+
+### Attempts
+
+The worst psrr is taken over the four CI corners at 1, 10 and 100 MHz, in dB per volt of vdd. Runs are `signoff sim signoff/aurtide.toml ac noise psrr loop --corner tt,ss_hot,ss_cold,ff_cold -j 4`, with `--schematic` where the last column says so.
+
+| Change | Noise tt, ss_hot, ss_cold, ff_cold (pA/rtHz) | Worst psrr 1, 10, 100 MHz | Worst PM (deg) | Worst bandwidth (MHz) | Worst zt (dBOhm) | Netlist |
+|---|---|---|---|---|---|---|
+| Released circuit | 10.86, 11.30, 11.20, 11.28 | -16.4, -21.4, -15.0 | 51.4 | 842.7 | 63.51 | extracted core |
+| 1: balun at half current, loads twice as long, bleed halved | 9.30, 9.73, 10.50, 9.74 | -17.6, -19.3, -15.4 | 51.2 | 781.6 | 64.61 | schematic |
+| 2: balun at two thirds with loads 1.5 times higher at W 2.85, bleed degenerated at 130 uA, released vbp filter | 9.33, 9.81, 9.83, no value | -15.7, -11.3, -8.5 | not run | 744.4 | 65.56 | extracted core |
+| 3: released bleed, vbp and vbc filtered | 10.03, 10.56, 10.53, 10.20 | -20.3, -23.2, -18.5 | 50.9 | not run | not run | extracted core |
+| 4: released balun, bleed degenerated at 160 uA with its filter on vdd, vbp and vbc filtered | 9.10, 9.62, 9.81, 9.32 | -14.6, -12.9, -12.7 | 50.4 | 818.0 | 63.17 | extracted core |
+| 5: as 4 with a sixth of the bleed's filter on vss, pole at 1.8 MHz | 9.10, 9.61, 9.81, 9.31 | -17.0, -21.2, -16.1 | 50.5 | 817.7 | 63.17 | extracted core |
+| 6: as 5 with the pole at 300 kHz and a bypass on hold | 9.09, 9.61, 9.79, 9.29 | -20.3, -21.7, -15.6 | 50.5 | 817.8 | 63.17 | extracted core |
+| 7: as 6 with the hold charge dummies (landed) | 9.09, 9.62, 9.81, 9.30 | -20.2, -21.8, -15.9 | 50.5 | 811.3 | 63.16 | extracted core |
+
+Attempt 3 was the bias filters alone on the released bleed. It met psrr_1mhz at every corner but left the noise above 10 pA/rtHz at every corner. Attempt 7 costs 2.6 dB at 100 MHz against it (ff_cold), for 0.7 to 1.0 pA/rtHz less noise. psrr_100mhz stays pending and noise wins, as planned. psrr_1mhz is met at every corner in attempt 7 and leaves the pending list.
+
+### Balun current and loads (attempts 1 and 2, not kept)
+Halving the common-gate current freed about 0.15 V of RD's drop, as the plan expected, and the noise fell by 1.2 to 1.6 pA/rtHz on the schematic, but the bandwidth at ss_hot fell to 782 MHz on the schematic. The common-gate current also collapsed at ss_cold, to 29 uA against 94 at tt (operating point of the ac run). vbg is a replica of RD's drop at a fixed current, while RD carries M1's current, which is V_iin/RS less the input and so runs 380 uA at ss_cold against 262 at tt. The replica's node then sat 106 mV above rgc_out at ss_cold against 27 mV at tt, and the common-gate device, at half its width, lost most of its VSG. Narrower loads (W 2.85, a quarter of the body capacitance for the same resistance) and two thirds of the current recovered the schematic's bandwidth to 956 MHz at ss_hot, but on the extracted core the bandwidth was 797 MHz at ss_hot and 744 MHz at ss_cold, under the 800 MHz stretch row, and psrr_10mhz rose to -11.3 dB. That run still had the released vbp filter, its noise run at ff_cold gave NaN for the total (the cause was not looked for), and the balun was not run again with the new filter. The balun was left at its released size. The lever that remains is a vbg replica that follows M1's current, for example a scaled copy of the input stage under the replica's resistor, which this step did not build.
+
+### The bleed's supply compensation (attempts 4 to 6)
+With the bleed degenerated and its filter wholly on vdd, psrr_10mhz rose to -12.9 dB at ss_hot and rgc_out followed vdd at 0.956 at 10 MHz against 0.977 before. The undegenerated bleed on vbp had carried more current as vdd rose, which made up for rgc_out falling short of vdd, and a source close to ideal no longer does. The bleed's filter therefore puts about a sixth of its capacitance on vss (XCBS, 0.39 pF), so that vbb follows vdd at about 0.85 and the bleed's current rises with vdd by about 0.1 mA per volt. With the pole at 1.8 MHz, 1 MHz lay below it, where vbb follows the replica (0.93 at 100 kHz), and psrr_1mhz stayed at -17.0 dB at ss_cold. At 300 kHz (XRVB at 200 kOhm) the split holds from 1 MHz up. The split was set from psrr runs at the four corners:
+
+| XCBS (um) | Pole | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| 10 | 1.8 MHz | -20.6, -23.9, -24.7 | -16.5, -16.0, -16.2 | -16.6, -14.7, -14.1 | -23.2, -23.4, -29.7 |
+| 13.5 | 1.8 MHz | -19.4, -23.9, -18.0 | -17.4, -29.4, -18.1 | -17.0, -21.2, -18.0 | -20.8, -21.8, -16.1 |
+| 12 | 300 kHz | -23.0, -29.6, -20.0 | -20.5, -25.9, -18.7 | -19.1, -19.3, -17.2 | -22.9, -25.8, -17.7 |
+| 14 | 300 kHz | -21.6, -23.7, -17.4 | -21.5, -31.7, -17.8 | -20.3, -22.1, -18.2 | -21.1, -21.7, -15.6 |
+
+Each cell gives 1, 10 and 100 MHz in dB. The 10 um row at 1.8 MHz was run with vbp's XCVS at 2 um, which changed the figures by under 0.3 dB. XCVS from 5 to 10 um on vbp made every corner worse with the degenerated bleed and was taken out.
+
+### Bleed settling (attempt 6)
+The first full cal run with the degenerated bleed missed offset_after_cal at every corner (35.0 mV at ss_hot, sample 8). A trace of the held trim at ss_hot showed vbb still 42 mV above its final value at done and falling with about 120 ns, so the bleed's current, and rgc_out with it, kept moving through the search and for a microsecond after it (the output by -18.9 mV between the two readings). The filter's resistance, 40 kOhm then, sees 2.4 pF of MIM and XMB's gates, and the replica adds its own 8 kOhm. An nfet (XMBH, W 1) now bypasses XRVB while hold is high, as XMPH does for vbp, and the drift fell to the +0.9 to +2.4 mV of the released circuit.
+
+### Hold charge dummies
+The release of hold left the trimmed offset moving by about +2 mV over the microsecond after done (section "Bias filters and the residue after done"). A kit inverter (sky130_fd_sc_hd__inv_1) in aurtide_afe gives half_b, the complement of hold, and two nfet dummies in the drawn balun take back the charge of XMH and XMFH: XMHD on csg (W 0.85) and XMFD on vbg (W 0.7), drain and source on the held node, with half_b routed on m2 beside hold along the cell's bottom edge. W 1.2 and 0.7 left csg 0.12 to 0.18 mV above its source at the release, and W 0.85 brought it within 0.05 mV at every corner. XMFD at W 0.5, which would have cancelled vbg's step, leaves its drain and source contacts closer than the m1 spacing to its gate contacts, so it stays at 0.7 and leaves vbg 0.13 to 0.20 mV high. From `signoff sim signoff/aurtide.toml cal --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4` on the extracted core:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Residue at done + 30 ns (mV, signed) | +0.10 | -3.42 | +1.40 | -4.55 |
+| Residue at done + 1 us (mV, signed) | -0.03 | -3.51 | +1.42 | -4.58 |
+| offset_drift_mv, without the dummies | +2.28 | +2.45 | +0.91 | +2.22 |
+| offset_drift_mv | -0.12 | -0.08 | +0.02 | -0.03 |
+| csg_step_mv | +0.04 | +0.01 | 0.00 | +0.02 |
+| vbg_step_mv | +0.17 | +0.13 | +0.18 | +0.20 |
+| Final code | 13 | 14 | 13 | 13 |
+
+With the residue now settled by done + 30 ns, the row's two readings agree within 0.13 mV.

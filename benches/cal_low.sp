@@ -12,12 +12,12 @@ Iph vdd_pd iin dc 50u
 Vspan span 0 0
 
 * TRIM READ-BACK
-* 1060 ns after the designed done, once the residue has been read twice, kit
+* 395 ns after the designed done, once the residue has been read twice, kit
 * multiplexers hand the trim inputs to the bench: 00000, then 11111 from
 * t_full, with the half unit on dacn so that hold is high. The ends are read
 * 100 ns after each step, where the output lies within 0.4 mV of its final
 * value (dac bench trace at tt).
-.param t_force = {t_release + en_delay + 1615n}
+.param t_force = {t_release + en_delay + 950n}
 .param t_full = {t_force + 120n}
 .csparam t_force = {t_force}
 .csparam t_full = {t_full}
@@ -50,25 +50,26 @@ let cal_time_ns = (t_done - t_rel)*1e9
 let cal_cycles = floor((t_done - t_edge)/20n + 1e-3) + 1
 
 * OFFSETS
-* The residue is read twice, since the bias filters and csg settle from the
-* release of hold over several hundred ns. The row takes the larger.
+* The residue is read twice, the second time after csg's 200 ns settling
+* from the release of hold, which cal follows for a whole microsecond. The
+* row takes the larger.
 let before_from = t_first_cmp - 20n
 let before_to = t_first_cmp - 1n
 let after_from = t_done + 30n
 let after_to = t_done + 90n
-let late_from = t_done + 1000n
-let late_to = t_done + 1060n
+let late_from = t_done + 300n
+let late_to = t_done + 360n
 meas tran before avg vd from=$&before_from to=$&before_to
 meas tran after avg vd from=$&after_from to=$&after_to
 meas tran late avg vd from=$&late_from to=$&late_to
 let offset_before_mv = abs(before)*1e3
 let offset_after_30ns_signed_mv = after*1e3
-let offset_after_1us_signed_mv = late*1e3
+let offset_after_300ns_signed_mv = late*1e3
 let offset_after_30ns_mv = abs(after)*1e3
-let offset_after_1us_mv = abs(late)*1e3
-let late_larger = offset_after_1us_mv ge offset_after_30ns_mv
-let offset_after_mv = late_larger*offset_after_1us_mv + (1 - late_larger)*offset_after_30ns_mv
-let offset_after_signed_mv = late_larger*offset_after_1us_signed_mv + (1 - late_larger)*offset_after_30ns_signed_mv
+let offset_after_300ns_mv = abs(late)*1e3
+let late_larger = offset_after_300ns_mv ge offset_after_30ns_mv
+let offset_after_mv = late_larger*offset_after_300ns_mv + (1 - late_larger)*offset_after_30ns_mv
+let offset_after_signed_mv = late_larger*offset_after_300ns_signed_mv + (1 - late_larger)*offset_after_30ns_signed_mv
 
 * FINAL CODE
 meas tran c4 find v(code4) at=$&after_to
@@ -98,7 +99,7 @@ echo "offset_before_mv = $&offset_before_mv"
 echo "offset_after_mv = $&offset_after_mv"
 echo "offset_after_signed_mv = $&offset_after_signed_mv"
 echo "offset_after_30ns_mv = $&offset_after_30ns_mv"
-echo "offset_after_1us_mv = $&offset_after_1us_mv"
+echo "offset_after_300ns_mv = $&offset_after_300ns_mv"
 echo "cal_time_ns = $&cal_time_ns"
 echo "cal_cycles = $&cal_cycles"
 echo "final_code = $&final_code"

@@ -755,7 +755,7 @@ The final codes and calibration times did not change. The extracted core needs w
 At the released 100 ps largest step the extra microsecond took cal from 36 to 102 s at tt. A largest step of 300 ps gives the same codes, and residues within 0.01 mV of the 100 ps runs, at the four corners for both benches. Run side by side under the same load at ss_hot, cal took 46.8 s against 46.1 s for the released bench, and cal_low 72.6 s against 82.2 s, so the longer benches add no CI time.
 
 
-Once the hold charge dummies had settled the residue (section "Noise"), cal_low's second reading moved from 1 us to 300 ns after done and its read-back from 1060 to 395 ns after done, which took the bench from 70 to about 45 s a run at tt on the host of the noise step. The second reading still follows csg's 200 ns settling through XRB, and cal keeps the whole microsecond. Without mismatch cal_low gives 1.28, 1.04, 1.87 and 1.87 mV at tt, ss_hot, ss_cold and ff_cold, the earlier reading the larger at every corner, with final codes 10, 13, 10 and 11.
+Once the hold charge dummies had settled the residue (section "Noise"), cal_low's second reading moved from 1 us to 300 ns after done and its read-back from 1060 to 395 ns after done, which shortens each run by about a third (the four corners without mismatch in 65 s on 8 cores, against 70 s for tt alone before). The second reading still follows csg's 200 ns settling through XRB, and cal keeps the whole microsecond. Without mismatch cal_low gives 1.28, 1.04, 1.87 and 1.87 mV at tt, ss_hot, ss_cold and ff_cold, the earlier reading the larger at every corner, with final codes 10, 13, 10 and 11.
 ## Noise
 
 The supply fix left the averaged input noise at 10.86 to 11.30 pA/rtHz over the CI corners on the extracted core, against 9.19 before it, and the 10 pA/rtHz stretch row missed at every corner (design review, finding 30). We brought it back to 9.09 to 9.81 pA/rtHz with three changes and held every met row:

@@ -8,12 +8,12 @@ Aurtide is the receiver front end of a 1 Gb/s optical lane in SKY130. It convert
 
 - Differential transimpedance of at least 60 dBOhm at 100 MHz, with a 0.35 pF photodiode
 - -3 dB bandwidth of at least 600 MHz (800 MHz stretch) with the same source
-- Input-referred noise of at most 15 pA/rtHz averaged over 10 to 600 MHz (the 10 pA/rtHz stretch is missed)
+- Input-referred noise of at most 10 pA/rtHz averaged over 10 to 600 MHz at every corner, the specification's stretch goal
 - PRBS-7 eye of at least 60 mV at 1 Gb/s and 100 uA peak to peak, after calibration
 - Start-up offset calibration in 28 clock cycles (560 ns at 50 MHz), at most 12 mV left
 - 5-bit trim of at least +-100 mV at the outputs, or +-50 mV with span low
 - 0 bit errors and an eye of at least 60 mV at 1.25 Gb/s, after wake-up from en, and over the 15-bit and 14-bit runs of PRBS-15
-- Supply rejection of at least 20 dB at 10 MHz, with the differential output per volt of vdd given from 100 kHz to 2 GHz
+- Supply rejection of at least 20 dB at 10 MHz, with the differential output per volt of vdd given from 100 kHz to 2 GHz, and per volt of vss against the photodiode's return
 - Power-down with en low: every branch off but the bias reference, input clamped to vdd
 - Behavioural Verilog-A model with parameters fitted at every corner
 
@@ -40,7 +40,7 @@ Every figure below names its source: the extracted core (the input stage and bal
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | one supply for the analog blocks and the logic |
-| iin | analog in | about 0.7 V, sinks the photocurrent | photodiode anode, cathode on vdd |
+| iin | analog in | about 0.7 V, sinks the photocurrent | photodiode anode, cathode on vdd or a supply returned to vss (see Ground) |
 | ibias | analog in | 50 uA into the IP | bias reference |
 | en | in | CMOS, vdd/2 threshold | 1 powers the front end, 0 turns every branch off, clears done and restarts calibration when it rises |
 | span | in | CMOS | 1 for the full trim span, 0 for half of it |
@@ -71,57 +71,85 @@ Min and max are taken over the four corners and, where a row has them, the misma
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source | Row | Status |
 |---|---|---|---|---|---|---|---|---|
-| differential transimpedance at 100 MHz, 0.35 pF source, 50 uA held | at least 60 | 63.51 | 67.00 | 69.16 | dBOhm | extracted core | zt_100mhz | met |
-| -3 dB bandwidth of the differential transimpedance from its 10 MHz value, 0.35 pF source | at least 600 | 842.7 | 1029 | 1154 | MHz | extracted core | bandwidth | met |
-| stretch goal for the bandwidth | at least 800 (stretch) | 842.7 | 1029 | 1154 | MHz | extracted core | bandwidth_stretch | stretch met |
-| input-referred noise current from .noise, rms over 10 to 600 MHz divided by sqrt(590 MHz) | at most 15 | 10.86 | 10.86 | 11.30 | pA/rtHz | extracted core | noise | met |
-| stretch goal for the averaged input-referred noise | at most 10 (stretch) | 10.86 | 10.86 | 11.30 | pA/rtHz | extracted core | noise_stretch | stretch missed |
-| phase margin of the regulated cascode's local loop, broken at the input device's gate | at least 45 | 51.45 | 52.21 | 68.50 | deg | extracted core | stability | met |
+| differential transimpedance at 100 MHz, 0.35 pF source, 50 uA held | at least 60 | 63.16 | 66.92 | 69.02 | dBOhm | extracted core | zt_100mhz | met |
+| -3 dB bandwidth of the differential transimpedance from its 10 MHz value, 0.35 pF source | at least 600 | 811.3 | 1063 | 1188 | MHz | extracted core | bandwidth | met |
+| stretch goal for the bandwidth | at least 800 (stretch) | 811.3 | 1063 | 1188 | MHz | extracted core | bandwidth_stretch | stretch met |
+| input-referred noise current from .noise, rms over 10 to 600 MHz divided by sqrt(590 MHz) | at most 15 | 9.094 | 9.094 | 9.806 | pA/rtHz | extracted core | noise | met |
+| stretch goal for the averaged input-referred noise | at most 10 (stretch) | 9.094 | 9.094 | 9.806 | pA/rtHz | extracted core | noise_stretch | stretch met |
+| phase margin of the regulated cascode's local loop, broken at the input device's gate | at least 45 | 50.47 | 50.47 | 67.69 | deg | extracted core | stability | met |
 | after calibration, PRBS-7 at 1 Gb/s sliced at zero at the eye centre, errors over one pattern | at most 0 | 0 | 0 | 0 | bits | extracted core | function_tt | met |
 | the same whole-circuit run at every corner | at most 0 | 0 | 0 | 0 | bits | extracted core | function | met |
-| vertical differential eye opening, PRBS-7 of 100 uA peak to peak at 1 Gb/s, after calibration | at least 60 | 147.4 | 219.2 | 272.1 | mV | extracted core | eye | met |
-| average supply power while data is received after calibration | at most 20 | 3.699 | 3.699 | 3.699 | mW | extracted core | power | met |
-| magnitude of the differential output offset after calibration, 50 uA held, every sample | at most 12 | 0.0523 | 2.888 | 6.723 | mV | extracted core | offset_after_cal | met |
-| magnitude of the differential output offset at the reset code, 50 uA held, quoted | quoted | 3.453 | 24.34 | 66.44 | mV | extracted core | offset_before_cal | quoted |
+| vertical differential eye opening, PRBS-7 of 100 uA peak to peak at 1 Gb/s, after calibration | at least 60 | 142.1 | 217.2 | 273.7 | mV | extracted core | eye | met |
+| average supply power while data is received after calibration | at most 20 | 3.877 | 3.877 | 3.877 | mW | extracted core | power | met |
+| magnitude of the differential output offset after calibration, 50 uA held, every sample | at most 12 | 0.1770 | 2.279 | 6.558 | mV | extracted core | offset_after_cal | met |
+| magnitude of the differential output offset at the reset code, 50 uA held, quoted | quoted | 1.660 | 15.96 | 50.83 | mV | extracted core | offset_before_cal | quoted |
 | reset release to done, 50 MHz clock | at most 1000 | 545.2 | 545.3 | 545.3 | ns | extracted core | cal_time | met |
-| half the differential output step from trim code 0 to code 31, span pin high | at least 100 | 120.3 | 128.4 | 128.4 | mV | extracted core | trim_span | met |
+| half the differential output step from trim code 0 to code 31, span pin high | at least 100 | 120.4 | 128.6 | 128.6 | mV | extracted core | trim_span | met |
 | input-referred offset of the comparator on its buffer-output common mode, sigma over samples | at most 2 | 1.123 | 1.123 | 1.123 | mV | schematic | comparator_offset | met |
-| magnitude of the model's -3 dB bandwidth error against the transistor netlist at the same corner | at most 10 | 0.4980 | 1.125 | 1.851 | % | model, fitted to the extracted core | model_bandwidth | met |
-| vertical eye of the model with a PRBS-15 of 100 uA peak to peak at 1 Gb/s, noiseless | at least 60 | 121.7 | 183.1 | 236.7 | mV | model, fitted to the extracted core | model_eye | met |
+| magnitude of the model's -3 dB bandwidth error against the transistor netlist at the same corner | at most 10 | 0.7544 | 0.9564 | 1.569 | % | model, fitted to the extracted core | model_bandwidth | met |
+| vertical eye of the model with a PRBS-15 of 100 uA peak to peak at 1 Gb/s, noiseless | at least 60 | 117.7 | 181.8 | 235.4 | mV | model, fitted to the extracted core | model_eye | met |
 | failed checks of the self-checking bench and the reset test | at most 0 | 0 | 0 | 0 | checks | RTL in Icarus | logic_bench | met |
 | worst setup slack at the slow corner, 5% derate | at least 0 | 2.079 | 2.079 | 2.079 | ns | routed netlist | setup_slack_slow | met |
 | worst hold slack at the slow corner, 5% derate | at least 0 | 0.5780 | 0.5780 | 0.5780 | ns | routed netlist | hold_slack_slow | met |
 | worst setup slack at the fast corner, 5% derate | at least 0 | 3.404 | 3.404 | 3.404 | ns | routed netlist | setup_slack_fast | met |
 | worst hold slack at the fast corner, 5% derate | at least 0 | 0.1075 | 0.1075 | 0.1075 | ns | routed netlist | hold_slack_fast | met |
 | detailed-route violations of the routed search logic | at most 0 | 0 | 0 | 0 | markers | routed netlist | route_violations | met |
-| \|v(bn)/v(bp)\| at 100 MHz, common-source against common-gate path of the balun | at least 0.8, at most 1.25 | 0.8389 | 0.9534 | 1.015 |  | extracted core | balun_balance | met |
+| \|v(bn)/v(bp)\| at 100 MHz, common-source against common-gate path of the balun | at least 0.8, at most 1.25 | 0.8335 | 0.9476 | 1.008 |  | extracted core | balun_balance | met |
 | iin above vdd with en low and 100 uA of light, so M2's gate stays within its rating | at most 50 | 27.61 | 32.03 | 37.26 | mV | extracted core | iin_clamp | met |
 | supply current with en low and no light, the 50 uA reference included | at most 60 | 50.99 | 51.11 | 51.21 | uA | extracted core | idle_current | met |
 | comparator offset without mismatch at every corner, the systematic part of the residue budget | at least -2.5, at most 2.5 | 0.1915 | 0.1917 | 0.1922 | mV | schematic | comparator_offset_nominal | met |
 | longest time in the 50 MHz cycles at +-1 mV with set_n and reset_n both low, which puts q and qb high together | at most 0 | 0 | 0 | 0 | ps | schematic | comparator_both_low | met |
 | rising clock edge to q settled, 1 mV held at the inputs, 50 MHz clock with 10 ns high | at most 2000 | 870.1 | 1173 | 1591 | ps | schematic | comparator_decision | met |
-| differential output just before the 50 MHz comparator edge whose decision flips q, whole circuit at a fixed trim code with half high, photocurrent swept in slope | at least -1, at most 1 | 0.0837 | 0.0837 | 0.3523 | mV | extracted core | decision_threshold | met |
-| output change between the last two decisions of the threshold ramp, its resolution | at most 0.5 | 0.2541 | 0.2724 | 0.4292 | mV | extracted core | decision_threshold_step | met |
-| differential output per volt of vdd at 1 MHz, 50 uA held, photodiode cathode clean, worse of codes 10000 and 01000, extracted core | at most -20 | -22.49 | -20.05 | -16.42 | dB | extracted core | psrr_1mhz | pending |
-| as psrr_1mhz at 10 MHz | at most -20 | -27.46 | -25.61 | -21.40 | dB | extracted core | psrr_10mhz | met |
-| as psrr_1mhz at 100 MHz | at most -20 | -21.58 | -18.40 | -15.01 | dB | extracted core | psrr_100mhz | pending |
-| as psrr_1mhz at 1 GHz, printed | quoted | 0.5173 | 2.673 | 2.876 | dB | extracted core | psrr_1ghz | quoted |
-| magnitude of the model's -3 dB corner below the band, from the 10 MHz value, against the transistor netlist's at the same corner | at most 10 | 0.1207 | 0.1397 | 1.092 | % | model, fitted to the extracted core | model_low_corner | met |
-| vertical differential eye over a 256-bit PRBS-15 window that holds the runs of 15 ones and 14 zeros, 100 uA peak to peak at 1 Gb/s, after calibration | at least 60 | 125.8 | 191.6 | 244.2 | mV | extracted core | runs_eye | met |
+| differential output just before the 50 MHz comparator edge whose decision flips q, whole circuit at a fixed trim code with half high, photocurrent swept in slope | at least -1, at most 1 | 0.0232 | 0.0999 | 0.0999 | mV | extracted core | decision_threshold | met |
+| output change between the last two decisions of the threshold ramp, its resolution | at most 0.5 | 0.2593 | 0.2792 | 0.4419 | mV | extracted core | decision_threshold_step | met |
+| differential output per volt of vdd at 1 MHz, 50 uA held, photodiode cathode clean, worse of codes 10000 and 01000, extracted core | at most -20 | -21.75 | -21.75 | -20.19 | dB | extracted core | psrr_1mhz | met |
+| as psrr_1mhz at 10 MHz | at most -20 | -31.87 | -24.45 | -21.82 | dB | extracted core | psrr_10mhz | met |
+| as psrr_1mhz at 100 MHz | at most -20 | -17.94 | -17.61 | -15.88 | dB | extracted core | psrr_100mhz | pending |
+| as psrr_1mhz at 1 GHz, printed | quoted | -2.799 | -0.2512 | 1.566 | dB | extracted core | psrr_1ghz | quoted |
+| magnitude of the model's -3 dB corner below the band, from the 10 MHz value, against the transistor netlist's at the same corner | at most 10 | 0.2065 | 0.3904 | 0.9122 | % | model, fitted to the extracted core | model_low_corner | met |
+| vertical differential eye over a 256-bit PRBS-15 window that holds the runs of 15 ones and 14 zeros, 100 uA peak to peak at 1 Gb/s, after calibration | at least 60 | 121.8 | 190.0 | 246.6 | mV | extracted core | runs_eye | met |
 | errors over the same window, sliced at zero at the eye centre | at most 0 | 0 | 0 | 0 | bits | extracted core | runs_errors | met |
 | largest gap, just before a 50 MHz clock edge, between the differential at the input pair's gates and the source's, +-1 and +-0.3 mV held four cycles each after decisions of the opposite sign, no mismatch | at most 0.1 | 0.0074 | 0.0170 | 0.0313 | mV | schematic | comparator_memory | met |
-| half the differential output step from trim code 0 to code 31, span pin low | at least 50 | 63.68 | 65.83 | 65.84 | mV | extracted core | trim_span_low | met |
-| offset after calibration with span low, less any part of the offset that lies beyond the sample's own trim ends, every sample | at most 12 | 0.0894 | 3.469 | 6.777 | mV | extracted core | offset_after_cal_low | met |
+| half the differential output step from trim code 0 to code 31, span pin low | at least 50 | 63.74 | 65.95 | 66.01 | mV | extracted core | trim_span_low | met |
+| offset after calibration with span low, less any part of the offset that lies beyond the sample's own trim ends, every sample | at most 12 | 0.0615 | 1.375 | 3.928 | mV | extracted core | offset_after_cal_low | met |
 | share of samples whose offset before calibration lies beyond the low span's reach, each printed as beyond_span 1, quoted | quoted | 0 | 0 | 0 |  | extracted core | beyond_span_low | quoted |
 | after calibration, PRBS-7 of 100 uA peak to peak at 1.25 Gb/s sliced at zero at the eye centre, errors over one pattern | at most 0 | 0 | 0 | 0 | bits | extracted core | rate_function | met |
-| vertical differential eye opening of the same run at 1.25 Gb/s | at least 60 | 147.1 | 214.9 | 271.9 | mV | extracted core | rate_eye | met |
-| en rising to done after 1 us with en low, 50 uA of light and rst_n high | at most 1000 | 550.3 | 550.3 | 550.3 | ns | extracted core | wake_time | met |
+| vertical differential eye opening of the same run at 1.25 Gb/s | at least 60 | 141.6 | 216.0 | 265.2 | mV | extracted core | rate_eye | met |
+| en rising to done after 1 us with en low, 50 uA of light and rst_n high | at most 1000 | 550.2 | 550.2 | 550.3 | ns | extracted core | wake_time | met |
 | PRBS-7 of 100 uA peak to peak at 1 Gb/s from 1 us after en rises, errors over one pattern | at most 0 | 0 | 0 | 0 | bits | extracted core | wake_function | met |
-| vertical differential eye opening of the same run after wake-up | at least 60 | 146.6 | 218.7 | 271.9 | mV | extracted core | wake_eye | met |
+| vertical differential eye opening of the same run after wake-up | at least 60 | 141.4 | 216.8 | 273.5 | mV | extracted core | wake_eye | met |
+| differential output per volt of the IP's vss alone at 1 MHz, vdd, photodiode cathode, reference current and loads on the bench ground, 50 uA held, worse of codes 10000 and 01000, extracted core, printed | quoted | -22.66 | -12.59 | -11.94 | dB | extracted core | ground_1mhz | quoted |
+| as ground_1mhz at 10 MHz, printed | quoted | -21.18 | -10.86 | -10.47 | dB | extracted core | ground_10mhz | quoted |
+| as ground_1mhz at 100 MHz, printed | quoted | -12.35 | -5.105 | -4.177 | dB | extracted core | ground_100mhz | quoted |
+| as ground_1mhz at 1 GHz, printed | quoted | 1.976 | 10.91 | 10.91 | dB | extracted core | ground_1ghz | quoted |
+| differential output per volt of the IP's vdd and vss moving together at 1 MHz, photodiode cathode, reference current and loads on the bench ground, 50 uA held, worse of codes 10000 and 01000, extracted core, printed | quoted | -18.34 | -14.11 | -11.64 | dB | extracted core | rails_1mhz | quoted |
+| as rails_1mhz at 10 MHz, printed | quoted | -16.57 | -12.83 | -10.72 | dB | extracted core | rails_10mhz | quoted |
+| as rails_1mhz at 100 MHz, printed | quoted | -9.179 | -5.424 | -3.320 | dB | extracted core | rails_100mhz | quoted |
+| as rails_1mhz at 1 GHz, printed | quoted | 5.372 | 11.51 | 11.51 | dB | extracted core | rails_1ghz | quoted |
+| lowest drain current of the input device M1 over the data window of the rate run, ones at twice the average photocurrent, printed; M1 cuts off as it nears 0 | quoted | 123.7 | 189.1 | 317.2 | uA | extracted core | rate_m1_ones | quoted |
+| averaged input-referred noise over 10 to 600 MHz held at 10 pA/rtHz at every corner, extracted core, the level of the specification's stretch goal as a gate | at most 10 | 9.094 | 9.094 | 9.806 | pA/rtHz | extracted core | noise_10pa | met |
+| VSD of the degenerated bleed XMB less its replica's saturation voltage, at the noise bench's operating point | at least 0 | 0.0618 | 0.0903 | 0.1015 | V | extracted core | bleed_margin | met |
 
 Every row that the run did not pass is on the pending list.
 
-The noise stretch (10 pA/rtHz) is missed. The bleed that supplies part of M1's current from a vdd-referred source, added for supply rejection, contributes its channel noise (about 1.8 pA/rtHz a finger, eight fingers). The specification's 15 pA/rtHz is met at every corner.
+### Noise
+
+The input-referred noise is the rms of the .noise bench's input current over 10 to 600 MHz divided by the square root of 590 MHz, with 50 uA held and the trim at code 10000, on the extracted core. The blocks' shares below add as squares to the total, and the photodiode's 10 kOhm is counted as part of the source. The bleed under RD, which supplies 160 uA of M1's current, is degenerated by 1.3 kOhm, so its noise lies close to the 4kT/R of that resistor, and the bias lines that feed the input stage and the balun are filtered below the band. ngspice's devices are silent in transient, so the eye figures carry no noise.
+
+| Parameter | Name | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Averaged input noise, 10 to 600 MHz, pA/rtHz | in_avg_pa | 9.094 | 9.617 | 9.806 | 9.302 |
+| Input stage, aurtide_rgc (M1, RD, RS, the bleed) | noise_block_rgc_pa | 5.394 | 5.667 | 5.653 | 5.557 |
+| Auxiliary amplifier, aurtide_aux | noise_block_aux_pa | 3.890 | 4.449 | 3.461 | 3.663 |
+| Balun, aurtide_balun | noise_block_balun_pa | 5.545 | 5.757 | 6.230 | 5.680 |
+| Photodiode's 10 kOhm (the source) | noise_block_rpd_pa | 1.287 | 1.436 | 1.228 | 1.228 |
+| Buffer, aurtide_buffer | noise_block_buffer_pa | 1.777 | 1.704 | 2.648 | 2.075 |
+| Trim DAC, aurtide_dac | noise_block_dac_pa | 1.580 | 1.506 | 2.134 | 1.703 |
+| Bias, aurtide_bias | noise_block_bias_pa | 0.6190 | 0.4190 | 0.5040 | 1.095 |
+| Comparator, aurtide_comp | noise_block_comp_pa | 0.1880 | 0.1860 | 0.2930 | 0.2130 |
+| Bleed's VSD less its saturation voltage, V | bleed_margin_v | 0.0903 | 0.0618 | 0.1012 | 0.1015 |
+
+The curve of the noise density is under Typical curves.
 
 ### Frequency response
 
@@ -129,72 +157,83 @@ The common-source device of the balun takes its gate through 2 pF from the input
 
 | Parameter | Name | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Transimpedance at 10 MHz, dBOhm | zt_10m | 67.03 | 69.18 | 63.52 | 64.84 |
-| Peaking above the 10 MHz value, dB | peaking_db | 0.1155 | 0.5418 | 0.0419 | 0.0086 |
-| Lower -3 dB corner, kHz | low_corner_khz | 538.4 | 430.8 | 688.8 | 681.0 |
+| Transimpedance at 10 MHz, dBOhm | zt_10m | 66.96 | 69.06 | 63.22 | 64.76 |
+| Peaking above the 10 MHz value, dB | peaking_db | 0.0059 | 0.3322 | 0.0112 | 0.0118 |
+| Lower -3 dB corner, kHz | low_corner_khz | 536.2 | 425.8 | 667.3 | 678.7 |
 
 ### By corner
 
 | Row | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
-| zt_100mhz | 67.00 | 69.16 | 63.51 | 64.82 | dBOhm |
-| bandwidth | 1029 | 850.8 | 842.7 | 1154 | MHz |
-| bandwidth_stretch | 1029 | 850.8 | 842.7 | 1154 | MHz |
-| noise | 10.86 | 11.30 | 11.20 | 11.28 | pA/rtHz |
-| noise_stretch | 10.86 | 11.30 | 11.20 | 11.28 | pA/rtHz |
-| stability | 52.21 | 51.45 | 68.50 | 55.05 | deg |
+| zt_100mhz | 66.92 | 69.02 | 63.16 | 64.73 | dBOhm |
+| bandwidth | 1063 | 890.0 | 811.3 | 1188 | MHz |
+| bandwidth_stretch | 1063 | 890.0 | 811.3 | 1188 | MHz |
+| noise | 9.094 | 9.617 | 9.806 | 9.302 | pA/rtHz |
+| noise_stretch | 9.094 | 9.617 | 9.806 | 9.302 | pA/rtHz |
+| stability | 50.47 | 50.85 | 67.69 | 51.34 | deg |
 | function_tt | 0 |  |  |  | bits |
 | function | 0 | 0 | 0 | 0 | bits |
-| eye | 219.2 | 272.1 | 147.4 | 169.3 | mV |
-| power | 3.699 |  |  |  | mW |
-| offset_after_cal | 0.0523 to 5.872 (10 samples) | 1.363 to 6.723 (10 samples) | 0.2567 to 4.478 (10 samples) | 0.2802 to 4.520 (10 samples) | mV |
-| offset_before_cal | 4.259 to 63.98 (10 samples) | 3.908 to 66.44 (10 samples) | 3.453 to 43.73 (10 samples) | 4.411 to 52.17 (10 samples) | mV |
-| cal_time | 545.2 to 545.3 (10 samples) | 545.2 to 545.3 (10 samples) | 545.2 to 545.3 (10 samples) | 545.2 to 545.3 (10 samples) | ns |
-| trim_span | 128.4 | 127.9 | 120.3 | 127.5 | mV |
+| eye | 217.2 | 273.7 | 142.1 | 167.7 | mV |
+| power | 3.877 |  |  |  | mW |
+| offset_after_cal | 1.279 to 6.558 (10 samples) | 0.1770 to 4.705 (10 samples) | 0.3224 to 3.913 (10 samples) | 0.9234 to 4.934 (10 samples) | mV |
+| offset_before_cal | 5.406 to 50.83 (10 samples) | 1.660 to 46.59 (10 samples) | 5.698 to 34.77 (10 samples) | 5.285 to 41.05 (10 samples) | mV |
+| cal_time | 545.2 to 545.3 (10 samples) | 545.3 to 545.3 (10 samples) | 545.3 to 545.3 (10 samples) | 545.2 to 545.3 (10 samples) | ns |
+| trim_span | 128.6 | 128.3 | 120.4 | 127.8 | mV |
 | comparator_offset | 1.123 (sigma of 30 samples) |  |  |  | mV |
-| model_bandwidth | 1.125 | 1.851 | 0.4980 | 0.9853 | % |
-| model_eye | 183.1 | 236.7 | 121.7 | 138.5 | mV |
+| model_bandwidth | 0.9564 | 1.569 | 1.210 | 0.7544 | % |
+| model_eye | 181.8 | 235.4 | 117.7 | 137.4 | mV |
 | logic_bench | 0 |  |  |  | checks |
 | setup_slack_slow | 2.079 |  |  |  | ns |
 | hold_slack_slow | 0.5780 |  |  |  | ns |
 | setup_slack_fast | 3.404 |  |  |  | ns |
 | hold_slack_fast | 0.1075 |  |  |  | ns |
 | route_violations | 0 |  |  |  | markers |
-| balun_balance | 0.9534 | 1.015 | 0.8389 | 0.9409 |  |
+| balun_balance | 0.9476 | 1.008 | 0.8335 | 0.9357 |  |
 | iin_clamp | 33.57 (vdd=1.71), 30.48 (vdd=1.89) | 37.26 (vdd=1.71), 33.98 (vdd=1.89) | 36.56 (vdd=1.71), 32.70 (vdd=1.89) | 30.26 (vdd=1.71), 27.61 (vdd=1.89) | mV |
 | idle_current | 51.11 | 51.05 | 50.99 | 51.21 | uA |
 | comparator_offset_nominal | 0.1917 | 0.1921 | 0.1922 | 0.1915 | mV |
 | comparator_both_low | 0 | 0 | 0 | 0 | ps |
 | comparator_decision | 1173 | 1515 | 1591 | 870.1 | ps |
-| decision_threshold | 0.0837 | 0.1299 | 0.3523 | 0.1742 | mV |
-| decision_threshold_step | 0.2724 | 0.2541 | 0.4292 | 0.2860 | mV |
-| psrr_1mhz | -20.05 | -16.42 | -17.01 | -22.49 | dB |
-| psrr_10mhz | -25.61 | -22.25 | -21.40 | -27.46 | dB |
-| psrr_100mhz | -18.40 | -15.01 | -16.54 | -21.58 | dB |
-| psrr_1ghz | 2.673 | 2.876 | 0.5173 | 0.6203 | dB |
-| model_low_corner | 0.1397 | 1.092 | 0.6013 | 0.1207 | % |
-| runs_eye | 191.6 | 244.2 | 125.8 | 143.4 | mV |
+| decision_threshold | 0.0999 | 0.0566 | 0.0232 | 0.0618 | mV |
+| decision_threshold_step | 0.2792 | 0.2593 | 0.4419 | 0.2927 | mV |
+| psrr_1mhz | -21.75 | -21.35 | -20.19 | -21.23 | dB |
+| psrr_10mhz | -24.45 | -31.87 | -21.82 | -22.20 | dB |
+| psrr_100mhz | -17.61 | -17.69 | -17.94 | -15.88 | dB |
+| psrr_1ghz | -0.2512 | 1.566 | -2.799 | -2.161 | dB |
+| model_low_corner | 0.3904 | 0.9122 | 0.2065 | 0.2376 | % |
+| runs_eye | 190.0 | 246.6 | 121.8 | 142.4 | mV |
 | runs_errors | 0 | 0 | 0 | 0 | bits |
 | comparator_memory | 0.0170 | 0.0313 | 0.0074 | 0.0122 | mV |
-| trim_span_low | 65.83 | 65.84 | 63.68 | 65.30 | mV |
-| offset_after_cal_low | 0.0894 to 5.156 (10 samples) | 0.3081 to 6.777 (10 samples) | 0.3958 to 4.492 (10 samples) | 0.2726 to 6.703 (10 samples) | mV |
+| trim_span_low | 65.95 | 66.01 | 63.74 | 65.43 | mV |
+| offset_after_cal_low | 0.2797 to 3.454 (10 samples) | 0.0615 to 2.879 (10 samples) | 0.0841 to 2.751 (10 samples) | 0.4688 to 3.928 (10 samples) | mV |
 | beyond_span_low | 0 (mean of 10 samples) | 0 (mean of 10 samples) | 0 (mean of 10 samples) | 0 (mean of 10 samples) |  |
 | rate_function | 0 | 0 | 0 | 0 | bits |
-| rate_eye | 214.9 | 271.9 | 147.1 | 169.7 | mV |
-| wake_time | 550.3 | 550.3 | 550.3 | 550.3 | ns |
+| rate_eye | 216.0 | 265.2 | 141.6 | 168.2 | mV |
+| wake_time | 550.2 | 550.3 | 550.3 | 550.2 | ns |
 | wake_function | 0 | 0 | 0 | 0 | bits |
-| wake_eye | 218.7 | 271.9 | 146.6 | 168.7 | mV |
+| wake_eye | 216.8 | 273.5 | 141.4 | 167.2 | mV |
+| ground_1mhz | -12.59 | -11.94 | -22.66 | -14.15 | dB |
+| ground_10mhz | -10.86 | -10.47 | -21.18 | -11.93 | dB |
+| ground_100mhz | -5.105 | -4.177 | -12.35 | -5.971 | dB |
+| ground_1ghz | 10.91 | 10.19 | 1.976 | 9.636 | dB |
+| rails_1mhz | -14.11 | -11.64 | -18.34 | -16.83 | dB |
+| rails_10mhz | -12.83 | -10.72 | -16.57 | -15.01 | dB |
+| rails_100mhz | -5.424 | -3.320 | -9.179 | -7.608 | dB |
+| rails_1ghz | 11.51 | 10.67 | 5.372 | 10.02 | dB |
+| rate_m1_ones | 189.1 | 123.7 | 317.2 | 232.2 | uA |
+| noise_10pa | 9.094 | 9.617 | 9.806 | 9.302 | pA/rtHz |
+| bleed_margin | 0.0903 | 0.0618 | 0.1012 | 0.1015 | V |
 
 Levels from the whole-circuit run at each corner, after calibration and before data (chain bench):
 
 | Parameter | Name | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Input (iin) level, V | iin_v | 0.7035 | 0.6919 | 0.7467 | 0.6688 |
-| Output common mode, V | out_cm_v | 1.210 | 1.289 | 1.139 | 1.113 |
-| Differential output left after calibration, mV | residue_mv | -1.302 | -6.164 | 2.123 | -5.548 |
-| Supply power while receiving data, mW | power_mw | 3.699 | 3.478 | 3.267 | 4.058 |
+| Input (iin) level, V | iin_v | 0.7056 | 0.6950 | 0.7484 | 0.6701 |
+| Output common mode, V | out_cm_v | 1.201 | 1.277 | 1.136 | 1.104 |
+| Differential output left after calibration, mV | residue_mv | 0.0344 | -3.462 | 1.382 | -4.592 |
+| Supply power while receiving data, mW | power_mw | 3.877 | 3.661 | 3.440 | 4.218 |
 | done, ns from the start of the run (reset released at 45 ns) | done_ns | 590.3 | 590.3 | 590.3 | 590.3 |
-| PRBS-7 eye, mV | eye_mv | 219.2 | 272.1 | 147.4 | 169.3 |
+| PRBS-7 eye, mV | eye_mv | 217.2 | 273.7 | 142.1 | 167.7 |
 
 ## Supply rejection
 
@@ -202,16 +241,33 @@ The psrr bench puts 1 V of ac on vdd while the photodiode cathode stays on its o
 
 | Parameter | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Status |
 |---|---|---|---|---|---|---|---|---|
-| 1 MHz | psrr_1mhz | at most -20 | -20.05 | -16.42 | -17.01 | -22.49 | dB | pending |
-| 10 MHz | psrr_10mhz | at most -20 | -25.61 | -22.25 | -21.40 | -27.46 | dB | met |
-| 100 MHz | psrr_100mhz | at most -20 | -18.40 | -15.01 | -16.54 | -21.58 | dB | pending |
-| 1 GHz | psrr_1ghz | quoted | 2.673 | 2.876 | 0.5173 | 0.6203 | dB | quoted |
+| 1 MHz | psrr_1mhz | at most -20 | -21.75 | -21.35 | -20.19 | -21.23 | dB | met |
+| 10 MHz | psrr_10mhz | at most -20 | -24.45 | -31.87 | -21.82 | -22.20 | dB | met |
+| 100 MHz | psrr_100mhz | at most -20 | -17.61 | -17.69 | -17.94 | -15.88 | dB | pending |
+| 1 GHz | psrr_1ghz | quoted | -0.2512 | 1.566 | -2.799 | -2.161 | dB | quoted |
 
-Row psrr_1mhz misses its limit (at most -20 dB) at ss_hot and ss_cold, worst -16.42 dB at ss_hot. It is on the pending list. Row psrr_100mhz misses its limit (at most -20 dB) at tt, ss_hot and ss_cold, worst -15.01 dB at ss_hot. It is on the pending list.
+Row psrr_100mhz misses its limit (at most -20 dB) at every corner, worst -15.88 dB at ff_cold. It is on the pending list.
 
 ![Supply rejection at every corner](psrr_corners.png)
 
 The curves are the worse of the two codes at each frequency. The dashed line is the limit of the project rows from 1 to 100 MHz.
+
+### Ground
+
+The input iin sits about one VGS above vss and follows it, so any bounce of the IP's vss against the photodiode's return drives a current through the photodiode's 10 kOhm and 0.35 pF, which the front end amplifies as signal. No trim or supply filter inside the IP can tell it from light. The ground bench moves the IP's vss against the bench ground, on which the photodiode cathode's supply, the bias reference and the output loads return, while the control pins follow the IP's own rails. In one run vss moves alone and vdd stays on the bench ground, and in the other vdd and vss move together. Each figure is the worse of codes 10000 and 01000, in dB of differential output per volt, with 50 uA held, on the extracted core.
+
+| Parameter | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Status |
+|---|---|---|---|---|---|---|---|---|
+| vss alone, 1 MHz | ground_1mhz | quoted | -12.59 | -11.94 | -22.66 | -14.15 | dB | quoted |
+| vss alone, 10 MHz | ground_10mhz | quoted | -10.86 | -10.47 | -21.18 | -11.93 | dB | quoted |
+| vss alone, 100 MHz | ground_100mhz | quoted | -5.105 | -4.177 | -12.35 | -5.971 | dB | quoted |
+| vss alone, 1 GHz | ground_1ghz | quoted | 10.91 | 10.19 | 1.976 | 9.636 | dB | quoted |
+| vdd and vss together, 1 MHz | rails_1mhz | quoted | -14.11 | -11.64 | -18.34 | -16.83 | dB | quoted |
+| vdd and vss together, 10 MHz | rails_10mhz | quoted | -12.83 | -10.72 | -16.57 | -15.01 | dB | quoted |
+| vdd and vss together, 100 MHz | rails_100mhz | quoted | -5.424 | -3.320 | -9.179 | -7.608 | dB | quoted |
+| vdd and vss together, 1 GHz | rails_1ghz | quoted | 11.51 | 10.67 | 5.372 | 10.02 | dB | quoted |
+
+With both rails moving, the figure is the photodiode current times the transimpedance, and it rises with the photodiode's admittance to well above 0 dB at 1 GHz. With vss alone the IP's own response to its supply partly cancels that current, so the figure is a few dB lower. The photodiode's cathode must therefore be returned to the IP's vss pad, either directly or through the decoupling of its own supply, or the photodiode's return must share one ground with the IP's vss so that nothing bounces between them. The bounce left between them, times the figures above, must fit the lane's noise and eye budgets.
 
 ## Calibration
 
@@ -234,18 +290,18 @@ A code step moves one unit current from dacn to dacp, so the differential output
 
 | Parameter | Name | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Trim span, half the step from code 0 to 31, span high | span_mv | 128.4 | 127.9 | 120.3 | 127.5 |
-| LSB step at the outputs, span high | lsb_mv | 8.283 | 8.253 | 7.762 | 8.226 |
-| Half-unit step | half_step_lsb | 0.4867 | 0.4742 | 0.4947 | 0.4921 |
+| Trim span, half the step from code 0 to 31, span high | span_mv | 128.6 | 128.3 | 120.4 | 127.8 |
+| LSB step at the outputs, span high | lsb_mv | 8.299 | 8.276 | 7.769 | 8.243 |
+| Half-unit step | half_step_lsb | 0.4818 | 0.4816 | 0.4876 | 0.4837 |
 
 The steps of every bit come from the model bench, which sets each bit alone on the reset code in an operating point of the transistor netlist at each corner. The linearity below is computed from those steps, so it assumes that the bits add, and the span-low figures scale them by the fitted span_low_ratio. A full sweep of the 32 codes on the transistors is not run.
 
 | Corner | Span high, mV | LSB high, mV | Half unit, LSB | Worst DNL, LSB | Worst INL, LSB | Span low, mV | LSB low, mV |
 |---|---|---|---|---|---|---|---|
-| tt | 128.4 | 8.285 | 0.4869 | +0.012 | -0.007 | 65.84 | 4.247 |
-| ss_hot | 128.0 | 8.259 | 0.4858 | +0.024 | -0.013 | 65.82 | 4.246 |
-| ss_cold | 120.3 | 7.763 | 0.4906 | -0.015 | +0.008 | 63.66 | 4.107 |
-| ff_cold | 127.5 | 8.227 | 0.4879 | +0.010 | -0.006 | 65.31 | 4.214 |
+| tt | 128.7 | 8.301 | 0.4869 | +0.011 | -0.006 | 65.96 | 4.255 |
+| ss_hot | 128.4 | 8.281 | 0.4851 | +0.022 | -0.012 | 65.98 | 4.257 |
+| ss_cold | 120.4 | 7.770 | 0.4906 | -0.015 | +0.008 | 63.72 | 4.111 |
+| ff_cold | 127.8 | 8.244 | 0.4878 | +0.009 | -0.005 | 65.44 | 4.222 |
 
 ## Power-down
 
@@ -257,15 +313,15 @@ The rows below are checked in CI on the whole circuit, or on its calibration, aw
 
 | Parameter | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Status |
 |---|---|---|---|---|---|---|---|---|
-| Span low: trim span | trim_span_low | at least 50 | 65.83 | 65.84 | 63.68 | 65.30 | mV | met |
-| Span low: offset after calibration, within reach | offset_after_cal_low | at most 12 | 5.156 (sample 10 of 10) | 6.777 (sample 10 of 10) | 4.492 (sample 10 of 10) | 6.703 (sample 10 of 10) | mV | met |
+| Span low: trim span | trim_span_low | at least 50 | 65.95 | 66.01 | 63.74 | 65.43 | mV | met |
+| Span low: offset after calibration, within reach | offset_after_cal_low | at most 12 | 3.454 (sample 7 of 10) | 2.879 (sample 8 of 10) | 2.751 (sample 7 of 10) | 3.928 (sample 7 of 10) | mV | met |
 | Span low: share of samples beyond the span | beyond_span_low | quoted | 0 (mean of 10 samples) | 0 (mean of 10 samples) | 0 (mean of 10 samples) | 0 (mean of 10 samples) |  | quoted |
-| 1.25 Gb/s: PRBS-7 eye | rate_eye | at least 60 | 214.9 | 271.9 | 147.1 | 169.7 | mV | met |
+| 1.25 Gb/s: PRBS-7 eye | rate_eye | at least 60 | 216.0 | 265.2 | 141.6 | 168.2 | mV | met |
 | 1.25 Gb/s: bit errors | rate_function | at most 0 | 0 | 0 | 0 | 0 | bits | met |
-| Wake-up: en rising to done | wake_time | at most 1000 | 550.3 | 550.3 | 550.3 | 550.3 | ns | met |
-| Wake-up: PRBS-7 eye | wake_eye | at least 60 | 218.7 | 271.9 | 146.6 | 168.7 | mV | met |
+| Wake-up: en rising to done | wake_time | at most 1000 | 550.2 | 550.3 | 550.3 | 550.2 | ns | met |
+| Wake-up: PRBS-7 eye | wake_eye | at least 60 | 216.8 | 273.5 | 141.4 | 167.2 | mV | met |
 | Wake-up: bit errors | wake_function | at most 0 | 0 | 0 | 0 | 0 | bits | met |
-| Long runs: PRBS-15 window eye | runs_eye | at least 60 | 191.6 | 244.2 | 125.8 | 143.4 | mV | met |
+| Long runs: PRBS-15 window eye | runs_eye | at least 60 | 190.0 | 246.6 | 121.8 | 142.4 | mV | met |
 | Long runs: bit errors | runs_errors | at most 0 | 0 | 0 | 0 | 0 | bits | met |
 
 - Span low halves every unit current of the trim DAC. The cal_low bench calibrates 10 mismatch samples a corner with span low, then reads that sample's own trim ends, so a sample whose offset lies beyond the low span is judged on the residue that its trim could reach and is counted as beyond the span.
@@ -277,12 +333,12 @@ The LSB with span low comes from the dac bench (no mismatch), and the offsets fr
 
 | Parameter | Name | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| LSB step at the outputs, span low, mV | lsb_low_mv | 4.247 | 4.248 | 4.108 | 4.213 |
+| LSB step at the outputs, span low, mV | lsb_low_mv | 4.255 | 4.259 | 4.112 | 4.222 |
 
 | Parameter | Name | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Offset after calibration within reach, worst sample, mV | offset_after_reach_mv | 5.156 (sample 10) | 6.777 (sample 10) | 4.492 (sample 10) | 6.703 (sample 10) |
-| Offset before calibration, largest sample, mV | offset_before_mv | 65.41 (sample 7) | 68.98 (sample 7) | 43.83 (sample 7) | 53.16 (sample 7) |
+| Offset after calibration within reach, worst sample, mV | offset_after_reach_mv | 3.454 (sample 7) | 2.879 (sample 8) | 2.751 (sample 7) | 3.928 (sample 7) |
+| Offset before calibration, largest sample, mV | offset_before_mv | 52.44 (sample 3) | 49.22 (sample 3) | 35.06 (sample 3) | 42.21 (sample 3) |
 | Samples beyond the low span | beyond_span | 0 of 10 | 0 of 10 | 0 of 10 | 0 of 10 |
 
 The data rate and the input range are swept outside CI by `make modes`, with the rate bench at each point and corner and without mismatch. The data rate runs from 1.0 to 2.0 Gb/s with 50 uA average, and the input range from 50 to 150 uA average at 1 Gb/s, each calibrated at its average and swinging from zero to twice it. A point passes where it has 0 bit errors and an eye of 60 mV or more at every corner. The figures below come from the modes report that `make modes` writes, which is regenerated on its own and may be older than this run.
@@ -320,41 +376,41 @@ The model bench fits it at each corner to the transistor netlist with the drawn 
 
 | Parameter | Name | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Transimpedance at 10 MHz, Ohm | zt_ohm | 2212 | 2830 | 1493 | 1726 |
-| Natural frequency of the pole pair, MHz | f0_mhz | 881.8 | 698.4 | 910.5 | 1044 |
-| Quality factor of the pole pair | q | 0.8693 | 0.9498 | 0.6600 | 0.8013 |
-| Input-referred white noise current, pA/rtHz | in_pa | 10.78 | 11.21 | 11.14 | 11.21 |
-| Input level, V | vin_v | 0.7035 | 0.6919 | 0.7467 | 0.6688 |
-| Input current at which vos_mv holds, uA | ihold_ua | 159.7 | 151.8 | 146.3 | 172.1 |
-| Output common mode, V | vcm_v | 1.209 | 1.288 | 1.139 | 1.112 |
-| Output offset at code 10000, half high, 50 uA held, mV | vos_mv | 21.01 | 8.163 | 22.03 | 16.41 |
-| Step of bit 4, mV | step_bit4_mv | 132.6 | 132.2 | 124.1 | 131.7 |
-| Step of bit 3, mV | step_bit3_mv | 66.23 | 65.99 | 62.11 | 65.78 |
-| Step of bit 2, mV | step_bit2_mv | 33.13 | 33.02 | 31.07 | 32.90 |
-| Step of bit 1, mV | step_bit1_mv | 16.57 | 16.51 | 15.53 | 16.46 |
-| Step of bit 0, mV | step_bit0_mv | 8.291 | 8.268 | 7.792 | 8.233 |
-| Step of the half unit, mV | step_half_mv | 4.034 | 4.013 | 3.809 | 4.014 |
-| Steps with span low against span high | span_low_ratio | 0.5127 | 0.5141 | 0.5291 | 0.5122 |
-| Zero of the low-frequency shelf, kHz (negative in the right half-plane) | fz_khz | 1.992 | -13.12 | 54.21 | 6.152 |
-| Pole of the low-frequency shelf, kHz | fp_khz | 537.6 | 425.9 | 690.0 | 682.9 |
+| Transimpedance at 10 MHz, Ohm | zt_ohm | 2193 | 2790 | 1438 | 1708 |
+| Natural frequency of the pole pair, MHz | f0_mhz | 932.6 | 742.1 | 944.2 | 1094 |
+| Quality factor of the pole pair | q | 0.8356 | 0.9174 | 0.6237 | 0.7805 |
+| Input-referred white noise current, pA/rtHz | in_pa | 9.003 | 9.509 | 9.736 | 9.221 |
+| Input level, V | vin_v | 0.7055 | 0.6949 | 0.7483 | 0.6700 |
+| Input current at which vos_mv holds, uA | ihold_ua | 159.4 | 151.5 | 146.2 | 172.0 |
+| Output common mode, V | vcm_v | 1.201 | 1.278 | 1.136 | 1.104 |
+| Output offset at code 10000, half high, 50 uA held, mV | vos_mv | 20.87 | 9.059 | 20.82 | 16.18 |
+| Step of bit 4, mV | step_bit4_mv | 132.9 | 132.6 | 124.3 | 131.9 |
+| Step of bit 3, mV | step_bit3_mv | 66.36 | 66.17 | 62.17 | 65.92 |
+| Step of bit 2, mV | step_bit2_mv | 33.19 | 33.11 | 31.10 | 32.97 |
+| Step of bit 1, mV | step_bit1_mv | 16.60 | 16.56 | 15.54 | 16.49 |
+| Step of bit 0, mV | step_bit0_mv | 8.307 | 8.290 | 7.799 | 8.250 |
+| Step of the half unit, mV | step_half_mv | 4.041 | 4.017 | 3.812 | 4.022 |
+| Steps with span low against span high | span_low_ratio | 0.5127 | 0.5140 | 0.5291 | 0.5121 |
+| Zero of the low-frequency shelf, kHz (negative in the right half-plane) | fz_khz | 3.456 | -11.70 | 55.33 | 7.885 |
+| Pole of the low-frequency shelf, kHz | fp_khz | 534.2 | 421.9 | 671.8 | 678.3 |
 
 How the model compares with the transistors at the same corner. The low corners are the -3 dB points below the band from the 10 MHz value, and the row model_low_corner holds their error to 10%:
 
 | Parameter | Name | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Transistor -3 dB bandwidth, MHz | bw_mhz | 1029 | 850.8 | 842.7 | 1154 |
-| Model -3 dB bandwidth, MHz | model_bw_mhz | 1041 | 866.5 | 846.9 | 1166 |
-| Bandwidth error of the model, % | bw_error_pct | 1.125 | 1.851 | 0.4980 | 0.9853 |
-| Delay fitted beside the pair and left out of the model, ps | delay_ps | 145 | 172 | 145 | 127 |
-| Transistor input noise, 10 to 600 MHz average, pA/rtHz | in_avg_pa | 10.86 | 11.30 | 11.21 | 11.28 |
-| Model input noise, 10 to 600 MHz average, pA/rtHz | model_in_avg_pa | 10.85 | 11.30 | 11.21 | 11.27 |
-| Transistor -3 dB corner below the band, kHz | low_corner_khz | 538.4 | 430.8 | 688.8 | 681.0 |
-| Model -3 dB corner below the band, kHz | model_low_corner_khz | 537.7 | 426.0 | 684.6 | 681.8 |
-| Low-corner error of the model, % | low_corner_error_pct | 0.1397 | 1.092 | 0.6013 | 0.1207 |
-| Magnitude of the transimpedance at DC from the fit, dBOhm | zt_dc_dbohm | 18.27 | 38.81 | 41.39 | 23.83 |
-| Model PRBS-15 eye, mV | eye_mv | 183.1 | 236.7 | 121.7 | 138.5 |
-| Code that calibration ends on, from the fitted steps | trim_code | 13 | 15 | 13 | 14 |
-| Offset left at that code, half low, mV | residue_mv | 0.0952 | 3.715 | 2.661 | 3.881 |
+| Transistor -3 dB bandwidth, MHz | bw_mhz | 1063 | 890.0 | 811.3 | 1188 |
+| Model -3 dB bandwidth, MHz | model_bw_mhz | 1073 | 904.0 | 821.1 | 1197 |
+| Bandwidth error of the model, % | bw_error_pct | 0.9564 | 1.569 | 1.210 | 0.7544 |
+| Delay fitted beside the pair and left out of the model, ps | delay_ps | 151 | 178 | 146 | 132 |
+| Transistor input noise, 10 to 600 MHz average, pA/rtHz | in_avg_pa | 9.095 | 9.617 | 9.813 | 9.303 |
+| Model input noise, 10 to 600 MHz average, pA/rtHz | model_in_avg_pa | 9.094 | 9.615 | 9.820 | 9.302 |
+| Transistor -3 dB corner below the band, kHz | low_corner_khz | 536.2 | 425.8 | 667.3 | 678.7 |
+| Model -3 dB corner below the band, kHz | model_low_corner_khz | 534.1 | 421.9 | 665.9 | 677.1 |
+| Low-corner error of the model, % | low_corner_error_pct | 0.3904 | 0.9122 | 0.2065 | 0.2376 |
+| Magnitude of the transimpedance at DC from the fit, dBOhm | zt_dc_dbohm | 23.04 | 37.77 | 41.47 | 25.96 |
+| Model PRBS-15 eye, mV | eye_mv | 181.8 | 235.4 | 117.7 | 137.4 |
+| Code that calibration ends on, from the fitted steps | trim_code | 13 | 14 | 13 | 14 |
+| Offset left at that code, half low, mV | residue_mv | -0.0781 | -3.678 | 1.440 | 3.628 |
 
 ## Sign-off
 
@@ -363,59 +419,70 @@ The checks of the two runs named at the top, with every row of the spec check an
 | Run | Check | Status | Result |
 |---|---|---|---|
 | `signoff/aurtide.toml` | lock | pass | 2 of 2 items passed |
-| `signoff/aurtide.toml` | spec | open | 40 of 42 items passed |
-|  | spec: zt_100mhz | met | 63.5098 dBOhm (at least 60) at ss_cold; 4 values from 63.51 to 69.156 |
-|  | spec: bandwidth | met | 842.668 MHz (at least 600) at ss_cold; 4 values from 842.67 to 1154.5 |
-|  | spec: noise | met | 11.3038 pA/rtHz (at most 15) at ss_hot; 4 values from 10.858 to 11.304 |
-|  | spec: stability | met | 51.4493 deg (at least 45) at ss_hot; 4 values from 51.449 to 68.502 |
+| `signoff/aurtide.toml` | spec | open | 43 of 44 items passed |
+|  | spec: zt_100mhz | met | 63.1611 dBOhm (at least 60) at ss_cold; 4 values from 63.161 to 69.021 |
+|  | spec: bandwidth | met | 811.256 MHz (at least 600) at ss_cold; 4 values from 811.26 to 1187.9 |
+|  | spec: noise | met | 9.80631 pA/rtHz (at most 15) at ss_cold; 4 values from 9.0945 to 9.8063 |
+|  | spec: stability | met | 50.4688 deg (at least 45) at tt; 4 values from 50.469 to 67.692 |
 |  | spec: function_tt | met | 0 bits (at most 0) at tt |
 |  | spec: function | met | 0 bits (at most 0) at tt; 4 values from 0 to 0 |
-|  | spec: eye | met | 147.441 mV (at least 60) at ss_cold; 4 values from 147.44 to 272.15 |
-|  | spec: power | met | 3.6986 mW (at most 20) at tt |
-|  | spec: offset_after_cal | met | 6.72349 mV (at most 12) at ss_hot sample 6; 40 values from 0.052309 to 6.7235 |
-|  | spec: cal_time | met | 545.307 ns (at most 1000) at ss_hot sample 5; 40 values from 545.22 to 545.31 |
-|  | spec: trim_span | met | 120.313 mV (at least 100) at ss_cold; 4 values from 120.31 to 128.38 |
+|  | spec: eye | met | 142.066 mV (at least 60) at ss_cold; 4 values from 142.07 to 273.71 |
+|  | spec: power | met | 3.87663 mW (at most 20) at tt |
+|  | spec: offset_after_cal | met | 6.55803 mV (at most 12) at tt sample 7; 40 values from 0.17697 to 6.558 |
+|  | spec: cal_time | met | 545.3 ns (at most 1000) at ss_cold sample 6; 40 values from 545.22 to 545.3 |
+|  | spec: trim_span | met | 120.427 mV (at least 100) at ss_cold; 4 values from 120.43 to 128.63 |
 |  | spec: comparator_offset | met | 1.123292 mV (at most 2) at tt, sigma of 30 samples |
-|  | spec: model_bandwidth | met | 1.85145 % (at most 10) at ss_hot; 4 values from 0.49804 to 1.8515 |
-|  | spec: model_eye | met | 121.702 mV (at least 60) at ss_cold; 4 values from 121.7 to 236.67 |
+|  | spec: model_bandwidth | met | 1.56926 % (at most 10) at ss_hot; 4 values from 0.7544 to 1.5693 |
+|  | spec: model_eye | met | 117.741 mV (at least 60) at ss_cold; 4 values from 117.74 to 235.42 |
 |  | spec: logic_bench | met | 0 checks (at most 0) at tt |
 |  | spec: setup_slack_slow | met | 2.0795 ns (at least 0) at tt |
 |  | spec: hold_slack_slow | met | 0.578 ns (at least 0) at tt |
 |  | spec: setup_slack_fast | met | 3.4038 ns (at least 0) at tt |
 |  | spec: hold_slack_fast | met | 0.1075 ns (at least 0) at tt |
 |  | spec: route_violations | met | 0 markers (at most 0) at tt |
-|  | spec: balun_balance | met | 0.838947 (at least 0.8, at most 1.25) at ss_cold; 8 values from 0.83895 to 1.0152 |
+|  | spec: balun_balance | met | 0.8335049 (at least 0.8, at most 1.25) at ss_cold; 7 values from 0.8335 to 1.008 |
 |  | spec: iin_clamp | met | 37.2601 mV (at most 50) at ss_hot vdd=1.71; 16 values from 27.614 to 37.26 |
-|  | spec: idle_current | met | 51.20565 uA (at most 60) at ff_cold; 8 values from 50.993 to 51.206 |
+|  | spec: idle_current | met | 51.20572 uA (at most 60) at ff_cold; 8 values from 50.993 to 51.206 |
 |  | spec: comparator_offset_nominal | met | 0.1922 mV (at least -2.5, at most 2.5) at ss_cold; 4 values from 0.1915 to 0.1922 |
 |  | spec: comparator_both_low | met | 0 ps (at most 0) at tt; 4 values from 0 to 0 |
 |  | spec: comparator_decision | met | 1591 ps (at most 2000) at ss_cold; 4 values from 870.1 to 1591 |
-|  | spec: decision_threshold | met | 0.352292 mV (at least -1, at most 1) at ss_cold; 4 values from 0.083688 to 0.35229 |
-|  | spec: decision_threshold_step | met | 0.429232 mV (at most 0.5) at ss_cold; 4 values from 0.25412 to 0.42923 |
-|  | spec: psrr_1mhz | pending | -16.419 dB (at most -20) at ss_hot; 4 values from -22.488 to -16.419, 2 outside |
-|  | spec: psrr_10mhz | met | -21.4005 dB (at most -20) at ss_cold; 4 values from -27.462 to -21.401 |
-|  | spec: psrr_100mhz | pending | -15.012 dB (at most -20) at ss_hot; 4 values from -21.576 to -15.012, 3 outside |
-|  | spec: model_low_corner | met | 1.09162 % (at most 10) at ss_hot; 4 values from 0.12067 to 1.0916 |
-|  | spec: runs_eye | met | 125.803 mV (at least 60) at ss_cold; 4 values from 125.8 to 244.18 |
+|  | spec: decision_threshold | met | 0.0999468 mV (at least -1, at most 1) at tt; 4 values from 0.023183 to 0.099947 |
+|  | spec: decision_threshold_step | met | 0.441897 mV (at most 0.5) at ss_cold; 4 values from 0.25934 to 0.4419 |
+|  | spec: psrr_1mhz | met | -20.1877 dB (at most -20) at ss_cold; 4 values from -21.751 to -20.188 |
+|  | spec: psrr_10mhz | met | -21.8217 dB (at most -20) at ss_cold; 4 values from -31.874 to -21.822 |
+|  | spec: psrr_100mhz | pending | -15.8753 dB (at most -20) at ff_cold; 4 values from -17.944 to -15.875, 4 outside |
+|  | spec: model_low_corner | met | 0.912221 % (at most 10) at ss_hot; 4 values from 0.2065 to 0.91222 |
+|  | spec: runs_eye | met | 121.761 mV (at least 60) at ss_cold; 4 values from 121.76 to 246.56 |
 |  | spec: runs_errors | met | 0 bits (at most 0) at tt; 4 values from 0 to 0 |
 |  | spec: comparator_memory | met | 0.0313315 mV (at most 0.1) at ss_hot; 4 values from 0.0073921 to 0.031331 |
-|  | spec: trim_span_low | met | 63.679 mV (at least 50) at ss_cold; 4 values from 63.679 to 65.841 |
-|  | spec: offset_after_cal_low | met | 6.77689 mV (at most 12) at ss_hot sample 10; 40 values from 0.089417 to 6.7769 |
+|  | spec: trim_span_low | met | 63.7397 mV (at least 50) at ss_cold; 4 values from 63.74 to 66.011 |
+|  | spec: offset_after_cal_low | met | 3.92834 mV (at most 12) at ff_cold sample 7; 40 values from 0.061489 to 3.9283 |
 |  | spec: rate_function | met | 0 bits (at most 0) at tt; 4 values from 0 to 0 |
-|  | spec: rate_eye | met | 147.083 mV (at least 60) at ss_cold; 4 values from 147.08 to 271.89 |
-|  | spec: wake_time | met | 550.286 ns (at most 1000) at ss_cold; 4 values from 550.26 to 550.29 |
+|  | spec: rate_eye | met | 141.623 mV (at least 60) at ss_cold; 4 values from 141.62 to 265.21 |
+|  | spec: wake_time | met | 550.271 ns (at most 1000) at ss_hot; 4 values from 550.22 to 550.27 |
 |  | spec: wake_function | met | 0 bits (at most 0) at tt; 4 values from 0 to 0 |
-|  | spec: wake_eye | met | 146.555 mV (at least 60) at ss_cold; 4 values from 146.56 to 271.9 |
-|  | spec: bandwidth_stretch | stretch met | 842.668 MHz (at least 800) at ss_cold; 4 values from 842.67 to 1154.5 |
-|  | spec: noise_stretch | stretch missed | 11.3038 pA/rtHz (at most 10) at ss_hot; 4 values from 10.858 to 11.304, 4 outside |
-|  | spec: offset_before_cal | quoted | 38.5133 mV (no limit) at tt sample 1; 40 values from 3.4533 to 66.439 |
-|  | spec: psrr_1ghz | quoted | 2.67333 dB (no limit) at tt; 4 values from 0.51732 to 2.8759 |
+|  | spec: wake_eye | met | 141.389 mV (at least 60) at ss_cold; 4 values from 141.39 to 273.52 |
+|  | spec: noise_10pa | met | 9.80631 pA/rtHz (at most 10) at ss_cold; 4 values from 9.0945 to 9.8063 |
+|  | spec: bleed_margin | met | 0.0617554 V (at least 0) at ss_hot; 4 values from 0.061755 to 0.10149 |
+|  | spec: bandwidth_stretch | stretch met | 811.256 MHz (at least 800) at ss_cold; 4 values from 811.26 to 1187.9 |
+|  | spec: noise_stretch | stretch met | 9.80631 pA/rtHz (at most 10) at ss_cold; 4 values from 9.0945 to 9.8063 |
+|  | spec: offset_before_cal | quoted | 5.40627 mV (no limit) at tt sample 1; 40 values from 1.6597 to 50.834 |
+|  | spec: psrr_1ghz | quoted | -0.251209 dB (no limit) at tt; 4 values from -2.7993 to 1.5656 |
 |  | spec: beyond_span_low | quoted | 0 (no limit) at tt, mean of 10 samples; 4 values from 0 to 0 |
+|  | spec: ground_1mhz | quoted | -12.5887 dB (no limit) at tt; 4 values from -22.66 to -11.938 |
+|  | spec: ground_10mhz | quoted | -10.8597 dB (no limit) at tt; 4 values from -21.185 to -10.474 |
+|  | spec: ground_100mhz | quoted | -5.10539 dB (no limit) at tt; 4 values from -12.348 to -4.1769 |
+|  | spec: ground_1ghz | quoted | 10.913 dB (no limit) at tt; 4 values from 1.9764 to 10.913 |
+|  | spec: rails_1mhz | quoted | -14.1061 dB (no limit) at tt; 4 values from -18.341 to -11.639 |
+|  | spec: rails_10mhz | quoted | -12.8256 dB (no limit) at tt; 4 values from -16.568 to -10.724 |
+|  | spec: rails_100mhz | quoted | -5.42427 dB (no limit) at tt; 4 values from -9.1786 to -3.3197 |
+|  | spec: rails_1ghz | quoted | 11.5054 dB (no limit) at tt; 4 values from 5.3718 to 11.505 |
+|  | spec: rate_m1_ones | quoted | 189.0747 uA (no limit) at tt; 4 values from 123.69 to 317.25 |
 | `signoff/aurtide.toml` | faults | pass | 4 of 4 items passed |
 |  | faults: search_sense | pass | caught by spec:logic_bench: 425 checks (at most 0) at tt |
-|  | faults: vbg_filter_to_vss | pass | caught by spec:psrr_10mhz: 5.69561 dB (at most -20) at ss_hot; 4 values from -12.405 to 5.6956, 4 outside |
-|  | faults: rgc_load_short | pass | caught by spec:model_eye: 6.96796 mV (at least 60) at ss_hot; 4 values from 6.968 to 110.49, 2 outside |
-|  | faults: dac_msb_weight | pass | caught by spec:trim_span: 89.4472 mV (at least 100) at ss_cold; 4 values from 89.447 to 95.347, 4 outside |
+|  | faults: vbg_filter_to_vss | pass | caught by spec:psrr_10mhz: 5.12814 dB (at most -20) at ss_hot; 4 values from -12.875 to 5.1281, 4 outside |
+|  | faults: rgc_load_short | pass | caught by spec:model_eye: 7.67043 mV (at least 60) at ss_hot; 4 values from 7.6704 to 108.48, 2 outside |
+|  | faults: dac_msb_weight | pass | caught by spec:trim_span: 89.5307 mV (at least 100) at ss_cold; 4 values from 89.531 to 95.529, 4 outside |
 | `signoff/core.toml` | lock | pass | 2 of 2 items passed |
 | `signoff/core.toml` | drc | pass | 3 of 3 items passed |
 |  | drc: aurtide_aux | pass | no violation |
@@ -423,14 +490,14 @@ The checks of the two runs named at the top, with every row of the spec check an
 |  | drc: aurtide_rgc | pass | no violation |
 | `signoff/core.toml` | lvs | pass | 3 of 3 items passed |
 |  | lvs: aurtide_aux | pass | 4 devices and 6 ports match |
-|  | lvs: aurtide_balun | pass | 28 devices and 9 ports match |
-|  | lvs: aurtide_rgc | pass | 6 devices and 7 ports match |
+|  | lvs: aurtide_balun | pass | 30 devices and 10 ports match |
+|  | lvs: aurtide_rgc | pass | 7 devices and 7 ports match |
 | `signoff/core.toml` | pex | pass | 3 of 3 items passed |
 | `signoff/core.toml` | spec | pass | 2 of 2 items passed |
-|  | spec: core_stability | met | 51.4493 deg (at least 45) at ss_hot; 4 values from 51.449 to 68.502 |
+|  | spec: core_stability | met | 50.4688 deg (at least 45) at tt; 4 values from 50.469 to 67.692 |
 |  | spec: corners | met | tt, ss_hot, ss_cold, ff_cold |
 | `signoff/core.toml` | faults | pass | 1 of 1 items passed |
-|  | faults: balun_load_open | pass | caught by lvs:aurtide_balun: 19 nets in the layout, 18 in the schematic; in the layout, port vss lacks 1 res_high_po end; unmatched nets of the layout: net@(35.53,18.665) (1 res_high_po end) |
+|  | faults: balun_load_open | pass | caught by lvs:aurtide_balun: 20 nets in the layout, 19 in the schematic; in the layout, port vss lacks 1 res_high_po end; unmatched nets of the layout: net@(35.53,18.665) (1 res_high_po end) |
 
 ## Not met
 
@@ -438,5 +505,4 @@ The pending list of the project, as printed by CI. A row on it still runs and is
 
 | Item | Reason |
 |---|---|
-| `aurtide:spec:psrr_1mhz` | best -16.4 dB (ss_hot) and -17.0 dB (ss_cold), met at tt (-20.1) and ff_cold (-22.5), on the extracted core after four recorded attempts (design notes, supply rejection); the common-gate device's output conductance leaves rgc_out, and csg with it, 3 to 4% short of vdd at the slow corners, and the vbg replica's node follows vdd only to 0.92 below the filter's 100 kHz pole |
-| `aurtide:spec:psrr_100mhz` | best -15.0 dB (ss_hot), -16.5 (ss_cold) and -18.4 dB (tt), met at ff_cold (-21.6), on the extracted core after four recorded attempts, against -18.1 to -26.3 dB on the schematic (design notes, supply rejection); the same rgc_out shortfall, and rgc_out's 18 fF to the substrate through the common-gate wells, which turns its supply swing into signal current |
+| `aurtide:spec:psrr_100mhz` | best -15.6 dB (ff_cold), -17.4 (tt), -17.8 (ss_hot) and -18.2 dB (ss_cold) on the extracted core, after four recorded attempts of the supply step and the noise step (design notes, supply rejection and noise); rgc_out falls short of vdd by 3 to 5% at 100 MHz, which the bleed's supply-referred current makes up at 1 and 10 MHz but not above, and rgc_out's 18 fF to the substrate through the common-gate wells turns its supply swing into signal current |

@@ -19,19 +19,27 @@ rtl-synth: rtl/aurtide_cal.sv
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/aurtide_cal_synth.log -p "read_verilog -sv rtl/aurtide_cal.sv; synth -top aurtide_cal; stat"
 
-# DRAWN CORE
-# Magic exits cleanly after a script error, so a missing GDS is the sign of one.
+# DRAWN CELLS
+# One Magic run a script in layout/, the top's last since it reads the leaves'
+# GDS. Each script names the cells it writes in its write_cells line. Magic
+# exits cleanly after a script error, so a missing GDS is the sign of one.
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-LAYOUT_CELLS := aurtide_rgc aurtide_aux aurtide_balun
+LAYOUT_SCRIPTS := $(sort $(filter-out layout/helpers.tcl layout/afe.tcl,$(wildcard layout/*.tcl))) $(wildcard layout/afe.tcl)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-gds: layout/core.tcl
+gds: $(LAYOUT_SCRIPTS) layout/helpers.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/*.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \
-		< /dev/null > build/layout/magic.log 2>&1
-	@for cell in $(LAYOUT_CELLS) aurtide_core; do \
-		test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/magic.log" >&2; exit 1; }; \
+	@for script in $(LAYOUT_SCRIPTS); do \
+		name=$$(basename $$script .tcl); \
+		echo "magic $$script"; \
+		$(MAGIC) $$script < /dev/null > build/layout/$$name.log 2>&1; \
+		cells=$$(sed -n 's/^write_cells {\(.*\)}/\1/p' $$script); \
+		test -n "$$cells" || { echo "$$script names no cells in write_cells" >&2; exit 1; }; \
+		for cell in $$cells; do \
+			test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/$$name.log" >&2; exit 1; }; \
+		done; \
 	done
 
 layout: gds
@@ -58,7 +66,7 @@ CROSSINGS_CONFIG := crossings/aurtide_crossings.toml
 CROSSINGS_BENCHES := ac noise loop dac comp cal powerdown psrr
 CROSSINGS_CORNERS := ss_1v71_0c ff_1v71_100c sf fs ss_rc_low ff_rc_high
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),build/crossings/$(bench)/$(corner).log))
-CROSSINGS_INPUTS := $(CROSSINGS_CONFIG) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) $(filter-out benches/prbs7.inc benches/runs.inc benches/prbs7_rate.inc,$(wildcard benches/*)) tools/noise_top.py layout/core.tcl
+CROSSINGS_INPUTS := $(CROSSINGS_CONFIG) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) $(filter-out benches/prbs7.inc benches/runs.inc benches/prbs7_rate.inc,$(wildcard benches/*)) tools/noise_top.py $(wildcard layout/*.tcl)
 
 # A run that misses a row or crashes still leaves its log, which the report reads.
 build/crossings/%.log: $(CROSSINGS_INPUTS) | gds model
@@ -80,7 +88,7 @@ MODES_BENCH := rate
 MODES_RUNS := $(shell $(PYTHON) tools/modes_report.py $(MODES_SETTINGS) build/modes --list)
 MODES_INPUTS := $(MODES_SETTINGS) $(CONFIG) signoff/aurtide.limits.toml $(wildcard spice/*.spice) \
 	benches/$(MODES_BENCH).sp benches/prbs7_rate.inc benches/supply.inc benches/photodiode.inc benches/load.inc \
-	benches/cal_logic.inc benches/startup.inc tools/eye.py tools/prbs.py layout/core.tcl build/rtl/aurtide_cal.vvp
+	benches/cal_logic.inc benches/startup.inc tools/eye.py tools/prbs.py $(wildcard layout/*.tcl) build/rtl/aurtide_cal.vvp
 
 build/modes/%.log: $(MODES_INPUTS) | gds model
 	@mkdir -p $(@D)
@@ -122,7 +130,7 @@ $(RUN)/report.json: $(RUN_INPUTS)
 
 CORE_RUN := build/signoff/core
 
-$(CORE_RUN)/report.json: layout/core.tcl $(wildcard spice/*.spice) benches/loop.sp signoff/core.toml signoff/core.limits.toml
+$(CORE_RUN)/report.json: $(wildcard layout/*.tcl) $(wildcard spice/*.spice) $(wildcard benches/*.sp) signoff/core.toml signoff/core.limits.toml
 	$(MAKE) gds
 	$(SIGNOFF) run signoff/core.toml
 

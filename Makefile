@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aurtide.toml
 
-.PHONY: all rtl rtl-synth gds layout model sim crossings modes test check datasheet clean logic flow
+.PHONY: all rtl rtl-synth gds abstract layout model sim crossings modes test check datasheet clean logic flow
 
 all: rtl
 
@@ -25,7 +25,7 @@ rtl-synth: rtl/aurtide_cal.sv
 # exits cleanly after a script error, so a missing GDS is the sign of one.
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-LAYOUT_SCRIPTS := $(sort $(filter-out layout/helpers.tcl layout/afe.tcl,$(wildcard layout/*.tcl))) $(wildcard layout/afe.tcl)
+LAYOUT_SCRIPTS := $(sort $(filter-out layout/helpers.tcl layout/afe.tcl layout/abstract.tcl,$(wildcard layout/*.tcl))) $(wildcard layout/afe.tcl)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 gds: $(LAYOUT_SCRIPTS) layout/helpers.tcl
@@ -41,6 +41,14 @@ gds: $(LAYOUT_SCRIPTS) layout/helpers.tcl
 			test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/$$name.log" >&2; exit 1; }; \
 		done; \
 	done
+
+# ABSTRACT
+# Magic reads the top's GDS back, so its labels are made ports again before
+# the LEF is written.
+abstract: gds
+	@mkdir -p build/lef
+	$(MAGIC) layout/abstract.tcl < /dev/null > build/lef/abstract.log 2>&1
+	@test -s build/lef/aurtide_afe.lef || { echo "no LEF for aurtide_afe, see build/lef/abstract.log" >&2; exit 1; }
 
 layout: gds
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/aurtide_core.gds doc/core_layout.png
@@ -115,7 +123,7 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: rtl test gds model
+check: rtl test abstract model
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # DATASHEET

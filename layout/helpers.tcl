@@ -213,3 +213,16 @@ proc write_cells {cells} {
         gds write build/layout/$cell.gds
     }
 }
+
+proc via4 {x y} {
+    rect m4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+# Vias from metal `from` up to metal `to` on one point, for example stack 2 5
+proc stack {x y from to} {
+    for {set k $from} {$k < $to} {incr k} {
+        via$k $x $y
+    }
+}

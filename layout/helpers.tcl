@@ -213,3 +213,12 @@ proc write_cells {cells} {
         gds write build/layout/$cell.gds
     }
 }
+
+# A substrate tap along a vss rail: p+ diffusion contacted to m1
+proc tap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect m1 $x1 $y1 $x2 $y2
+}

@@ -2,8 +2,8 @@
 .include benches/supply.inc
 .include benches/load.inc
 
-* The bias block is not a listed cell of this configuration, so it comes in
-* here as its schematic.
+* vbf from the bias block. signoff drops this copy where the block is a
+* listed cell and simulates its extraction.
 .include spice/aurtide_bias.spice
 
 Ven en 0 {vdd}

@@ -222,3 +222,118 @@ proc tap {x1 y1 x2 y2} {
     rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     rect m1 $x1 $y1 $x2 $y2
 }
+
+# Several devices of one type and size interleaved as the fingers of one
+# generated array. columns names the net of every diffusion column, left to
+# right, and gates holds for every finger "g" for the common gate, "l" or "r"
+# for a dummy whose gate is tied to the column at its left or right (short L
+# only, since the generator's gate pads are L wide), or "ring" for a dummy
+# whose gate is tied to the guard ring.
+# Columns on the diode net are tied up to the top gate pads. Every other net
+# gets an m2 bar over the fingers that runs out to the right, kept in
+# at(NAME.NET). The gate strap is left of the ring, as in mos.
+proc interleave {name device w l columns gates x y {diode ""}} {
+    global at
+    set fingers [llength $gates]
+    set params [sky130::sky130_fd_pr__${device}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nf $fingers
+    set nfet [string match nfet* $device]
+    dict set params [expr {$nfet ? "viagb" : "viagt"}] 100
+    lassign [place $name sky130_fd_pr__$device $params $x $y] ring_w ring_h
+
+    set pitch [expr {($ring_w - 1.14) / $fingers}]
+    set first [expr {$x - $fingers * $pitch / 2.0}]
+    set gate_y [expr {$ring_h / 2.0 - 0.51}]
+    set strap [expr {$x - $ring_w / 2.0 - 0.45}]
+    set end [expr {$x + $ring_w / 2.0 + 0.45}]
+    set alternate [expr {$fingers > 1 && $l < 0.26}]
+    set edge [expr {$w / 2.0 - 0.1}]
+
+    # gate: runs of pads on m1, joined to the strap by m2
+    rect m1 [expr {$strap - 0.15}] [expr {$y - $gate_y}] [expr {$strap + 0.15}] [expr {$y + $gate_y}]
+    foreach side {1 -1} {
+        set yc [expr {$y + $side * $gate_y}]
+        set runs {}
+        set run {}
+        for {set j 0} {$j < $fingers} {incr j} {
+            if {$alternate && ($j % 2 == 0) != ($side < 0)} continue
+            set xc [expr {$first + ($j + 0.5) * $pitch}]
+            set kind [lindex $gates $j]
+            if {$kind eq "g"} {
+                lappend run $xc
+                continue
+            }
+            if {$run ne {}} {
+                lappend runs $run
+                set run {}
+            }
+            if {$kind eq "ring"} {
+                # down or up to the ring's own m1, on its contacted side only
+                if {$side == ($nfet ? -1 : 1)} {
+                    rect m1 [expr {$xc - 0.145}] [expr {min($yc, $y + $side * $ring_h / 2.0)}] [expr {$xc + 0.145}] [expr {max($yc, $y + $side * $ring_h / 2.0)}]
+                }
+                continue
+            }
+            set column [expr {$kind eq "l" ? $first + $j * $pitch : $first + ($j + 1) * $pitch}]
+            wire m1 0.23 $column [expr {$y + $side * $edge}] $column $yc $xc $yc
+        }
+        if {$run ne {}} {
+            lappend runs $run
+        }
+        if {$runs eq {}} continue
+        via1 $strap $yc x
+        foreach run $runs {
+            rect m1 [expr {[lindex $run 0] - 0.145}] [expr {$yc - 0.115}] [expr {[lindex $run end] + 0.145}] [expr {$yc + 0.115}]
+            via1 [lindex $run 0] $yc x
+        }
+        wire m2 0.26 $strap $yc [lindex $runs end 0] $yc
+        set at($name.pads.$side) [lindex $runs 0 0]
+    }
+    set at($name.g) [list $strap $y]
+
+    # diode columns to the nearest top pad
+    set yc [expr {$y + $gate_y}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        if {[lindex $columns $k] ne $diode} continue
+        set xk [expr {$first + $k * $pitch}]
+        set best {}
+        for {set j 0} {$j < $fingers} {incr j} {
+            if {[lindex $gates $j] ne "g"} continue
+            if {$alternate && $j % 2 == 0} continue
+            set xc [expr {$first + ($j + 0.5) * $pitch}]
+            if {$best eq {} || abs($xc - $xk) < abs($best - $xk)} {
+                set best $xc
+            }
+        }
+        wire m1 0.23 $xk [expr {$y + $edge}] $xk $yc $best $yc
+    }
+
+    # drain and source bars
+    set nets {}
+    foreach net $columns {
+        if {$net ne $diode && $net ni $nets} {
+            lappend nets $net
+        }
+    }
+    set count [llength $nets]
+    set step [expr {$count > 1 ? min(1.5, ($w - 0.5) / ($count - 1)) : 0}]
+    set half [expr {$w < 2 ? 0.13 : 0.2}]
+    foreach net $nets index [lsort -integer [lrange {0 1 2 3 4 5 6 7} 0 [expr {$count - 1}]]] {
+        set yb [expr {$y + ($index - ($count - 1) / 2.0) * $step}]
+        set left {}
+        for {set k 0} {$k <= $fingers} {incr k} {
+            if {[lindex $columns $k] ne $net} continue
+            set xk [expr {$first + $k * $pitch}]
+            if {$left eq {}} {
+                set left $xk
+            }
+            via1 $xk $yb
+        }
+        rect m2 [expr {$left - 0.16}] [expr {$yb - $half}] $end [expr {$yb + $half}]
+        set at($name.$net) [list [expr {$end - 0.2}] $yb]
+    }
+    set at($name.ring) [list $x [expr {$nfet ? $y - $ring_h / 2.0 : $y + $ring_h / 2.0}]]
+    set at($name.box) [list [expr {$x - $ring_w / 2.0}] [expr {$y - $ring_h / 2.0}] [expr {$x + $ring_w / 2.0}] [expr {$y + $ring_h / 2.0}]]
+}

@@ -21,8 +21,9 @@ XMFU vbf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMN2 vbpd ibias nfoot vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1  ; copies 50 uA into the source reference
 XMPB vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.4 ps=42.8  ; reference diode at 2.5 uA/um, so that its copies saturate near 0.17 V
 XRVP vbpd vbp vss sky130_fd_pr__res_high_po w=0.35 l=142  ; 130 kOhm, 450 kHz pole with XCVP and the 0.4 pF of XMPL's gates
-XCVP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34  ; 2.3 pF to vdd, holds the copies' VSG above the pole and takes the bypass charge
-XMBU vbpd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbp to vdd with en low
+XCVP1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; with XCVP2 2.3 pF to vdd (34 x 34 um), holds the copies' VSG above the pole and takes the bypass charge; two caps since the generator stops at 30 um a side
+XCVP2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; rest of XCVP's area
+XMBU vbpd en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbp to vdd with en low; W 1, the narrowest whose drain and source bars draw apart
 * The filter takes about 1 us to settle, so XMPH bypasses XRVP while hold is
 * high (reset and search) and vbp settles from en before the first decision.
 XMPH vbpd hold vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; bypass, its release charge lands on XCVP
@@ -43,7 +44,7 @@ XCBS vbb vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14  ; 0.39 pF, set by psrr_1mhz a
 * The filter settles with about 600 ns, so XMBH bypasses XRVB while hold is
 * high and the bleed settles from en before the first decision.
 XMBH vbbd hold vbb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; bypass, its release charge lands on XCVB
-XMBBU vbbd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbb to vdd with en low
+XMBBU vbbd en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbb to vdd with en low; W 1 as XMBU
 
 * CASCODE BIAS
 XMPC vbc vbf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; cascode bias current, 46 uA
@@ -77,7 +78,7 @@ XMD1 vbdd vbdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2
 XMD2 vbdd vbdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XMD0
 XMD3 vbdd vbdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XMD0
 XMDF dfoot en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3  ; en footer, 3 mV drop at 22 uA
-XMDU vbdd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pulls vbd to vdd with en low and turns every unit off
+XMDU vbdd en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls vbd to vdd with en low and turns every unit off; W 1 as XMBU
 
 * SPAN SELECT
 * With span low a second set of reference diodes joins XMD0 to XMD3, so
@@ -95,4 +96,14 @@ XDIODE3 vbdd vbdd dsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 
 * hold is high (reset and search), so vbd settles from en and span as before.
 XRDF vbdd vbd vss sky130_fd_pr__res_high_po w=0.35 l=1100  ; 1 MOhm against the 1 pF of the unit gates
 XMDH vbdd hold vbd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; bypass, small so that its charge moves the trim by under 0.3 mV when hold falls
+
+* DUMMIES
+* Off fingers in the drawn mirrors, gates on the guard ring. LVS keeps them,
+* since their drain and source are not one net.
+XDMS0 nfoot vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; between the copies' fingers and XMN0's, drain on nfoot and source on vss
+XDMS1 vss vss nfoot vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; the other side of XMN0
+XDME0 nfoot vss nfoot vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; end finger of the ibias mirror, both sides on nfoot
+XDME1 nfoot vss nfoot vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; the mirror's other end finger
+XDDE0 dfoot vss dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; end finger of the DAC reference mirror, both sides on dfoot
+XDDE1 dfoot vss dfoot vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; the DAC mirror's other end finger
 .ends

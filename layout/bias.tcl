@@ -74,7 +74,7 @@ mim XCBC 18 18 96.4 62.2
 
 # RAILS
 rect m1 0 0 $width 0.8
-tap 0.5 0.1 [expr {$width - 0.5}] 0.7
+tap 0.5 0.15 [expr {$width - 0.5}] 0.65
 rect m2 0 86.8 $width $top
 rect m2 0.5 37.4 [expr {$width - 0.5}] 37.8
 
@@ -153,13 +153,13 @@ set track(vbd) 48.2
 drop 44.0 [y XMIRROR.vbf] $track(vbf)
 drop 1.8 [expr {31.0 - 4.32}] $track(vbf)
 drop 7.8 [y XMFU.d] $track(vbf)
-wire m4 0.4 1.8 $track(vbf) $width $track(vbf)
+wire m4 0.4 1.8 $track(vbf) 106.6 $track(vbf)
 
 # vbc
 drop 10.36 49.6 $track(vbc)
 via2 [x XRC.b] [y XFOLLOW.vbc]
 drop 4.9 [y XFOLLOW.vbc] $track(vbc)
-wire m4 0.4 4.9 $track(vbc) $width $track(vbc)
+wire m4 0.4 4.9 $track(vbc) 106.6 $track(vbc)
 
 # vbpd
 drop 43.0 [y XMIRROR.vbpd] $track(vbpd)
@@ -172,7 +172,7 @@ wire m4 0.4 [x XRVP.a] $track(vbpd) 92.5 $track(vbpd)
 # vbp
 drop 15.6 [y XMPH.s] $track(vbp)
 drop [x XRVP.b] 49.6 $track(vbp)
-wire m4 0.4 [x XRVP.b] $track(vbp) $width $track(vbp)
+wire m4 0.4 [x XRVP.b] $track(vbp) 106.6 $track(vbp)
 
 # vbbd
 drop 42.0 [y XMIRROR.vbbd] $track(vbbd)
@@ -185,7 +185,7 @@ wire m4 0.4 [x XRVB.a] $track(vbbd) 42.0 $track(vbbd)
 # vbb
 drop 20.6 [y XMBH.s] $track(vbb)
 drop [x XRVB.b] 49.6 $track(vbb)
-wire m4 0.4 [x XRVB.b] $track(vbb) $width $track(vbb)
+wire m4 0.4 [x XRVB.b] $track(vbb) 106.6 $track(vbb)
 
 # bref, straight up from XMBR's source to XRBR
 via2 [x XRBR.a] [y XMBR.s]
@@ -225,7 +225,7 @@ wire m4 0.4 78.5 $track(dsrc) 84.3 $track(dsrc)
 # vbd
 drop 25.6 [y XMDH.s] $track(vbd)
 drop [x XRDF.b] 49.6 $track(vbd)
-wire m4 0.4 25.6 $track(vbd) $width $track(vbd)
+wire m4 0.4 25.6 $track(vbd) 106.6 $track(vbd)
 
 # nfoot, straight up from the mirror to the footer
 via2 6.5 [y XMIRROR.nfoot]
@@ -252,15 +252,15 @@ foreach {net y devices} {
         wire m1 0.3 {*}[xy $device.g] [x $device.g] $y
         via1 [x $device.g] $y
     }
-    wire m2 0.4 0 $y [x [lindex $devices end].g] $y
+    wire m2 0.4 0.2 $y [x [lindex $devices end].g] $y
 }
 via1 [x XMIRROR.g] 3.0
-wire m2 0.4 0 3.0 [x XMIRROR.g] 3.0
+wire m2 0.4 0.2 3.0 [x XMIRROR.g] 3.0
 
 # PINS
 foreach {net y} [list vbf $track(vbf) vbc $track(vbc) vbp $track(vbp) vbb $track(vbb) vbd $track(vbd)] {
     via3 106.6 $y
-    wire m3 0.4 106.6 $y $width $y
+    wire m3 0.4 106.6 $y [expr {$width - 0.2}] $y
     pin $net m3 107.2 $y
 }
 pin ibias m2 0.2 3.0

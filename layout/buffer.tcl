@@ -20,7 +20,7 @@ foreach {follower source} $slices k {0 1 2 3} {
 
 # rails
 rect m1 0 0 $width 0.8
-tap 0.5 0.1 [expr {$width - 0.5}] 0.7
+tap 0.5 0.15 [expr {$width - 0.5}] 0.65
 rect m2 0 19.4 $width $top
 
 foreach {follower source} $slices {
@@ -53,7 +53,7 @@ foreach {follower source} $slices {
     wire m1 0.3 {*}[xy $source.g] [x $source.g] 11.2
     via1 [x $source.g] 11.2
 }
-wire m2 0.4 0 11.2 [x XMSPB.g] 11.2
+wire m2 0.4 0.2 11.2 [x XMSPB.g] 11.2
 
 # bp and bn, run as a pair
 foreach device {XMFPA XMFPB} {
@@ -64,8 +64,8 @@ foreach device {XMFNA XMFNB} {
     wire m1 0.3 {*}[xy $device.g] [x $device.g] 1.7
     via1 [x $device.g] 1.7
 }
-wire m2 0.4 0 2.5 [x XMFPB.g] 2.5
-wire m2 0.4 0 1.7 [x XMFPB.g] 1.7
+wire m2 0.4 0.2 2.5 [x XMFPB.g] 2.5
+wire m2 0.4 0.2 1.7 [x XMFPB.g] 1.7
 
 # outp and outn, run as a pair to the right edge
 set start [expr {[x XMFPA.ring] + 1.0}]
@@ -76,7 +76,7 @@ foreach {net y devices} {outp 10.9 {XMFPA XMFPB} outn 12.1 {XMFNA XMFNB}} {
     }
     wire m4 0.4 $start $y $end $y
     via3 $end $y
-    wire m3 0.4 $end $y $width $y
+    wire m3 0.4 $end $y [expr {$width - 0.2}] $y
 }
 
 pin bp m2 0.3 2.5

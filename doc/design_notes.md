@@ -159,6 +159,81 @@ Without mismatch, calibration ends at +5.3, +6.6, +0.6 and -0.6 mV at tt, ss_hot
 ### Half-unit step at the crossings
 With the drawn core, `make crossings` gave a half-unit step of 0.41 LSB at sf and 0.39 LSB at ff with res and cap high, against 0.45 to 0.55. The output was still settling when the dac bench read it (saved nodes of the ff_rc_high run). A full-scale code step swings bn by 120 mV, which kicks the common-source gate through XMCS's Cgd by about 1.4 mV. The kick decays with 25 ns while hold ties csg to its replica, and with 200 ns through the 100 kOhm feed after the release, so the mid level read 50 ns after the step was 0.9 mV low and the half level read 50 ns after the release was 1.5 mV short. The bench now holds each level for 400 ns or more and reads the half level 1 us after the release, which gives 0.481 to 0.485 LSB at tt, sf and ff_rc_high. The search itself waits 40 ns a bit, and an 8-LSB trial leaves about 0.6 mV of kick at its decision, which the sampled cal runs include.
 
+## Drawn buffer and bias
+
+The output buffer and the bias block are drawn by layout/buffer.tcl and layout/bias.tcl in the same manner as the core: the PDK's device generators, hand wiring, and the shared helpers in layout/helpers.tcl. Two general helpers were added there. `interleave` draws several devices of one size as the fingers of one generated array, with a net named for every diffusion column, and `tap` draws a substrate tap under a vss rail. The existing cells come out of `make gds` unchanged (an XOR of their GDS against the previous helpers gives no shapes).
+
+Both cells are listed in signoff/core.toml, so benches/loop.sp now runs the whole local loop on extracted netlists and its own copies of the two schematics are dropped.
+
+| Cell | Size (um) | area_um2 | Wiring (fF) | Floorplan |
+|---|---|---|---|---|
+| aurtide_buffer | 36.6 x 20.2 | 739.3 | 166 | four slices P N N P, each a follower half under its source half, vss rail at the bottom, vdd rail on top |
+| aurtide_bias | 107.6 x 87.6 | 9425.8 | 792 | the two nfet mirrors at the bottom, the small nfets and the pfet row above them, m4 tracks between the pfet row and the resistors, the resistors under the MIM caps |
+
+### Pins
+
+| Cell | Pin | Layer | x, y (um) |
+|---|---|---|---|
+| aurtide_buffer | bn, bp | m2 | 0.3, 1.7 and 0.3, 2.5 |
+| | vbf | m2 | 0.3, 11.2 |
+| | outp, outn | m3 | 36.3, 10.9 and 36.3, 12.1 |
+| | vss | m1 | 18.0, 0.4 (rail y 0 to 0.8) |
+| | vdd | m2 | 18.0, 19.8 (rail y 19.4 to 20.2) |
+| aurtide_bias | ibias | m2 | 0.2, 3.0 |
+| | hold, en, span | m2 | 0.2, 22.8 and 0.2, 24.4 and 0.2, 25.2 |
+| | vbf, vbc, vbp, vbb, vbd | m3 | 107.2, 38.6 / 39.4 / 41.0 / 42.6 / 48.2 |
+| | vss | m1 | 50.0, 0.4 (rail y 0 to 0.8) |
+| | vdd | m2 | 50.0, 87.2 (rail y 86.8 to 87.6) |
+
+### Buffer
+- Each follower and each source is drawn as two halves of eight fingers (the schematic has XMFPA and XMFPB and so on, at the same total W). A follower's body is its own source, so the two followers need separate wells and cannot share an array. The slices are placed P N N P, so both outputs have their centroid at the cell's centre.
+- Every half carries one dummy finger at each end, with every terminal on its own source, so each real finger sees the same neighbours. LVS drops them as shorted.
+- bp and bn run as a pair of m2 buses under the followers, and outp and outn as a pair of m4 tracks of equal length to the right edge.
+- The cell has only pfets, so a p+ tap under the vss rail ties the substrate. Without it the extraction had a floating substrate node.
+
+### Bias block
+- ibias mirror: XMN0 and its three copies are one array of 20 fingers (W 10, L 2), copies split two and two on either side of XMN0, so every centroid is at the array's centre. XMN0's source is vss and the copies' is nfoot, so an off finger separates XMN0 from the copies on each side.
+- DAC reference mirror: XMR0 to XMR3 and XMM0 to XMM3 are one array of single fingers (W 20, L 4), R R M M M M R R, with the XMR drains tied to the gate pads.
+- DAC diodes: XMD0 to XMD3 and XDIODE0 to XDIODE3 are one array (W 1, L 4), D X X D D X X D. The shared drains are tied to the gate pads, so only vdd and dsrc need bars.
+- XMPF and XMPC share their vdd column in a two-finger array with a dummy at each end.
+- The end fingers of the nfet arrays and the separators have their gates on the guard ring (vss). The separators and the nfet end fingers are not shorted, so LVS keeps them, and they are listed under DUMMIES in the schematic. The pfet end fingers are shorted and dropped.
+- Resistors are bars of L/n with both ends at the bottom: XRVP 6, XRC 2, XRVB 8, XRBR 4, XRD 4 and XRDF 44 bars. They lie under the caps, whose bottom plates are vdd except XCBS's.
+- XCVP is XCVP1 (30 x 30 um) and XCVP2 (16 x 16 um), the same 1156 um2 as the 34 x 34 um cap. XCVP2's top plate reaches XCVP1's over XCVB on m4.
+
+### Checks
+`signoff run signoff/core.toml` gives SIGNOFF PASS with both cells: zero DRC errors in the KLayout deck and in Magic, LVS match for all five cells, and every row met at the four corners.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| buffer_bw_100ff (MHz) | at least 1500 | 1960.3 | 1657.9 | 2176.1 | 2231.2 |
+| bias_currents (%) | at most 12 | 5.69 | 5.43 | 9.65 | 5.81 |
+| core_stability (deg) | at least 45 | 50.46 | 50.85 | 67.44 | 51.22 |
+
+buffer_leaf drives each input through a copy of XRLP from 0.44 V and loads each output with 100 fF. The buffer's pole is held at 2.5 times the front end's 600 MHz bandwidth row, which costs the chain at most 12% of its bandwidth as one more real pole. On the schematic the buffer gives 2664.6 MHz at tt and 2246.1 MHz at ss_hot.
+
+bias_leaf loads each output with a copy of its load at its in-circuit drain level (vbf with XMSP's size at 1.21 V, vbp with XMPL's at 1.43 V, vbb with XMB and its degeneration at 1.35 V, vbd with a DAC unit at 1.05 V). vbc drives M3's size as a cascode on a copy of M2 whose gate a bench servo sets for 220 uA at M2's design VDS of 0.354 V, so M3's current shows how far vbc moves M2 off that VDS. The DAC unit's design value is a quarter of a bench copy of the XRD branch, since its current follows the resistor corner by design. The other design values are 450, 220, 160 and 220 uA.
+
+| Current (uA) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| vbf | 435.9 | 447.1 | 413.6 | 427.1 |
+| vbp | 221.2 | 217.3 | 212.4 | 227.2 |
+| vbb | 165.4 | 155.5 | 159.1 | 169.3 |
+| vbd (design) | 2.620 (2.778) | 2.194 (2.320) | 2.761 (3.056) | 3.210 (3.394) |
+| vbc | 222.7 | 228.9 | 207.7 | 217.3 |
+
+The schematic gives 3.38, 5.22, 8.08 and 5.10% at the same corners, its worst being vbf at ss_cold. The drawn block's worst is vbd at ss_cold, where XRD's four bars add contact heads and lower the reference current by about 2% against the bench copy. The rows' runs are those of `signoff run signoff/core.toml` (build/signoff/core), and `signoff sim signoff/core.toml bias_leaf buffer_leaf loop --corner tt,ss_hot,ss_cold,ff_cold -j 2` gives the same figures.
+
+### Buffer bandwidth lost to the wiring (every corner)
+The first extracted buffer gave 1959 MHz at tt (1960 MHz as drawn now) against 2665 MHz on the schematic. With every extracted wiring capacitor removed from the run's netlist the figure was 2670 MHz, so the loss is all wiring. Removing only the capacitors on outp and outn gave 2276 MHz, and only those on bp and bn 2318 MHz. Each output carries about 28 fF to vss and 15 fF to vdd, a good part of it the follower wells (0.12 fF/um2 to the substrate), which the device model does not hold. The layout was kept, since the row holds with 10% margin at ss_hot. Once the buffer's extraction joins the whole circuit, the ac bench's bandwidth at ss_hot is expected to fall from about 811 MHz to about 770 MHz, by summing the poles in quadrature, which would miss the 800 MHz stretch row.
+
+### Failures while drawing
+- Magic reported met3.2 in the buffer where the via2 pad on a follower's well tie and the via3 pad of the output track left a notch of 0.27 um on the output riser. The riser is now 0.5 um wide.
+- The array helper was first named `array`, which replaced Tcl's own command and broke every script that sourced the helpers. It is now `interleave`.
+- Dummy gates tied to the next diffusion column failed met1.2 in the L 2 and L 4 arrays, since the generator's gate pads are L wide and leave 0.03 um beside the column. These dummies are now tied to the guard ring.
+- `mos` at W 0.5 puts its drain and source bars 0.25 um apart at 0.26 um width, so they overlap and short. The three en pull-ups XMBU, XMBBU and XMDU are now W 1, which only makes them pull up faster.
+- The MIM generator draws the bottom plate's contact strip 1.5 um beyond the cap's right side, which gave capm.11 and met3.2 with caps 1.5 um apart. The caps are now 3 um apart.
+- LVS first counted 15 nfets against 12, since the mirrors' off dummies are not shorted. They are listed under DUMMIES in the schematic.
+
 ## Review runs
 
 Records of the runs that the review table names. The three drawn cells are simulated from their extraction (capacitance only), and the other blocks from their schematics.

@@ -21,10 +21,10 @@ XLBS vdd bsrc 0 sky130_fd_pr__res_high_po w=5.73 l=22
 Vdu du 0 1.05
 XLD du vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* M3 runs as a cascode on a copy of M2. The copy's gate is set, as the
-* regulated cascode's loop sets M2's, so that M2 sinks XMPL's 220 uA at its
-* design VDS of 0.354 V, so M3's current departs from 220 uA as far as vbc
-* moves M2 off that VDS.
+* M3 runs as a cascode on a copy of M2. A servo sets the copy's gate, as the
+* regulated cascode's loop sets M2's, for XMPL's 220 uA at M2's design VDS of
+* 0.354 V. M3's current then departs from 220 uA as far as vbc moves M2 off
+* that VDS.
 Vdc dc 0 1.43
 XLC dc vbc mid 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.1 pd=91 ps=103
 XLM mid gate2 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.1 pd=91 ps=103

@@ -117,7 +117,7 @@ Long resistors are drawn as bars in series: XRB in 7, XRDR in 8, XRF in 2 and ea
 XRDR and XRR divide the replica branch, so the higher XRDR lowers vbg by a few mV. The loads raise the transimpedance by 0.3 dB. The schematic keeps single devices.
 
 ### Checks
-`signoff run signoff/core.toml` gives SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match for all three cells, and core_stability met on the extracted core. The extracted wiring is 43, 64 and 348 fF in rgc, aux and balun. In the balun 92 fF of it lies between in and csg, in parallel with XCC. The loop bench carries the bias and the buffer as schematics, which signoff notes.
+`signoff run signoff/core.toml` gives SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match for all three cells, and core_stability met on the extracted core. The extracted wiring is 43, 64 and 348 fF in rgc, aux and balun. In the balun 92 fF of it lies between in and csg, in parallel with XCC. The loop bench carried the bias and the buffer as schematics until both were drawn (section "Drawn buffer and bias").
 
 Three failures came up while drawing:
 - LVS first failed on every split resistor. The bars had been shortened to keep the schematic's value, and LVS compares lengths (XRB 104.09 against 110 um). The bars are now L/n, and the value rises as tabled above.

@@ -1,5 +1,4 @@
 * ground: differential output per volt of the IP's vss against the bench ground, 50 uA held, half unit on dacp
-.include benches/photodiode.inc
 .include benches/load.inc
 
 * SUPPLY AND REFERENCE
@@ -11,6 +10,12 @@ Vdd vdd 0 dc {vdd} ac {vdd_ac}
 Vpd vdd_pd 0 {vdd}
 Ibias vdd_pd ibias 50u
 Rbias vdd_pd ibias 1meg
+
+* PHOTODIODE AND BUMP
+* As benches/photodiode.inc, with the bump's capacitance on the IP's vss.
+Cpd vdd_pd iin 0.35p
+Rpd vdd_pd iin 10k
+Cbump iin vss 30f
 
 Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q outp outn vdd vss aurtide_afe
 .include spice/aurtide_afe.spice

@@ -21,12 +21,4 @@ Xdac code4 code3 code2 code1 code0 half bp bn vbd vdd vss aurtide_dac
 Xbuffer bp bn outp outn vbf vdd vss aurtide_buffer
 Xcomp outp outn cmp_clk decision vdd vss aurtide_comp
 
-* WIRE LOADS
-* rgc_g and rgc_out run inside the drawn core, whose extraction carries them.
-* The rest are estimates for what is not drawn.
-Cwire_iin iin vss 30f  ; bump and the route from the pad
-Cwire_bp bp vss 15f  ; route from the balun to the DAC and the buffer
-Cwire_bn bn vss 15f  ; same as Cwire_bp
-Cwire_outp outp vss 10f  ; route from the buffer to the limiting amplifier
-Cwire_outn outn vss 10f  ; same as Cwire_outp
 .ends

@@ -351,6 +351,13 @@ def pin_sources(code, half, span, vdd):
     return [f"{name} {pins[name]} 0 {level:g}" for name, level in pin_levels(code, half, span, vdd).items()]
 
 
+def afe_include(netlist):
+    """The top's schematic, unless the netlist holds the drawn top."""
+    if ".subckt aurtide_afe " in Path(netlist).read_text().lower():
+        return []
+    return [f'.include "{ROOT / "spice" / "aurtide_afe.spice"}"']
+
+
 def transistor_deck(header, netlist, vdd):
     lines = [
         "* model fit: the front end's transistors, 50 uA held",
@@ -360,7 +367,7 @@ def transistor_deck(header, netlist, vdd):
         f'.include "{ROOT / "benches" / "photodiode.inc"}"',
         f'.include "{ROOT / "benches" / "load.inc"}"',
         "Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q outp outn vdd 0 aurtide_afe",
-        f'.include "{ROOT / "spice" / "aurtide_afe.spice"}"',
+        *afe_include(netlist),
         "Ven en 0 {vdd}",
         "Vclk cmp_clk 0 0",
         "Iph vdd_pd iin dc 50u ac 1",

@@ -14,9 +14,13 @@ Vspan span 0 {vdd}
 * STOP 1060 NS AFTER THE DESIGNED DONE
 .csparam t_stop = {t_release + en_delay + 1615n}
 
+* SINK SENSE
+Esense_sink sense_sink 0 ibias 0 1
+Xsense_sink sense_sink sense_sink 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1
+
 .control
 save vdd iin outp outn clk rst_n done code4 code3 code2 code1 code0 cmp_clk xafe.vbg xafe.bp xafe.bn xafe.rgc_out xafe.vbp xafe.vbc
-+ xafe.xbalun.stack xafe.xbalun.sfoot xafe.xbalun.csg xafe.xbalun.csr xafe.xbias.vbdd xafe.vbd @m.xafe.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
++ xafe.xbalun.stack xafe.xbalun.sfoot xafe.xbalun.csg xafe.xbalun.csr xafe.xbias.vbdd xafe.vbd @m.xsense_sink.msky130_fd_pr__nfet_01v8[vdsat]
 * A largest step of 300 ps gives the codes and residues of 100 ps to within
 * 0.01 mV at the four corners, at about a third of the run time.
 tran 50p $&t_stop 0 300p
@@ -97,10 +101,11 @@ let vbg_v = vbg
 
 * VBG HEADROOM AND SETTLING
 * The replica's sink runs at the density and length of the ibias diode, so the
-* diode's saturation voltage stands for the sink's.
+* diode's saturation voltage stands for the sink's. It is read from a copy of
+* the diode outside the IP, since the drawn top is extracted flat.
 let sink_vds = v(xafe.xbalun.stack) - v(xafe.xbalun.sfoot)
 meas tran sink_vds_avg avg sink_vds from=$&after_from to=$&after_to
-meas tran sink_vdsat avg @m.xafe.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat] from=$&after_from to=$&after_to
+meas tran sink_vdsat avg @m.xsense_sink.msky130_fd_pr__nfet_01v8[vdsat] from=$&after_from to=$&after_to
 let sink_margin_v = sink_vds_avg - sink_vdsat
 meas tran vbg_first find v(xafe.vbg) at=$&t_first_cmp
 meas tran vbg_done find v(xafe.vbg) at=$&t_done

@@ -18,13 +18,20 @@ Vhalf half 0 0
 Vclk cmp_clk 0 0
 Iph vdd_pd iin dc 50u ac 1
 
+* BLEED SENSE
+* A copy of XMB outside the IP, held at the bleed's own terminal voltages,
+* whose saturation voltage is read at the operating point. The drawn top is
+* extracted flat, so the IP's own devices cannot be probed by name.
+Esense_bd sense_bd 0 xafe.rgc_out 0 1
+Esense_bg sense_bg 0 xafe.vbb 0 1
+Esense_bs sense_bs 0 xafe.xrgc.bsrc 0 1
+Xsense_bleed sense_bd sense_bg sense_bs vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=85.5 ps=107
+
 .control
 op
 
 * BLEED HEADROOM
-* The bleed's replica in the bias block runs at XMB's density, so its
-* saturation voltage stands for the bleed's.
-let bleed_margin_v = v(xafe.xrgc.bsrc) - v(xafe.rgc_out) - @m.xafe.xbias.xmbr.msky130_fd_pr__pfet_01v8[vdsat]
+let bleed_margin_v = v(xafe.xrgc.bsrc) - v(xafe.rgc_out) - @m.xsense_bleed.msky130_fd_pr__pfet_01v8[vdsat]
 echo "bleed_margin_v = $&bleed_margin_v"
 
 noise v(outp,outn) Iph lin 591 1e7 6e8 1

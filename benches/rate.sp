@@ -27,20 +27,19 @@ Vspan span 0 {vdd}
 .csparam count = {prbs_bits - prbs_lead_in}
 .csparam t_stop = {t_data + prbs_bits*unit + 3.1n}
 
+* M1 SENSE
+* A copy of M1 outside the IP, held at M1's own terminal voltages, carries
+* its current. The drawn top is extracted flat, so M1's fingers cannot be
+* probed by name.
+Esense_md sense_md 0 xafe.rgc_out 0 1
+Esense_mg sense_mg 0 xafe.rgc_g 0 1
+Esense_ms sense_ms 0 iin 0 1
+Xsense_m1 sense_md sense_mg sense_ms 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=3.63 as=5.08 pd=33.5 ps=40.2
+
 .control
 save vdd outp outn done
 
-* M1 FINGERS
-* Names of M1's six fingers in the extracted input stage, the lvt nfets of
-* aurtide_rgc in the run folder's cells.spice. Magic numbers them in its own
-* order, so the list must be read again whenever the drawn stage changes. A
-* name that no longer exists stops the run with an ngspice error.
-set m1_fingers = ( x1 x5 x6 x20 x21 x22 )
-set m1_path = "@m.xafe.xrgc."
-set m1_model = ".msky130_fd_pr__nfet_01v8_lvt[id]"
-foreach finger $m1_fingers
-  save $m1_path$finger$m1_model
-end
+save @m.xsense_m1.msky130_fd_pr__nfet_01v8_lvt[id]
 
 tran 20p $&t_stop 0 100p
 let mid = v(vdd)[0]/2
@@ -49,10 +48,7 @@ let done_ns = t_done*1e9
 echo "done_ns = $&done_ns"
 
 * M1 CURRENT
-let m1_ua = 0*time
-foreach finger $m1_fingers
-  let m1_ua = m1_ua + $m1_path$finger$m1_model*1e6
-end
+let m1_ua = @m.xsense_m1.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
 let t_bits = start_ns*1e-9 + skip*unit_ps*1e-12
 let t_end = t_bits + count*unit_ps*1e-12
 let t_hold = start_ns*1e-9 - 50e-9

@@ -50,6 +50,18 @@ proc pin {name layer x y} {
     port make
 }
 
+# Two m3 lines of one width that swap tracks at x, so that each spends the
+# same length on either track: the line on the lower track at the left jogs up
+# on m3 at x, the other crosses over it on m4.
+proc twist {x low high x_left x_right width} {
+    wire m3 $width $x_left $low $x $low $x $high $x_right $high
+    wire m3 $width $x_left $high [expr {$x - 0.8}] $high
+    via3 [expr {$x - 0.8}] $high
+    wire m4 0.4 [expr {$x - 0.8}] $high [expr {$x - 0.8}] $low [expr {$x + 0.8}] $low
+    via3 [expr {$x + 0.8}] $low
+    wire m3 $width [expr {$x + 0.8}] $low $x_right $low
+}
+
 # DEVICES
 # Each device is centred on x y, and its terminals are kept in at(NAME.TERMINAL).
 proc place {name device params x y} {
@@ -150,6 +162,41 @@ proc mos {name device w l nf x y {dummy none}} {
         set at($name.$term) [list [expr {$end - 0.2}] $yb]
     }
     set at($name.ring) [list $x [expr {$nfet ? $y - $ring_h / 2.0 : $y + $ring_h / 2.0}]]
+}
+
+# A single-finger MOS whose two diffusion columns are taken out sideways on m1
+# past the guard ring, each to a via1 kept in at(NAME.left) and at(NAME.right),
+# for devices too narrow for the bars of mos. The gate is taken up to m2 from
+# the contact on the side away from the ring's metal: the top for an nfet, the
+# bottom for a pfet.
+proc mos1 {name device w l x y} {
+    global at
+    set params [sky130::sky130_fd_pr__${device}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nf 1
+    set nfet [string match nfet* $device]
+    dict set params [expr {$nfet ? "viagb" : "viagt"}] 100
+    lassign [place $name sky130_fd_pr__$device $params $x $y] ring_w ring_h
+    set column [expr {($ring_w - 1.14) / 2.0}]
+    set out [expr {$ring_w / 2.0 + 0.35}]
+    foreach side {left right} sign {-1 1} {
+        wire m1 0.23 [expr {$x + $sign * $column}] $y [expr {$x + $sign * $out}] $y
+        via1 [expr {$x + $sign * $out}] $y
+        set at($name.$side) [list [expr {$x + $sign * $out}] $y]
+    }
+    set gate_y [expr {$y + ($nfet ? 1 : -1) * ($ring_h / 2.0 - 0.51)}]
+    via1 $x $gate_y x
+
+    # The unused contact alone is under m1's minimum area, so it grows
+    # toward the ring.
+    set spare [expr {2 * $y - $gate_y}]
+    set inner [expr {$spare + ($nfet ? 0.115 : -0.115)}]
+    set outer [expr {$spare + ($nfet ? -0.215 : 0.215)}]
+    rect m1 [expr {$x - 0.145}] $inner [expr {$x + 0.145}] $outer
+    set at($name.g) [list $x $gate_y]
+    set at($name.ring) [list $x [expr {$nfet ? $y - $ring_h / 2.0 : $y + $ring_h / 2.0}]]
+    return [list $ring_w $ring_h]
 }
 
 # Poly resistors of one drawn width: a row of upright bars in one guard ring.

@@ -18,15 +18,25 @@ XCFP filtered_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; 100 fF holds the gate 
 XCFN filtered_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; matched to XCFP
 
 * INPUT PAIR AND TAIL
-XM1 dp filtered_p tail vss sky130_fd_pr__nfet_01v8 w=16 l=1.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  ; 24 um2 for 1.1 mV of comparator sigma; L 2 held a third more gate and its kick, L 1 gave 1.4 mV of sigma
-XM2 dn filtered_n tail vss sky130_fd_pr__nfet_01v8 w=16 l=1.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  ; matched to XM1
-XM0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; tail switch, fast integration at 1.25 V input common mode
+* Every matched device is drawn as two halves, one on each side of the
+* cell's axis, in the order p, n, p, n, so that the two sides see the same
+* wiring.
+XM1A dp filtered_p tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; half of XM1, W 16 in all: 24 um2 for 1.1 mV of comparator sigma; L 2 held a third more gate and its kick, L 1 gave 1.4 mV of sigma
+XM1B dp filtered_p tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; other half of XM1
+XM2A dn filtered_n tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; half of XM2, matched to XM1
+XM2B dn filtered_n tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; other half of XM2
+XM0A tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half of the tail switch, W 4 in all for fast integration at 1.25 V input common mode
+XM0B tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; other half of the tail switch
 
 * LATCH
-XM3 on op dp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4  ; sets the offset; wider than 16 loads dp and raises it
-XM4 op on dn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4  ; matched to XM3
-XM5 on op vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; holds the latch common mode above the output inverters' threshold while it regenerates
-XM6 op on vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; matched to XM5
+XM3A on op dp vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; half of XM3, W 16 in all: sets the offset, and wider than 16 loads dp and raises it
+XM3B on op dp vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; other half of XM3
+XM4A op on dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; half of XM4, matched to XM3
+XM4B op on dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; other half of XM4
+XM5A on op vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87  ; half of XM5, W 8 in all: holds the latch common mode above the output inverters' threshold while it regenerates
+XM5B on op vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87  ; other half of XM5
+XM6A op on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87  ; half of XM6, matched to XM5
+XM6B op on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87  ; other half of XM6
 
 * PRECHARGE
 XM7 on clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; resets on and op within the 2.5 ns low phase

@@ -14,18 +14,18 @@ set top 36.7
 
 # rows of the core
 set y0 2.9
-set y1 11.8
-set y2 20.0
-set y3 28.2
+set y1 12.8
+set y2 22.0
+set y3 31.7
 
 # line pairs of the core: lower track, upper track
 set clk_low 1.3
 set tail_y 6.3
-set gate_lines {7.3 8.3}
-set drain_lines {15.4 16.4}
-set out_lines {23.6 24.6}
-set hop_y 25.6
-set clk_high 31.2
+set gate_lines {7.3 9.3}
+set drain_lines {16.4 18.4}
+set out_lines {25.6 28.1}
+set hop_y 29.1
+set clk_high 34.7
 
 # rows and tracks of the logic
 set logic_n 2.2
@@ -50,7 +50,7 @@ set upper [lindex $gate_lines 1]
 mos XM0A nfet_01v8 2 0.15 1 -2.74 $y0
 mos XM1A nfet_01v8 8 1.5 2 -12.47 $y1 both
 mos XM2A nfet_01v8 8 1.5 2 -4.31 $y1
-mos XM3A nfet_01v8 8 0.5 2 -8.62 $y2 both
+mos XM3A nfet_01v8 8 0.5 2 -7.4 $y2
 mos XM4A nfet_01v8 8 0.5 2 -3.31 $y2
 mos XM9 pfet_01v8 2 0.15 1 -14.49 $y3
 mos XM7 pfet_01v8 2 0.15 1 -11.22 $y3
@@ -157,8 +157,8 @@ set left [expr {$centre - 17.35}]
 set right [expr {$centre + 17.35}]
 wire m3 0.5 [expr {$centre - 8.3}] $tail_y [expr {$centre + 8.3}] $tail_y
 twist $centre {*}$drain_lines [expr {$centre - 13.7}] [expr {$centre + 13.7}] 0.5
-set p_x [expr {$res_x + 5.2}]
-set n_x [expr {$res_x + 6.0}]
+set p_x [expr {$res_x + 6.0}]
+set n_x [expr {$res_x + 5.2}]
 wire m3 0.5 $p_x [lindex $gate_lines 1] $left [lindex $gate_lines 1]
 wire m3 0.5 $n_x [lindex $gate_lines 0] $left [lindex $gate_lines 0]
 twist $centre {*}$gate_lines $left $right 0.5
@@ -195,16 +195,16 @@ via1 [x XRF.3.b] 3.0
 wire m2 0.3 {*}[xy XRF.3.t] [x XRF.3.b] 3.0
 
 # filtered_p: lower end of XRFP, lead of XCFP, upper gate line
-via1 [x XRF.1.b] 2.2
-wire m2 0.26 [x XRF.1.b] 2.2 $p_x 2.2 $p_x 10.45
+via1 [x XRF.1.b] 1.5
+wire m2 0.26 [x XRF.1.b] 1.5 $p_x 1.5 $p_x 10.45
 via2 $p_x [lindex $gate_lines 1]
 via2 $p_x 10.45
 via3 $p_x 10.45
 wire m4 0.4 [expr {$res_x + 1.5}] 11.5 [expr {$res_x + 1.5}] 10.45 $p_x 10.45
 
 # filtered_n: lower end of XRFN, lead of XCFN, lower gate line
-via1 [x XRF.2.b] 1.5
-wire m2 0.26 [x XRF.2.b] 1.5 $n_x 1.5 $n_x 9.65
+via1 [x XRF.2.b] 2.2
+wire m2 0.26 [x XRF.2.b] 2.2 $n_x 2.2 $n_x 9.65
 via2 $n_x [lindex $gate_lines 0]
 via2 $n_x 9.65
 via3 $n_x 9.65

@@ -47,6 +47,10 @@ load aurtide_comp_half
 set lower [lindex $gate_lines 0]
 set upper [lindex $gate_lines 1]
 
+# Dummy fingers go at both ends of a half or at neither: Magic gives a half
+# with one dummy its shared diffusion on one side, which the mirrored copy
+# does not repeat. The latch nfets have none, since theirs would sit on dp
+# and dn and add to the decision time.
 mos XM0A nfet_01v8 2 0.15 1 -2.74 $y0
 mos XM1A nfet_01v8 8 1.5 2 -12.47 $y1 both
 mos XM2A nfet_01v8 8 1.5 2 -4.31 $y1
@@ -144,7 +148,7 @@ via1 [x XM0A.g] $strap_y
 wire m2 0.3 [x XM0A.g] $strap_y [x XM0A.g] $clk_low
 via2 [x XM0A.g] $clk_low
 
-# THE COMPARATOR
+# COMPARATOR
 load aurtide_comp
 getcell aurtide_comp_half child 0 0 parent $centre 0
 getcell aurtide_comp_half child 0 0 parent $centre 0 h
@@ -290,7 +294,7 @@ via2 [expr {$logic + 1.5}] $input_y
 # The pin is on the lower line, which runs under the logic to the tail
 # switches. The upper line over the pfet row covers the core alone and meets
 # the lower one at both ends, so that on and op see the same clock wiring.
-wire m3 0.4 [expr {$centre - 18.6}] $clk_low $edge $clk_low
+wire m3 0.4 [expr {$centre - 18.6}] $clk_low [expr {$edge - 0.2}] $clk_low
 wire m3 0.4 [expr {$centre - 18.6}] $clk_high [expr {$centre + 18.6}] $clk_high
 foreach side {-1 1} {
     set clk_x [expr {$centre + $side * 18.6}]

@@ -196,7 +196,6 @@ proc mos1 {name device w l x y} {
     rect m1 [expr {$x - 0.145}] $inner [expr {$x + 0.145}] $outer
     set at($name.g) [list $x $gate_y]
     set at($name.ring) [list $x [expr {$nfet ? $y - $ring_h / 2.0 : $y + $ring_h / 2.0}]]
-    return [list $ring_w $ring_h]
 }
 
 # Poly resistors of one drawn width: a row of upright bars in one guard ring.

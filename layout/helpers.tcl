@@ -50,6 +50,12 @@ proc pin {name layer x y} {
     port make
 }
 
+# A li to m1 contact, over li that a placed cell already holds
+proc mcon {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
 # DEVICES
 # Each device is centred on x y, and its terminals are kept in at(NAME.TERMINAL).
 proc place {name device params x y} {
@@ -198,6 +204,31 @@ proc mim {name w l x y} {
     dict set params w $w
     dict set params l $l
     place $name sky130_fd_pr__cap_mim_m3_1 $params $x $y
+}
+
+# An n-tap ring around devices that share one well, drawn by the kit's own
+# guard ring routine with its contact centre lines on x1 y1 x2 y2 and m1 along
+# the top side only. The well itself is left to the caller.
+proc nwell_ring {x1 y1 x2 y2} {
+    set params [dict merge $sky130::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell viagt 100}]
+    set cx [grid [expr {($x1 + $x2) / 2.0}]]
+    set cy [grid [expr {($y1 + $y2) / 2.0}]]
+    box values $cx $cy $cx $cy
+    # The routine reads the box in internal units.
+    units internal
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
+    units microns
+}
+
+# A kit standard cell with its lower left corner at x y, upside down if asked
+proc stdcell {name cell x y {flip no}} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    if {$flip eq "flip"} {
+        getcell $cell v
+    } else {
+        getcell $cell
+    }
+    identify $name
 }
 
 # DRC in Magic, then GDS for each cell, which the Makefile checks for

@@ -251,7 +251,7 @@ foreach {bit w y net half} $switches {
     # code line from the left edge
     set line_x [dict get $code_x $bit]
     set line_y [dict get $channel_y $bit]
-    wire m2 0.3 0 $line_y $line_x $line_y
+    wire m2 0.3 0.15 $line_y $line_x $line_y
     via2 $line_x $line_y
     via2 $line_x $a_gate
     wire m3 0.4 $line_x $line_y $line_x $a_gate

@@ -18,6 +18,9 @@ Vspan span 0 {vdd}
 Esense_sink sense_sink 0 ibias 0 1
 Xsense_sink sense_sink sense_sink 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.8 ps=64.1
 
+* The flat extraction of the drawn top runs about a tenth faster with KLU.
+.options klu
+
 .control
 save vdd iin outp outn clk rst_n done code4 code3 code2 code1 code0 cmp_clk xafe.vbg xafe.bp xafe.bn xafe.rgc_out xafe.vbp xafe.vbc
 + xafe.xbalun.stack xafe.xbalun.sfoot xafe.xbalun.csg xafe.xbalun.csr xafe.xbias.vbdd xafe.vbd @m.xsense_sink.msky130_fd_pr__nfet_01v8[vdsat]

@@ -33,6 +33,9 @@ Xmux1 code1 level force 0 0 vdd vdd trim1 sky130_fd_sc_hd__mux2_1
 Xmux0 code0 level force 0 0 vdd vdd trim0 sky130_fd_sc_hd__mux2_1
 Xmuxh half vdd force 0 0 vdd vdd trim_half sky130_fd_sc_hd__mux2_1
 
+* The flat extraction of the drawn top runs about a tenth faster with KLU.
+.options klu
+
 .control
 save vdd outp outn clk rst_n done code4 code3 code2 code1 code0 cmp_clk
 * A largest step of 300 ps gives the codes and residues of 100 ps to within

@@ -11,6 +11,9 @@ Xafe iin ibias en span code4 code3 code2 code1 code0 half cmp_clk q_buf outp out
 
 Vspan span 0 {vdd}
 
+* The flat extraction of the drawn top runs about a tenth faster with KLU.
+.options klu
+
 .control
 save vdd iin outp outn done vdd#branch code4 code3 code2 code1 code0 cmp_clk
 tran 20p 1.26u 0 100p

@@ -32,6 +32,9 @@ Xd1 code_low_in 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 Xd0 code_low_in 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 Xdh half_in 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
 
+* The flat extraction of the drawn top runs about a tenth faster with KLU.
+.options klu
+
 .control
 save outp outn
 tran 100p 2950n

@@ -36,6 +36,9 @@ Esense_mg sense_mg 0 xafe.rgc_g 0 1
 Esense_ms sense_ms 0 iin 0 1
 Xsense_m1 sense_md sense_mg sense_ms 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=3.63 as=5.08 pd=33.5 ps=40.2
 
+* The flat extraction of the drawn top runs about a tenth faster with KLU.
+.options klu
+
 .control
 save vdd outp outn done
 

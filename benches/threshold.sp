@@ -45,6 +45,9 @@ Xdclk clk_in 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 Iph vdd_pd iin dc 50u ac 1
 Bsweep vdd_pd iin I = time > t_on ? 0.5*sweep_k*((time - t_mid)*(time - t_mid) - (t_on - t_mid)*(t_on - t_mid)) : 0
 
+* The flat extraction of the drawn top runs about a tenth faster with KLU.
+.options klu
+
 .control
 save vdd outp outn cmp_clk q
 

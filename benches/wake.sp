@@ -37,6 +37,9 @@ Vspan span 0 {vdd}
 .csparam count = {prbs_bits - prbs_lead_in}
 .csparam t_stop = {t_data + prbs_bits*unit + 3.1n}
 
+* The flat extraction of the drawn top runs about a tenth faster with KLU.
+.options klu
+
 .control
 save vdd en outp outn done
 tran 20p $&t_stop 0 100p

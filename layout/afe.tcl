@@ -28,6 +28,9 @@ leaf_pins aurtide_dac {code4 code3 code2 code1 code0 half vbd dacp dacn}
 leaf_pins aurtide_bias {ibias hold en span vbf vbc vbp vbb vbd}
 leaf_pins aurtide_buffer {bp bn vbf outp outn}
 leaf_pins aurtide_comp {inp inn clk q}
+load aurtide_comp
+select top cell
+set comp_width [lindex [box values] 2]
 
 # An instance with its own origin at x y, and its pins from then on in the
 # top's coordinates
@@ -97,7 +100,9 @@ put aurtide_aux 5.0 $row0
 put aurtide_rgc 41.0 $row0
 put aurtide_balun 85.0 $row0
 put aurtide_bias 5.4 $row_c
-set right 246.0
+set comp_right [expr {165.5 + $comp_width}]
+set q_left [expr {$comp_right + 0.5}]
+set right [expr {max(246.0, $q_left + 6.0)}]
 
 # KIT CELLS
 # The boundary buffers and the hold inverter sit left of the DAC, the q
@@ -113,7 +118,7 @@ kit_row 20.0 $kit_y {
     sky130_fd_sc_hd__tapvpwrvgnd_1 tap_right 0.46
 }
 set q_y [expr {[py aurtide_comp.q] - 1.19}]
-set q_end [kit_row 238.5 $q_y {
+set q_end [kit_row $q_left $q_y {
     sky130_fd_sc_hd__tapvpwrvgnd_1 tap_q 0.46
     sky130_fd_sc_hd__buf_1 buf_q 1.38
 }]
@@ -326,13 +331,14 @@ set aux_vdd [expr {$row0 + 31.9}]
 set rgc_vdd [expr {$row0 + 41.5}]
 set balun_vdd [expr {$row0 + 30.6}]
 set bias_vdd [expr {$row_c + 87.2}]
+set q_vdd_x [expr {$q_end + 1.3}]
 set vdd_straps [list \
     27.0 [list $kit_vdd $aux_vdd] 1 \
     56.0 [list $vdd_bar $dac_vdd $rgc_vdd] 2 \
     87.0 [list $vdd_bar $dac_vdd $balun_vdd] 2 \
     148.0 [list $buffer_vdd $comp_vdd $balun_vdd] 2 \
     175.0 [list $balun_vdd $bias_vdd] 2 \
-    241.0 [list $vdd_bar $q_vdd $balun_vdd] 2]
+    $q_vdd_x [list $vdd_bar $q_vdd $balun_vdd] 2]
 foreach {x rails first} $vdd_straps {
     wire m5 1.6 $x [lindex $rails 0] $x [lindex $rails end]
     foreach y $rails {
@@ -340,15 +346,16 @@ foreach {x rails first} $vdd_straps {
         stack $x $y [expr {$y == $kit_vdd || $y == $q_vdd ? 1 : 2}] 5
     }
 }
-wire m5 1.6 56.0 $vdd_bar 241.0 $vdd_bar
-pin vdd m5 241.0 0.05
+wire m5 1.6 56.0 $vdd_bar $q_vdd_x $vdd_bar
+pin vdd m5 $q_vdd_x 0.05
 
 # rails across the gaps
+wire m2 0.6 244.0 $balun_vdd [expr {$q_vdd_x + 0.5}] $balun_vdd
 wire m2 0.8 [lindex [at aurtide_aux 32.0 0] 0] $aux_vdd 39.0 $aux_vdd 39.0 $rgc_vdd [lindex [at aurtide_rgc -0.4 0] 0] $rgc_vdd
 wire m2 0.8 [expr {[lindex $origin(aurtide_bias) 0] + 107.5}] $bias_vdd 175.0 $bias_vdd
 wire m2 0.8 148.0 $comp_vdd [expr {[lindex $origin(aurtide_comp) 0] - 0.4}] $comp_vdd
 wire m1 0.48 [expr {$kit(tap_right) + 0.3}] $kit_vdd 27.6 $kit_vdd
-wire m1 0.48 $q_end $q_vdd 241.6 $q_vdd
+wire m1 0.48 $q_end $q_vdd [expr {$q_vdd_x + 0.6}] $q_vdd
 
 # vss
 set rail_a [expr {$row_a + 0.4}]
@@ -357,7 +364,7 @@ set rail_c [expr {$row_c + 0.4}]
 set vss_straps [list \
     39.0 [list 0.0 $row_a $rail_0] \
     70.0 [list $rail_0 $rail_c] \
-    236.0 [list $rail_a $rail_0]]
+    [expr {$comp_right - 2.0}] [list $rail_a $rail_0]]
 foreach {x rails} $vss_straps {
     wire m5 1.6 $x [lindex $rails 0] $x [lindex $rails end]
     foreach y $rails {
@@ -370,11 +377,11 @@ pin vss m5 39.0 0.05
 foreach {x1 x2} {36.8 40.9 60.8 84.4} {
     rect m1 $x1 [expr {$row0 - 0.5}] $x2 [expr {$row0 + 0.4}]
 }
-foreach {x1 x2} {119.0 124.2 160.4 165.2 236.0 238.8} {
+foreach {x1 x2} [list 119.0 124.2 160.4 165.2 [expr {$comp_right - 0.3}] [expr {$q_left + 0.3}]] {
     rect m1 $x1 $row_a $x2 [expr {$row_a + 0.8}]
 }
 wire m1 0.48 [expr {$kit(tap_right) + 0.3}] $kit_y 48.3 $kit_y
-wire m1 0.48 238.7 $rail_a 238.7 $q_y
+wire m1 0.48 [expr {$q_left + 0.2}] $rail_a [expr {$q_left + 0.2}] $q_y
 
 # OUTPUT
 write_cells {aurtide_afe}

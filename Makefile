@@ -51,7 +51,7 @@ abstract: gds
 	@test -s build/lef/aurtide_afe.lef || { echo "no LEF for aurtide_afe, see build/lef/abstract.log" >&2; exit 1; }
 
 layout: gds
-	$(KLAYOUT_PYTHON) layout/render.py build/layout/aurtide_core.gds doc/core_layout.png
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/aurtide_afe.gds doc/afe_layout.png
 
 # BEHAVIOURAL MODEL
 build/model/aurtide_tia.osdi: model/aurtide_tia.va
@@ -142,7 +142,13 @@ $(CORE_RUN)/report.json: $(wildcard layout/*.tcl) $(wildcard spice/*.spice) $(wi
 	$(MAKE) gds
 	$(SIGNOFF) run signoff/core.toml
 
-datasheet: $(RUN)/report.json $(CORE_RUN)/report.json layout
+AFE_RUN := build/signoff/afe
+
+$(AFE_RUN)/report.json: $(wildcard layout/*.tcl) $(wildcard spice/*.spice) benches/ac.sp signoff/afe.toml signoff/afe.limits.toml
+	$(MAKE) abstract
+	$(SIGNOFF) run signoff/afe.toml
+
+datasheet: $(RUN)/report.json $(CORE_RUN)/report.json $(AFE_RUN)/report.json abstract layout
 	$(PYTHON) tools/plots.py all --run $(RUN) --output doc
 	$(PYTHON) tools/datasheet.py --run $(RUN) --core-run $(CORE_RUN) --output doc/datasheet.md
 

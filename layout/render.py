@@ -1,4 +1,4 @@
-"""Render the drawn core to a PNG with the PDK's KLayout layer colours."""
+"""Render a drawn cell to a PNG with the PDK's KLayout layer colours."""
 
 import os
 import sys

@@ -226,3 +226,38 @@ def test_noise_table_names_figures_that_the_bench_prints():
         assert name in printed or name[len("noise_block_"):-len("_pa")] in blocks
     root = Path(__file__).resolve().parent.parent
     assert "{{noise}}" in (root / "tools" / "datasheet.md.in").read_text()
+
+
+def test_lef_size_pins_and_edges():
+    width, height, pins = datasheet.read_lef(CASES / "macro.lef")
+    assert (width, height) == (100.0, 50.0)
+    layer, x, y = pins["west"]
+    assert layer == "met3" and x == pytest.approx(1.0) and y == pytest.approx(20.0)
+    assert datasheet.pin_edge(x, y, width, height) == "left"
+    layer, x, y = pins["south"]
+    assert layer == "met2" and x == pytest.approx(41.0) and y == pytest.approx(0.5)
+    assert datasheet.pin_edge(x, y, width, height) == "bottom"
+    assert datasheet.pin_edge(99.5, 25.0, width, height) == "right"
+    assert datasheet.pin_edge(50.0, 49.5, width, height) == "top"
+
+
+def test_pin_inside_the_macro_fails():
+    with pytest.raises(DataError):
+        datasheet.pin_edge(50.0, 25.0, 100.0, 50.0)
+
+
+@pytest.mark.parametrize("name", ["macro_no_rect.lef", "no_such.lef"])
+def test_garbled_or_missing_lef_fails(name):
+    with pytest.raises(DataError):
+        datasheet.read_lef(CASES / name)
+
+
+def test_area_table_lists_every_area_figure():
+    reports = [("signoff/core.toml", {"figures": {"b.area_um2": {"value": 20.0}, "a.area_um2": {"value": 10.4},
+                                                  "a.wiring_fF": {"value": 3.0}}}),
+               ("signoff/afe.toml", {"figures": {"top.area_um2": {"value": 100.0}}})]
+    text = datasheet.area_table(reports)
+    assert "| a | 10 | signoff/core.toml |" in text and "| top | 100 | signoff/afe.toml |" in text
+    assert "wiring" not in text
+    with pytest.raises(DataError):
+        datasheet.area_table([("x", {"figures": {}})])

@@ -16,25 +16,26 @@ PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|not met|measured)\b")
 SWEEP_HEADER = re.compile(r"^\|\s*(\w+) \((.+?)\)\s*\|(.*)\|$")
 
-# Where each bench's figures come from. The drawn input stage and balun are
-# simulated from their extraction and every other block from its schematic.
+# Where each bench's figures come from. The whole-circuit benches simulate the
+# drawn top as one flat extraction, the loop bench the drawn core, and the
+# comparator bench the comparator's own extraction.
 SOURCES = {
-    "ac": "extracted core",
-    "noise": "extracted core",
+    "ac": "extracted top",
+    "noise": "extracted top",
     "loop": "extracted core",
-    "dac": "extracted core",
-    "cal": "extracted core",
-    "chain": "extracted core",
-    "powerdown": "extracted core",
-    "threshold": "extracted core",
-    "psrr": "extracted core",
-    "ground": "extracted core",
-    "cal_low": "extracted core",
-    "rate": "extracted core",
-    "wake": "extracted core",
-    "runs": "extracted core",
-    "comp": "schematic",
-    "model": "model, fitted to the extracted core",
+    "dac": "extracted top",
+    "cal": "extracted top",
+    "chain": "extracted top",
+    "powerdown": "extracted top",
+    "threshold": "extracted top",
+    "psrr": "extracted top",
+    "ground": "extracted top",
+    "cal_low": "extracted top",
+    "rate": "extracted top",
+    "wake": "extracted top",
+    "runs": "extracted top",
+    "comp": "extracted comparator",
+    "model": "model, fitted to the extracted top",
     "logic": "RTL in Icarus",
     "flow": "routed netlist",
 }
@@ -688,6 +689,65 @@ SPAN_LOW_SAMPLES = [
 ]
 
 
+def read_lef(path):
+    """The macro's size and, for each pin, its layer and the centre of its first rectangle."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise DataError(f"{path}: no such file") from None
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    origin = re.search(r"^\s*ORIGIN\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s*;", text, re.M)
+    if not size:
+        raise DataError(f"{path}: no SIZE")
+    shift = (float(origin.group(1)), float(origin.group(2))) if origin else (0.0, 0.0)
+    pins = {}
+    for match in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        name, body = match.groups()
+        layer = re.search(r"LAYER\s+(\S+)\s*;", body)
+        rect = re.search(r"RECT\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s*;", body)
+        if not layer or not rect:
+            raise DataError(f"{path}: pin {name} has no layer or rectangle")
+        x1, y1, x2, y2 = (float(value) for value in rect.groups())
+        pins[name] = (layer.group(1), (x1 + x2) / 2 + shift[0], (y1 + y2) / 2 + shift[1])
+    if not pins:
+        raise DataError(f"{path}: no PIN")
+    return float(size.group(1)), float(size.group(2)), pins
+
+
+def pin_edge(x, y, width, height, margin=2.0):
+    """The edge of the macro that a pin lies on, from its position in the macro's own frame."""
+    edges = [(x, "left"), (width - x, "right"), (y, "bottom"), (height - y, "top")]
+    distance, edge = min(edges)
+    if distance > margin:
+        raise DataError(f"pin at {x:.2f}, {y:.2f} lies {distance:.2f} um inside the macro")
+    return edge
+
+
+def lef_table(path):
+    width, height, pins = read_lef(path)
+    lines = []
+    for name, (layer, x, y) in sorted(pins.items(), key=lambda item: item[0]):
+        lines.append([name, layer, pin_edge(x, y, width, height), f"{x:.2f}", f"{y:.2f}"])
+    heading = f"The abstract is {width:.1f} um wide and {height:.1f} um high (CLASS BLOCK).\n\n"
+    return heading + table(["Pin", "Layer", "Edge", "x, um", "y, um"], lines)
+
+
+def area_table(reports):
+    """Each drawn cell's area as signoff measured it, from the figures of the runs given."""
+    lines = []
+    for config, report in reports:
+        for key, entry in sorted(report.get("figures", {}).items()):
+            if not key.endswith(".area_um2"):
+                continue
+            value = entry.get("value") if isinstance(entry, dict) else entry
+            if not isinstance(value, (int, float)):
+                raise DataError(f"{config}: figure {key} has no value")
+            lines.append([key[:-len(".area_um2")], f"{value:.0f}", config])
+    if not lines:
+        raise DataError("no area figures in the runs")
+    return table(["Cell", "Area, um2", "Configuration"], lines)
+
+
 def dac_linearity(steps):
     """Span, mean step and worst DNL and INL, in LSB, of binary-weighted bit steps (bit 0 first)."""
     levels = [sum(steps[bit] for bit in range(len(steps)) if code >> bit & 1) for code in range(2 ** len(steps))]
@@ -717,9 +777,10 @@ def dac_table(model):
                   "Worst INL, LSB", "Span low, mV", "LSB low, mV"], lines)
 
 
-def build(run, config, template, pending, core_run, core_config, modes):
+def build(run, config, template, pending, core_run, core_config, modes, afe_run, afe_config, lef):
     report = read_report(run)
     core_report = read_report(core_run)
+    afe_report = read_report(afe_run)
     rows, benches = read_rows(config)
     values = read_values(Path(run) / "spec" / "values.csv")
     model = bench_figures(run, "model", logs=("command.log",))
@@ -729,7 +790,10 @@ def build(run, config, template, pending, core_run, core_config, modes):
     sections = {
         "run": run_name(report, config),
         "core_run": run_name(core_report, core_config),
-        "signoff": signoff_table([(config, report), (core_config, core_report)], pending_items),
+        "afe_run": run_name(afe_report, afe_config),
+        "signoff": signoff_table([(config, report), (core_config, core_report), (afe_config, afe_report)], pending_items),
+        "areas": area_table([(core_config, core_report), (afe_config, afe_report)]),
+        "abstract": lef_table(lef),
         "electrical": electrical_table(rows, benches, values, statuses),
         "unjudged": unjudged_text(rows, statuses, report),
         "corners": corner_table(rows, values),
@@ -761,11 +825,15 @@ def main(argv=None):
     parser.add_argument("--core-run", default="build/signoff/core")
     parser.add_argument("--core-config", default="signoff/core.toml")
     parser.add_argument("--modes", default="doc/modes.md", help="the report of make modes")
+    parser.add_argument("--afe-run", default="build/signoff/afe")
+    parser.add_argument("--afe-config", default="signoff/afe.toml")
+    parser.add_argument("--lef", default="build/lef/aurtide_afe.lef")
     parser.add_argument("--output", default="doc/datasheet.md")
     options = parser.parse_args(argv)
     try:
         text = build(options.run, options.config, options.template, options.pending,
-                     options.core_run, options.core_config, options.modes)
+                     options.core_run, options.core_config, options.modes,
+                     options.afe_run, options.afe_config, options.lef)
     except DataError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -67,7 +67,7 @@ The project adds rows of its own, met at every corner: balun balance |v(bn)/v(bp
 
 The noise is back under the specification's 10 pA/rtHz stretch level at every corner (9.09 to 9.81 pA/rtHz, from 10.86 to 11.30 before this step), and a project row now holds it there. The bleed that supplies part of M1's current is degenerated and biased from its own filtered replica, and the bias lines of the input stage are filtered below the band; the design notes (section "Noise") give each attempt with its figures. Supply rejection is the differential output per volt of vdd with the photodiode cathode on a clean supply, on the extracted core. psrr_100mhz still misses at every corner, by 2 to 4 dB; the pending list and the design notes give what limits it. The ground rows move the IP's vss against the photodiode's return, and the datasheet states where the cathode must return. Data rate and input range are swept outside CI by `make modes` (doc/modes.md): it was not run again in this step; the rate bench at 125 uA average passes at ss_hot and ss_cold with 0 errors.
 
-The drawn core passes `signoff run signoff/core.toml`: zero DRC errors, LVS matched on the three cells, phase margin on the extracted core. The five planted faults are caught: dac_msb_weight by trim_span, rgc_load_short by model_eye, search_sense by logic_bench, vbg_filter_to_vss by psrr_10mhz, and balun_load_open by the core's LVS.
+The drawn core and the trim DAC pass `signoff run signoff/core.toml`: zero DRC errors, LVS matched on the four cells, phase margin on the extracted core and the DAC's bit-4 step (dac_bit4_step) at every corner. The six planted faults are caught: rgc_load_short by model_eye, search_sense by logic_bench, vbg_filter_to_vss by psrr_10mhz, and in the drawn configuration balun_load_open and dac_unit_open by LVS and dac_msb_weight by dac_bit4_step.
 
 ## Use
 

@@ -159,6 +159,75 @@ Without mismatch, calibration ends at +5.3, +6.6, +0.6 and -0.6 mV at tt, ss_hot
 ### Half-unit step at the crossings
 With the drawn core, `make crossings` gave a half-unit step of 0.41 LSB at sf and 0.39 LSB at ff with res and cap high, against 0.45 to 0.55. The output was still settling when the dac bench read it (saved nodes of the ff_rc_high run). A full-scale code step swings bn by 120 mV, which kicks the common-source gate through XMCS's Cgd by about 1.4 mV. The kick decays with 25 ns while hold ties csg to its replica, and with 200 ns through the 100 kOhm feed after the release, so the mid level read 50 ns after the step was 0.9 mV low and the half level read 50 ns after the release was 1.5 mV short. The bench now holds each level for 400 ns or more and reads the half level 1 us after the release, which gives 0.481 to 0.485 LSB at tt, sf and ff_rc_high. The search itself waits 40 ns a bit, and an 8-LSB trial leaves about 0.6 mV of kick at its decision, which the sampled cal runs include.
 
+## Drawn DAC
+
+layout/dac.tcl draws aurtide_dac from the PDK's pfet generator and two kit standard cells (sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__tapvpwrvgnd_1), wired by hand in the manner of layout/core.tcl. The cell is 71.0 x 28.0 um, 1988 um2 (aurtide_dac.area_um2), with its origin at the lower left corner. From left to right it holds:
+- the vbd and vdd spines on m3, with the six code lines running along the bottom on m2 just above the vss rail;
+- the unit array, 9 columns by 7 rows of W 1, L 4 pfets at a pitch of 5.0 by 3.2 um, in one n-well inside its own tap ring, whose m1 side is tied up to the vdd rail;
+- the six bit buses on m3, the dacp trunk, the column of switch pairs and the dacn trunk, in the same well;
+- the code verticals on m3 and, beside each switch pair, its inverter with a tap cell, then the inverters' vss and vdd straps and the dacp and dacn pins.
+
+Each unit row carries its own tracks on m2 below it: vdd on the top track and one track for each drain net of the row. A contact stripe runs down on m1 to its track. vbd reaches every active gate on one m2 line over each row, from the vbd spine. A bit's tracks join its bus at the right of the array, and the bus joins the bit's switch pair on m4.
+
+| Pin | Layer | x, y (um) |
+|---|---|---|
+| code4, code3, code2, code1, code0, half | m2 | 0.3, at y 4.0, 3.4, 2.8, 2.2, 1.6, 1.0 |
+| vbd | m3 | 0.6, 15.9 |
+| dacp | m3 | 70.8, 6.0 |
+| dacn | m3 | 70.8, 6.9 |
+| vdd | m2, rail along the top edge | 35.5, 27.75 |
+| vss | m1, rail along the bottom edge | 35.5, 0.25 |
+
+### Matching
+The active array is 5 rows by 7 columns, bottom row first (d is a dummy, h a half-unit device):
+
+| Row | Units |
+|---|---|
+| 5 | 3 4 4 2 4 4 3 |
+| 4 | 4 3 4 d 4 3 4 |
+| 3 | 2 1 h 0 h 1 2 |
+| 2 | 4 3 4 d 4 3 4 |
+| 1 | 3 4 4 2 4 4 3 |
+
+- Every bit is placed in pairs that are point-symmetric about the centre unit, which is bit 0, so every bit's centroid is the array's centre. Bit 4 fills the four outer active rows with four units each, bit 3 takes the corners and the second and sixth columns of rows 2 and 4, and bit 2 forms a cross through the centre.
+- The two half-unit devices are a symmetric pair on either side of bit 0. hmid runs between them on the track that srch uses to the right of XUH_1.
+- A ring of 28 dummy units surrounds the active array, and the two spare positions beside bit 0 hold dummies too. Each dummy has its gate tied to its source, and source and drain on vdd. LVS drops them as shorted, so the schematic lists none.
+- Every row sits on the same pitch with the same track set below it, so each unit has the same neighbours in metal as in diffusion.
+- The two switches of a bit are one two-finger device that shares the bit's source contact, with dacp on one side and dacn on the other. The gate contacts alternate, the dacp finger's at the bottom and the dacn finger's at the top.
+- dacp and dacn leave on two parallel m4 lines along the bottom of the switch column. Extracted, they carry 8.77 and 8.38 fF.
+
+No code line or inverter crosses the array or its well.
+
+### Bit-4 step
+benches/dac_leaf.sp drives the extracted DAC into two res_high_po loads of w 5.73 and l 30.2, the size of the balun's XRLP and XRLN in its schematic, with vbd from the bias block at 50 uA of ibias, en and span high and hold high as during the search. code4 rises through a kit buffer with the other bits and half low. The row dac_bit4_step holds the step between 103 and 192 mV:
+- The specification's span of +-100 mV is 200 mV of output from code 0 to code 31, and bit 4 carries 16/31 of it, 103 mV. The balun and the buffer only lose signal, so 103 mV into the bare loads is a floor.
+- The specification allows 12 mV after calibration. Half an LSB of search residue and 6 mV of comparator offset (3 sigma) fit in it with an LSB of 12 mV, so bit 4 stays below 16 LSB, 192 mV.
+
+From `signoff run signoff/core.toml`:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Bit-4 step (mV) | 153.23 | 152.00 | 134.73 | 158.57 |
+| Step over 16 (mV) | 9.58 | 9.50 | 8.42 | 9.91 |
+| Unit VSG (V) | 1.538 | 1.451 | 1.595 | 1.593 |
+
+The schematic gives the same 153.23 mV at tt (`--schematic`), since only capacitance is extracted. The extracted wiring is 391 fF, most of it on vbd (76 fF) and the bit buses. ss_cold is the lowest corner, as it is for the trim span (section "DAC trim span over corners").
+
+### Checks
+`signoff run signoff/core.toml` gives SIGNOFF PASS with the DAC added: zero DRC errors in the kit's KLayout deck and in Magic's rules, and an LVS match on all four cells. The whole run took under 2 minutes on 2 cores, of which 48 s were the faults.
+
+| Fault | Patch to layout/dac.tcl | Caught by |
+|---|---|---|
+| dac_unit_open | the drain via of the bit-4 unit XU4_5 is left out | lvs: 25 nets in the layout against 24, one pfet drain unmatched |
+| dac_msb_weight | the src4 bus is drawn in two pieces that do not meet, so the switches reach 8 of the 16 units | spec:dac_bit4_step, 67.60 to 79.33 mV at the four corners |
+
+dac_msb_weight used to remove 8 units from the schematic and was caught by trim_span in the models configuration. Once the DAC is simulated from its extraction a schematic patch moves nothing, so the fault now patches the layout and is judged in the drawn configuration.
+
+Three failures came up while drawing:
+- Magic reported 60 met1.2 errors, at every dummy. The tie from a dummy's gate to its source started 0.04 um above the via pad on the source stripe and left a notch. The tie now covers the pad.
+- The tap ring had no contacts on its m1 side, and Magic printed "Mcon height must be at least 0.17um". The kit's guard ring routine reads the box in the current units, and the layout scripts work in microns. nwell_ring in layout/helpers.tcl switches to internal units around the call.
+- The vbd label was first placed on a via2 of the spine, and Magic moved it to the via layer. It now sits on the spine between two rows.
+
 ## Review runs
 
 Records of the runs that the review table names. The three drawn cells are simulated from their extraction (capacitance only), and the other blocks from their schematics.

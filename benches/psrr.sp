@@ -27,7 +27,7 @@ Vclk cmp_clk 0 0
 Iph vdd_pd iin 50u
 
 .control
-save outp outn xafe.bp xafe.bn xafe.vbg xafe.rgc_out xafe.rgc_g iin
+save outp outn iin
 ac dec 10 1e5 2e9
 let rej = db(mag(v(outp)-v(outn)))
 meas ac reset_1m find rej at=1e6
@@ -35,21 +35,11 @@ meas ac reset_10m find rej at=1e7
 meas ac reset_100m find rej at=1e8
 meas ac reset_1g find rej at=1e9
 
-* PROBES AT 100 MHZ
-let bn_gain = mag(v(xafe.bn))
-let bp_gain = mag(v(xafe.bp))
-let out_gain = mag(v(xafe.rgc_out))
-let g_gain = mag(v(xafe.rgc_g))
+* INPUT AT 100 MHZ AND 1 MHZ
+* Only pins are probed, since a planted layout fault leaves the flat top
+* with the top cell's labels alone.
 let iin_gain = mag(v(iin))
-let vbg_gain = mag(v(xafe.vbg))
-meas ac bn_v find bn_gain at=1e8
-meas ac bp_v find bp_gain at=1e8
-meas ac rgc_out_v find out_gain at=1e8
-meas ac rgc_g_v find g_gain at=1e8
 meas ac iin_v find iin_gain at=1e8
-meas ac vbg_v find vbg_gain at=1e8
-meas ac vbg_1m_v find vbg_gain at=1e6
-meas ac out_1m_v find out_gain at=1e6
 meas ac iin_1m_v find iin_gain at=1e6
 wrdata psrr_reset.txt rej
 

@@ -28,12 +28,13 @@ set hop_y 29.1
 set clk_high 34.7
 
 # rows and tracks of the logic
-set logic_n 2.2
-set logic_p 9.0
-set track_1 4.3
-set track_2 5.3
-set track_3 6.3
-set input_y 7.6
+set logic_n 7.2
+set logic_p 16.6
+set strap [expr {$logic_p + 3.0}]
+set track_1 10.3
+set track_2 11.3
+set track_3 12.3
+set input_y 13.6
 
 # CORE HALF
 # The p side of the core is drawn once, left of an axis at x = 0, and placed
@@ -51,11 +52,11 @@ set upper [lindex $gate_lines 1]
 # with one dummy its shared diffusion on one side, which the mirrored copy
 # does not repeat. The latch nfets have none, since theirs would sit on dp
 # and dn and add to the decision time.
-mos XM0A nfet_01v8 2 0.15 1 -2.74 $y0
+mos XM0A nfet_01v8 4 0.15 2 -2.74 $y0
 mos XM1A nfet_01v8 8 1.5 2 -12.47 $y1 both
 mos XM2A nfet_01v8 8 1.5 2 -4.31 $y1
-mos XM3A nfet_01v8 8 0.5 2 -7.4 $y2
-mos XM4A nfet_01v8 8 0.5 2 -3.31 $y2
+mos XM3A nfet_01v8 8 0.25 2 -7.65 $y2
+mos XM4A nfet_01v8 8 0.25 2 -3.06 $y2
 mos XM9 pfet_01v8 2 0.15 1 -14.49 $y3
 mos XM7 pfet_01v8 2 0.15 1 -11.22 $y3
 mos XM5A pfet_01v8 4 0.15 2 -7.23 $y3 both
@@ -227,7 +228,7 @@ foreach k {1 2} yp {34.705 33.705} {
 # the axis on tracks 2 and 3.
 set devices(1) {XM19 XM20 XM23 XM24 XM11 XM14 XM12 XM13}
 set devices(-1) {XM21 XM22 XM25 XM26 XM15 XM18 XM16 XM17}
-set widths {0.42 0.42 0.84 0.42 1 1 1 1}
+set widths {1.26 1.26 2.52 1.26 3 3 3 3}
 foreach side {1 -1} {
     set inner [expr {$side > 0 ? "left" : "right"}]
     set outer [expr {$side > 0 ? "right" : "left"}]
@@ -238,7 +239,7 @@ foreach side {1 -1} {
         wire m2 0.3 {*}[xy $nfet.g] {*}[xy $pfet.g]
         wire m1 0.26 {*}[xy $nfet.ring] [x $nfet.ring] 0
         via1 {*}[xy $pfet.ring] x
-        wire m2 0.3 {*}[xy $pfet.ring] [x $pfet.ring] [expr {$logic_p + 2.0}]
+        wire m2 0.3 {*}[xy $pfet.ring] [x $pfet.ring] $strap
     }
     lassign $devices($side) p1 n1 p2 n2 p3 n3 p4 n4
 
@@ -247,7 +248,7 @@ foreach side {1 -1} {
         wire m1 0.26 {*}[xy $terminal] [x $terminal] 0
     }
     foreach terminal [list $p1.$inner $p2.$inner $p3.$inner $p4.$outer] {
-        wire m2 0.3 {*}[xy $terminal] [x $terminal] [expr {$logic_p + 2.0}]
+        wire m2 0.3 {*}[xy $terminal] [x $terminal] $strap
     }
 
     # inverter outputs to the next gate
@@ -274,9 +275,9 @@ foreach side {1 -1} {
 }
 twist $logic $track_2 $track_3 [expr {$logic - 11.64}] [expr {$logic + 11.64}] 0.4
 wire m3 0.4 [expr {$logic + 11.64}] $track_2 [expr {$edge - 0.2}] $track_2
-rect m2 [expr {$logic - 11.9}] [expr {$logic_p + 1.8}] $edge [expr {$logic_p + 2.2}]
-wire m2 0.4 [expr {$edge - 0.4}] [expr {$logic_p + 2.0}] [expr {$edge - 0.4}] $top
-rect nwell [expr {$logic - 11.7}] [expr {$logic_p - 1.6}] [expr {$logic + 11.7}] [expr {$logic_p + 1.6}]
+rect m2 [expr {$logic - 11.9}] [expr {$strap - 0.2}] $edge [expr {$strap + 0.2}]
+wire m2 0.4 [expr {$edge - 0.4}] $strap [expr {$edge - 0.4}] $top
+rect nwell [expr {$logic - 11.7}] [expr {$logic_p - 2.6}] [expr {$logic + 11.7}] [expr {$logic_p + 2.6}]
 
 # on and op run on from the core and drop onto the first inverters' gates
 # Right of the axis op runs on the lower track and turns down first, so it

@@ -25,14 +25,14 @@ XM1A dp filtered_p tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.74 as=1.
 XM1B dp filtered_p tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; other half of XM1
 XM2A dn filtered_n tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; half of XM2, matched to XM1
 XM2B dn filtered_n tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; other half of XM2
-XM0A tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half of the tail switch, W 4 in all for fast integration at 1.25 V input common mode
-XM0B tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; other half of the tail switch
+XM0A tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  ; half of the tail switch, W 8 in all: the tail falls faster under its extracted wiring
+XM0B tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  ; other half of the tail switch
 
 * LATCH
-XM3A on op dp vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; half of XM3, W 16 in all: sets the offset, and wider than 16 loads dp and raises it
-XM3B on op dp vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; other half of XM3
-XM4A op on dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; half of XM4, matched to XM3
-XM4B op on dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; other half of XM4
+XM3A on op dp vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; half of XM3, W 16 in all: sets the offset, and wider than 16 loads dp and raises it; L 0.25 regenerates 0.25 ns faster at ss_cold than L 0.5 under the extracted wiring
+XM3B on op dp vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; other half of XM3
+XM4A op on dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; half of XM4, matched to XM3
+XM4B op on dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; other half of XM4
 XM5A on op vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87  ; half of XM5, W 8 in all: holds the latch common mode above the output inverters' threshold while it regenerates
 XM5B on op vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87  ; other half of XM5
 XM6A op on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87  ; half of XM6, matched to XM5
@@ -45,22 +45,22 @@ XM9 dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XM10 dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; resets dn within the low phase
 
 * OUTPUT INVERTERS
-XM19 onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; weak pfet puts the threshold below the latch's common-mode dip
-XM20 onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum inverter
-XM21 opb op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; same as XM19
-XM22 opb op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum inverter
-XM23 set_n onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; minimum inverter
-XM24 set_n onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum inverter
-XM25 reset_n opb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; minimum inverter
-XM26 reset_n opb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum inverter
+XM19 onb on vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; weak pfet, as wide as the nfet, puts the threshold below the latch's common-mode dip
+XM20 onb on vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; three times minimum to drive onb and its wire
+XM21 opb op vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; same as XM19
+XM22 opb op vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; same as XM20
+XM23 set_n onb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  ; twice the nfet for a midrail threshold
+XM24 set_n onb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; pulls set_n down, the edge that sets q
+XM25 reset_n opb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  ; same as XM23
+XM26 reset_n opb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; same as XM24
 
 * NAND LATCH
-XM11 q set_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NAND latch device, minimum
-XM12 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NAND latch device, minimum
-XM13 q qb sq vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NAND latch device, minimum
-XM14 sq set_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NAND latch device, minimum
-XM15 qb reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NAND latch device, minimum
-XM16 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NAND latch device, minimum
-XM17 qb q sqb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NAND latch device, minimum
-XM18 sqb reset_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NAND latch device, minimum
+XM11 q set_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; pulls q up as set_n falls; three times minimum for the wire to the pin and the buffer behind it
+XM12 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; sized as XM11
+XM13 q qb sq vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; series pair sized as XM11
+XM14 sq set_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; series pair sized as XM11
+XM15 qb reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; same as XM11
+XM16 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; same as XM12
+XM17 qb q sqb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; same as XM13
+XM18 sqb reset_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; same as XM14
 .ends

@@ -13,7 +13,7 @@ set edge [expr {$logic + 13.6}]
 set top 36.7
 
 # rows of the core
-set y0 2.9
+set y0 3.0
 set y1 12.8
 set y2 22.0
 set y3 31.7
@@ -52,7 +52,7 @@ set upper [lindex $gate_lines 1]
 # with one dummy its shared diffusion on one side, which the mirrored copy
 # does not repeat. The latch nfets have none, since theirs would sit on dp
 # and dn and add to the decision time.
-mos XM0A nfet_01v8 4 0.15 2 -2.74 $y0
+mos XM0A nfet_01v8 6 0.15 2 -2.74 $y0
 mos XM1A nfet_01v8 8 1.5 2 -12.47 $y1 both
 mos XM2A nfet_01v8 8 1.5 2 -4.31 $y1
 mos XM3A nfet_01v8 8 0.25 2 -7.65 $y2
@@ -287,7 +287,7 @@ lassign $out_lines lower upper
 wire m3 0.5 [expr {$centre + 11.5}] $lower [expr {$logic - 1.5}] $lower [expr {$logic - 1.5}] $input_y
 wire m3 0.5 [expr {$centre + 11.5}] $upper [expr {$logic + 1.5}] $upper [expr {$logic + 1.5}] $input_y
 wire m3 0.5 [expr {$logic - 1.5}] $lower [expr {$logic + 0.7}] $lower
-wire m3 0.5 [expr {$centre - 20.1}] $upper [expr {$centre - 19.5}] $upper
+wire m3 0.5 [expr {$centre - 22.6}] $upper [expr {$centre - 19.5}] $upper
 via2 [expr {$logic - 1.5}] $input_y
 via2 [expr {$logic + 1.5}] $input_y
 

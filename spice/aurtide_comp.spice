@@ -25,8 +25,8 @@ XM1A dp filtered_p tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.74 as=1.
 XM1B dp filtered_p tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; other half of XM1
 XM2A dn filtered_n tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; half of XM2, matched to XM1
 XM2B dn filtered_n tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; other half of XM2
-XM0A tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  ; half of the tail switch, W 8 in all: the tail falls faster under its extracted wiring
-XM0B tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  ; other half of the tail switch
+XM0A tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; half of the tail switch, W 12 in all: the tail falls faster under its extracted wiring
+XM0B tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; other half of the tail switch
 
 * LATCH
 XM3A on op dp vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87  ; half of XM3, W 16 in all: sets the offset, and wider than 16 loads dp and raises it; L 0.25 regenerates 0.25 ns faster at ss_cold than L 0.5 under the extracted wiring

@@ -70,7 +70,7 @@ echo "psrr_100mhz_db = $&psrr_100mhz_db"
 echo "psrr_1ghz_db = $&psrr_1ghz_db"
 echo "psrr_reset_100mhz_db = $&reset_100m"
 echo "psrr_low_100mhz_db = $&low_100m"
-echo "probe bn $&ac1.bn_v bp $&ac1.bp_v rgc_out $&ac1.rgc_out_v rgc_g $&ac1.rgc_g_v iin $&ac1.iin_v vbg $&ac1.vbg_v"
-echo "probe 1mhz vbg $&ac1.vbg_1m_v rgc_out $&ac1.out_1m_v iin $&ac1.iin_1m_v"
+echo "probe iin $&ac1.iin_v"
+echo "probe 1mhz iin $&ac1.iin_1m_v"
 .endc
 .end

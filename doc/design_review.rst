@@ -187,6 +187,31 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - Quoted, no row in the specification
      - None inside the IP can reject it. The datasheet states that the cathode must return to the IP's vss pad or share one ground with it.
      - ground prints the output per volt of vss alone and of both rails at 1, 10 and 100 MHz and 1 GHz at every corner, quoted rows ground_* and rails_*: at 100 MHz -4.2 dB for vss alone and -3.3 dB for both rails at worst (ss_hot), and up to +11.5 dB at 1 GHz (tt) (design notes, ground).
+   * - 40
+     - On the drawn top, bp, bn and the DAC's outputs first ran on m5 over the balun's 2 pF cap, whose m4 plate is rgc_out: 14 and 9.6 fF of coupling, and the bandwidth at tt fell from 1063 to 802 MHz.
+     - Costs bandwidth
+     - The DAC, the buffer and the comparator form a row under the balun, and bp and bn run down over its loads: 892 MHz at tt. The leaves' own wiring on bp and bn remains (design notes, drawn top).
+     - bandwidth at every corner on the extracted top, at least 703.7 MHz (ss_cold) against 600 MHz; the 800 MHz stretch row is missed at ss_hot and ss_cold.
+   * - 41
+     - The drawn comparator's wiring on minimum-size output logic put its 1 mV decision at 2.47 ns at ss_cold, over the 2 ns row.
+     - Fails a row
+     - The output inverters and the NAND latch are three times minimum and the latch nfets are at L 0.25.
+     - comp on the extracted comparator: 1747 ps at ss_cold; comp_decision_1mv on the comparator alone in the drawn configuration.
+   * - 42
+     - On the flat extraction of the top the IP's devices are renumbered, so the benches' probes of M1's fingers, XMB and XMN0 stopped their runs.
+     - Check cannot run
+     - noise, cal and rate read a copy of each device outside the IP, held at its terminal voltages. The copies carry no mismatch of their own, so rate_m1_ones and the sink margin are nominal.
+     - noise, cal and rate at every corner on the extracted top.
+   * - 43
+     - Under a planted layout fault signoff keeps only the top cell's labels, so the psrr bench's probes of bp, bn, vbg, rgc_out and rgc_g voided every run and vbg_filter_to_vss counted as not caught.
+     - Check cannot run
+     - The psrr bench probes its pins alone.
+     - vbg_filter_to_vss in the faults check of ``signoff run signoff/aurtide.toml``.
+   * - 44
+     - The decision threshold of the whole circuit reads -1.18 to -1.88 mV on the extracted top, while the drawn comparator alone decides within 0.21 mV.
+     - Fails a project row
+     - Not yet traced; pending.
+     - threshold at every corner on the extracted top.
    * - F
      - Fault vbg_filter_to_vss: the vbg filter capacitor's bottom plate returned to vss in layout/core.tcl.
      - Planted fault

@@ -357,6 +357,70 @@ Three failures came up while drawing:
 - The tap ring had no contacts on its m1 side, and Magic printed "Mcon height must be at least 0.17um". The kit's guard ring routine reads the box in the current units, and the layout scripts work in microns. nwell_ring in layout/helpers.tcl switches to internal units around the call.
 - The vbd label was first placed on a via2 of the spine, and Magic moved it to the via layer. It now sits on the spine between two rows.
 
+## Drawn top
+
+layout/afe.tcl draws aurtide_afe, the whole front end, from the seven leaves' own GDS and the kit's standard cells. Each leaf is read back from build/layout, so the top holds it exactly as its own configuration checked it, and its pins are taken from its labels, so a leaf can move a pin without an edit here. `make gds` runs the leaf scripts first and layout/afe.tcl last, and `make abstract` reads the top back into Magic and writes build/lef/aurtide_afe.lef.
+
+| Row of the floorplan | Cells, left to right |
+|---|---|
+| Top | the bias block over the input stage |
+| Core | aurtide_aux, aurtide_rgc, aurtide_balun |
+| Bottom | the en, span and hold kit cells, the DAC, the buffer, the comparator and the q buffer |
+
+- iin enters at the left edge on m3, 2 um from the auxiliary amplifier's gate strap, and reaches M1's source on m4.
+- rgc_g runs on m4 under the auxiliary amplifier's MIM cap, and rgc_out on m4 through the gap between the input stage and the balun.
+- bp and bn leave the balun on m5 downwards over its loads, pass the DAC's right edge as a pair and reach the buffer on m4 and m3. outp and outn rise on m4 between the buffer and the comparator and leave at the bottom edge.
+- The control lines (span_int, en_int, half) and ibias run on m4, one line a net, in a channel between the bottom and core rows and up the left edge to the bias block. The bias outputs leave the bias block's right edge on m5 risers and cross over it on their own m5 tracks to their loads. The order of risers and tracks is chosen so that no two lines cross.
+- vdd comes up from an m5 bar along the bottom edge and vss down m5 straps, each strap landing on a leaf's rail only where no metal of the leaf lies above it. Rails across the gaps between leaves are drawn in the top.
+- Pins: iin, half and nothing else at the left edge; en, span, ibias, the code bits, outp, outn, vdd and vss at the bottom; cmp_clk and q at the right. The LEF table in the datasheet is generated from the abstract.
+
+`signoff run signoff/afe.toml` gives SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of the flat top against the whole hierarchy of schematics, the LEF check on the abstract, and top_zt_100mhz on the extracted top at every corner.
+
+### Failures while drawing
+- The first floorplan put the DAC and the buffer over the balun. bp, bn and the DAC's outputs then ran on m5 over the balun's 2 pF cap, whose m4 plate is rgc_out. bp gained 14 fF to rgc_out and bn 9.6 fF, and the bandwidth at tt fell to 802 MHz. With the bottom row under the balun it is 892 MHz at tt (ac bench, `signoff sim` on the extracted top).
+- LVS reported a device "reaching its net only through the substrate". The vss bridge from the input stage to the balun had been left at the old x, so the auxiliary amplifier and the input stage met vss through the substrate alone. The same message came for the q buffer until its ground was tied to the comparator's rail.
+- KLayout reported nsdm.1 and psdm.1 where buf_1 and inv_1 abut, so a tap cell stands between them.
+- Magic's findlabel returns a 5 nm box, whose centre is off the grid, and getcell places a cell's lower left corner at the box. Pins are taken at the box's corner, and cells are placed by their origin.
+- On the flat extraction the IP's devices are renumbered, so the benches can no longer probe M1's fingers, XMB or XMN0 by name. noise, cal and rate now read a copy of the device outside the IP, held at the device's own terminal voltages by controlled sources. The copy has no mismatch of its own sample, so rate_m1_ones and the sink margin are nominal figures. The psrr bench probed bp, bn, vbg, rgc_out and rgc_g, which a planted layout fault hides, since signoff then keeps only the top cell's labels. It now probes its pins alone, and vbg_filter_to_vss could be simulated again.
+
+### Margins on the extracted top
+The table gives each row's worst value over the corners and samples before this step (the schematic leaves with the core extracted, the released datasheet) and on the extracted top, from the first full `signoff run signoff/aurtide.toml` on it, with the drawn comparator before its speed-up. Binary rows (errors, both-low time) are 0 throughout and are left out.
+
+| Row | Limit | Before | Extracted top | Corner | Margin kept |
+|---|---|---|---|---|---|
+| zt_100mhz | at least 60 dBOhm | 63.16 | 63.27 | ss_cold | 103% |
+| bandwidth | at least 600 MHz | 811.3 | 703.7 | ss_cold | 49% |
+| noise | at most 15 pA/rtHz | 9.81 | 9.86 | ss_cold | 99% |
+| stability | at least 45 deg | 50.47 | 49.57 | tt | 84% |
+| eye | at least 60 mV | 142.1 | 143.6 | ss_cold | 102% |
+| power | at most 20 mW | 3.877 | 3.885 | tt | 100% |
+| offset_after_cal | at most 12 mV | 6.56 | 5.62 | ff_cold, sample 4 | 117% |
+| cal_time | at most 1000 ns | 545.3 | 545.3 | ss_hot | 100% |
+| trim_span | at least 100 mV | 120.4 | 117.9 | ss_cold | 88% |
+| comparator_offset | at most 2 mV sigma | 1.12 | 1.25 | tt | 86% |
+| model_bandwidth | at most 10% | 1.57 | 1.49 | ss_cold | 101% |
+| model_eye | at least 60 mV | 117.7 | 119.5 | ss_cold | 103% |
+| comparator_decision | at most 2000 ps | 1591 | 2472 | ss_cold | missed |
+| decision_threshold | within 1 mV | +0.10 | -1.07 | ss_hot | missed |
+| psrr_1mhz | at most -20 dB | -20.19 | -19.87 | ss_cold | missed |
+| psrr_10mhz | at most -20 dB | -21.82 | -21.18 | ss_cold | 65% |
+| comparator_memory | at most 0.1 mV | 0.031 | 0.065 | ss_hot | 51% |
+| trim_span_low | at least 50 mV | 63.7 | 62.1 | ss_cold | 88% |
+| offset_after_cal_low | at most 12 mV | 3.93 | 4.85 | tt, sample 1 | 89% |
+| rate_eye | at least 60 mV | 141.6 | 137.2 | ss_cold | 95% |
+| noise_10pa | at most 10 pA/rtHz | 9.81 | 9.86 | ss_cold | 70% |
+| bleed_margin | at least 0 V | 0.062 | 0.047 | ss_hot | 75% |
+
+Where a row lost more than a quarter of its margin we looked for the parasitic:
+- Bandwidth. bp and bn set the first pole, 1.9 kOhm each against their capacitance. On the extracted top bp carries 56 fF of wiring and bn 47 fF, where the schematic leaves had 15 fF of estimate on each: the balun's own 23 and 13 fF, the buffer's 14 fF each (6 fF of it to its own output), the DAC's 9 and 8 fF, and about 11 fF each of route. Removing all of bp's and bn's wiring from the extracted netlist gives 1155 MHz at tt, against 892 MHz. The first floorplan's coupling to rgc_out is gone. What remains is the leaves' own wiring and the distance from the balun's outputs, which sit under its cap, to any cell outside it. The bandwidth row (600 MHz) is met with 104 MHz to spare at ss_cold, and the 800 MHz stretch row, which gates nothing, is missed at ss_hot and ss_cold.
+- Comparator decision and memory. The loss is the drawn comparator's own wiring on minimum-size logic (section "Drawn comparator"). The output logic was made three times minimum, which brings the decision to 1747 ps at ss_cold on the extracted cell. The memory rises to 0.089 mV at ss_hot with it.
+- Decision threshold. The drawn comparator alone decides within 0.21 mV of zero at every corner, while the whole circuit on the extracted top reads -1.18 to -1.88 mV. The shift comes with the top's wiring at the comparator's inputs and is not yet traced. The row stands on the pending list.
+- Supply rejection at 1 and 10 MHz. The drawn bias lines leave vbb's capacitance split between vdd and vss within 1% of the schematic's, so they do not explain the 0.3 to 0.6 dB. psrr_1mhz misses by 0.13 dB at ss_cold and stands on the pending list.
+- noise_10pa and bleed_margin keep 70% and 75% of their margin.
+
+### Run time
+The flat extraction holds every finger and 1125 coupling capacitors, and the whole-circuit benches take about twice as long as on the schematic leaves (cal_low 49 s alone at tt, 95 s with six runs in parallel). `make check` in the working tree took 36 min 31 s on 8 cores (227 CPU min), against the 30 minutes aimed at. KLU on the long transient benches saves about a tenth, with the residues unchanged to 0.1 uV. The samples of cal and cal_low (40 runs each) take most of the time, and we have not yet shortened their runs.
+
 ## Review runs
 
 Records of the runs that the review table names. The three drawn cells are simulated from their extraction (capacitance only), and the other blocks from their schematics.

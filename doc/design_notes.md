@@ -167,50 +167,63 @@ layout/comp.tcl draws aurtide_comp with the PDK's device generators and hand wir
 |---|---|
 | Filter, x 0 to 9 um | XRFP and XRFN as one four-bar array (dummy, P, N, dummy), with XCFN and XCFP stacked over the bars on one shared m3 bottom plate |
 | Core, x 11 to 52 um | from the vss rail up: the tail switch, the tail line, the gate lines, the input pair, the dp and dn lines, the latch nfets, the on and op lines, the latch pfets with the four precharge pfets, the clock line |
-| Logic, x 50 to 76 um | one row of nfets on the vss rail and one of pfets below a vdd strap, in eight columns, with three m3 tracks between them |
+| Logic, x 50 to 76 um | one row of nfets and one of pfets below a vdd strap, in eight columns, with three m3 tracks between them, from y 4.9 to 19.8 um so that the tracks clear the gate lines' ends and the on and op drops stay short |
 
 | Pin | Layer | x, y (um) |
 |---|---|---|
 | inp | m3 | -0.3, 34.705 |
 | inn | m3 | -0.3, 33.705 |
 | clk | m3 | 75.9, 1.3 |
-| q | m3 | 75.9, 5.3 |
+| q | m3 | 75.9, 11.3 |
 | vdd | m2 | 10, 36.7 (rail along the top edge) |
 | vss | m1 | 10, -0.05 (rail along the bottom edge) |
 
 ### Matching
 The core is drawn once as its p side, in a cell of its own left of an axis, and placed twice: as drawn and mirrored. Each mirrored device takes the place of its n-side partner, so every matched device is two halves in the order p, n, p, n across the axis (XM1A, XM2A, XM1B, XM2B and so on), and every wire of dp, on and filtered_p has an exact mirror on dn, op and filtered_n. The three line pairs that the halves share (gate, drain and output lines) swap tracks at the axis, one line jogging on m3 and the other crossing on m4, so each net spends the same length on either track. Where a pair runs on past one side of the core (the gate lines to the filter, the output lines to the logic), it is drawn on as far past the other side too. The logic is mirrored about its own axis in the same way, with q and qb swapping tracks at the middle.
 
-- The input pair and tail switch are split in the schematic as well (XM0A/B, XM1A/B, XM2A/B, W 8 and 2 each), as are the latch devices (XM3A/B, XM4A/B at W 8, XM5A/B, XM6A/B at W 4).
+- The input pair and tail switch are split in the schematic as well (XM1A/B, XM2A/B at W 8, XM0A/B at W 6), as are the latch devices (XM3A/B, XM4A/B at W 8, XM5A/B, XM6A/B at W 4).
 - The outer halves of the input pair and of the latch pfets carry a dummy finger at each end, with every terminal on tail or vdd. LVS drops them as shorted, so the schematic lists no dummies.
 - The latch nfets have no dummies, because theirs would sit on dp and dn (see below).
 - The filter's end bars are dummies with both ends on vss.
 
 ### Figures
-The row comp_decision_1mv (`signoff sim signoff/core.toml comp_leaf --corner tt,ss_hot,ss_cold,ff_cold -j 2`, extracted comparator and kit buffers) holds the decision time at 1 mV under 6 ns, the input delay that the search logic's constraints allow q before it is sampled on the falling edge at 10 ns. `signoff run signoff/core.toml` gives SIGNOFF PASS with it, 210 fF of extracted wiring in the cell.
+The first drawn cell decided in up to 2472 ps at 1 mV (ss_cold), against 1591 ps on the schematic, and missed the 2 ns of comparator_decision. Removing one net's coupling capacitors at a time from the extracted netlist at tt put the loss on on and op (245 ps), onb and opb (150 ps), set_n and reset_n (90 ps), dp and dn (70 ps) and q and qb (55 ps). A probe of the stages at ss_cold showed where it went: dp fell 180 ps later than on the schematic, the latch took 320 ps longer to part by 100 mV, and the logic from a 500 mV split to the cell's q took 530 ps against 240 ps.
 
-| Corner | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| comp_decision_1mv (ps) | 1896 | 2442 | 2525 | 1523 |
+We changed the cell as follows, each step tried first on the extracted netlist with its device sizes edited:
+- The inverters and the NAND latch are three times their former widths (XM19 to XM22 at W 1.26, XM23 and XM25 at W 2.52, XM24 and XM26 at W 1.26, XM11 to XM18 at W 3). The first inverters keep their pfet as wide as the nfet, so the threshold stays below the latch's common-mode dip. This alone took 220 ps off at ss_cold.
+- The latch nfets XM3 and XM4 went from L 0.5 to L 0.25 at the same W 16, which regenerates 250 ps faster at ss_cold under the same wiring. L 0.3 kept 0.084 mV of memory at ss_hot and was 34 ps slower at ss_cold, and L 0.4 kept 0.076 mV and was 150 ps slower.
+- The tail switch went from W 4 to W 12 in all, so the tail falls faster under its 23 fF of wiring and 27 um2 of dummy diffusion. It moved the memory by less than 0.002 mV.
+- The logic's nfet row was raised by 5 um and its pfet row by 7.6 um. The q and qb tracks then clear the gate lines' ends, and the on and op drops to the first inverters shortened from 18 and 20.5 um to 12 and 14.5 um.
+- op's extra length at the left end of the core was 2.5 um too short, which had left on with 0.2 fF more to vss than op. Drawn to on's length, it brought the offset from +0.39 to -0.01 mV at tt.
 
-The comp bench of signoff/aurtide.toml on the extracted comparator (a local `[[cell]]` entry for its GDS, `--samples 0`), against the schematic figures of the section "Comparator memory":
+The comp bench of signoff/aurtide.toml on the extracted comparator (a local `[[cell]]` entry with its GDS and `parasitics = "c"`, `signoff sim CONFIG comp --corner tt,ss_hot,ss_cold,ff_cold -j 2`):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| offset_mv | +0.59 | +0.59 | +0.39 | +0.59 |
-| memory_mv | 0.018 | 0.065 | 0.009 | 0.004 |
-| decision_1mv_ps | 1855 | 2401 | 2472 | 1498 |
-| decision_1mv_ps, schematic | 1173 | 1515 | 1591 | 870 |
-| both_low_ps | 0 | 0 | 0 | 0 |
+| offset_mv, first cell | +0.59 | +0.59 | +0.39 | +0.59 |
+| offset_mv | -0.01 | -0.01 | -0.01 | -0.21 |
+| memory_mv, first cell | 0.018 | 0.065 | 0.009 | 0.004 |
+| memory_mv | 0.025 | 0.089 | 0.014 | 0.009 |
+| decision_1mv_ps, first cell | 1855 | 2401 | 2472 | 1498 |
+| decision_1mv_ps | 1327 | 1693 | 1747 | 1106 |
+| both_low_ps, both cells | 0 | 0 | 0 | 0 |
+| offset sigma over 30 samples (mV) | 1.26 | 1.41 | 1.27 | 1.24 |
 
-Offset and memory hold their rows. The decision time misses the 2 ns of comparator_decision at ss_hot and ss_cold, so that row will fail once the comparator is listed with its layout in signoff/aurtide.toml. Removing one net's coupling capacitors at a time from the extracted netlist on a copy of the leaf deck at tt shows where the 650 ps go: on and op 245 ps, onb and opb 150 ps, set_n and reset_n 90 ps, dp and dn 70 ps, q and qb 55 ps. With no wiring at all the extracted devices give 1238 ps against 1201 ps for the schematic. The minimum-size inverters and NAND gates are the most sensitive to wiring (3.1 fF on onb costs 150 ps), so meeting 2 ns at ss needs either stronger logic or a tighter logic block, which is open.
+The offset reads in steps of 0.2 mV on the bench's ramp. The shorter latch nfets raised the offset sigma from 1.07 to 1.22 mV on the schematic to 1.24 to 1.41 mV, which still holds comparator_offset (2 mV). The memory at ss_hot is under the 0.1 mV of comparator_memory, but it rose with the faster latch, and we found no change of the logic or wiring that lowered it.
+
+The row comp_decision_1mv (`signoff sim signoff/core.toml comp_leaf --corner tt,ss_hot,ss_cold,ff_cold -j 2`, extracted comparator and kit buffers) holds the decision time at 1 mV under 6 ns, the input delay that the search logic's constraints allow q before it is sampled on the falling edge at 10 ns. `signoff run signoff/core.toml` gives SIGNOFF PASS with it, with 224 fF of extracted wiring in the cell (210 fF in the first cell).
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| comp_decision_1mv, first cell (ps) | 1896 | 2442 | 2525 | 1523 |
+| comp_decision_1mv (ps) | 1363 | 1723 | 1765 | 1134 |
 
 ### Failures met while drawing
 - The first cut placed each pair as A B B A in one row with every device drawn alike. It was clean in DRC and LVS, but the extracted comparator had -6.2 mV of offset (comp bench at tt), since dp, dn, on and op saw different wiring: 0.25 fF more from clk to op than to on alone was worth about 2 mV. The core was redrawn as the mirrored half described above.
 - The mirrored core still gave +3.4 mV with the wiring capacitors removed. Magic had put dp's shared diffusion on the one-sided dummy of the p-side latch half and dn's elsewhere (15.66 against 15.08 um2 of junction), because the mirrored copy is extracted in the other order. Dummies at both ends of a half, or none, make the two sides extract alike, and the offset without wiring fell to the schematic's.
 - The clock line over the pfet row first ran on to the pin at the right edge, above the output lines' run to the logic, where on (the upper line there) took 0.1 fF more than op. The pin moved to the lower clock line, and the upper one now spans the core alone, joined to the lower one at both ends on m4. The left joint was first drawn 0.9 um from filtered_n's riser and gave it 0.05 fF more clock than filtered_p, so the core moved 1.5 um right.
-- The output lines to the logic were first drawn with op's run ending where it turns down, 4 um shorter than on's. Balanced, it brought the extracted offset to within 0.2 mV of the schematic's on a finer ramp, and after the changes below the comp bench reads 0.4 mV above the schematic's +0.19 mV.
-- The first mirrored cut decided in 2.05 ns at tt and held 0.144 mV of memory at ss_hot. The latch nfets' dummies put 17.4 um2 of diffusion on dp and dn as Magic extracts it, and the line pairs at 1 um pitch coupled on to op by 9.6 fF and filtered_p to filtered_n by 6.0 fF. Without those dummies and with the gate, drain and output pairs at 2.0, 2.0 and 2.5 um, the figures are those tabled above.
+- The output lines to the logic were first drawn with op's run ending where it turns down, 4 um shorter than on's. Balanced, it brought the extracted offset to within 0.2 mV of the schematic's on a finer ramp.
+- The first mirrored cut decided in 2.05 ns at tt and held 0.144 mV of memory at ss_hot. The latch nfets' dummies put 17.4 um2 of diffusion on dp and dn as Magic extracts it, and the line pairs at 1 um pitch coupled on to op by 9.6 fF and filtered_p to filtered_n by 6.0 fF. Without those dummies and with the gate, drain and output pairs at 2.0, 2.0 and 2.5 um, the figures are those of the first cell tabled above.
 - Magic reported m1 minimum area on the unused gate contact of each single-finger logic device, which mos1 extends toward the ring, and nwell spacing between neighbouring pfet rings, which are now joined by one nwell per row.
 
 ## Review runs

@@ -212,6 +212,11 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - Fails a project row
      - Not yet traced; pending.
      - threshold at every corner on the extracted top.
+   * - 45
+     - The datasheet kept the extracted core's figures after the top was drawn, and omitted when to release rst_n and that the held trim nulls the offset only where found.
+     - Documents
+     - The datasheet and README say so.
+     - Documents alone; no run.
    * - F
      - Fault vbg_filter_to_vss: the vbg filter capacitor's bottom plate returned to vss in layout/core.tcl.
      - Planted fault

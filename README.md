@@ -43,6 +43,8 @@ The figures below come from a timed `.ci/run` on a clean clone with an empty HOM
 
 Project rows on the extracted top: comparator decision at 1 mV 1747 ps at ss_cold (at most 2000), comparator memory 0.089 mV at ss_hot (at most 0.1), noise_10pa 9.86 pA/rtHz, bleed_margin 0.047 V at ss_hot, runs, rate and wake rows met. Three rows stand on the pending list: psrr_100mhz (-15.4 to -16.9 dB), psrr_1mhz (-19.87 dB at ss_cold, 0.13 dB short) and decision_threshold (-1.18 to -1.88 mV against 1 mV, while the comparator alone decides within 0.21 mV). The design notes (section "Drawn top") give every row's worst corner against the released figures, the parasitics found and what was mended. Data rate and input range (`make modes`) and the crossings (`make crossings`) were not run on the drawn top.
 
+The offset row holds at the temperature and supply at which calibration ran. The code is then held while the offset moves with temperature and vdd, so calibration is run again (en low, then high) after they move. Release rst_n, or raise en, only once vdd is steady within its range and the front end has settled, as the benches do: with both tied to a supply that is still ramping, the search starts before the front end settles and misses the 12 mV row at ss_cold (datasheet, section Calibration).
+
 Planted faults: balun_load_open and dac_unit_open are caught by LVS and dac_msb_weight by dac_bit4_step in signoff/core.toml, rgc_load_short by model_eye and search_sense by logic_bench in signoff/aurtide.toml (in the timed run). vbg_filter_to_vss was not judged in that run (see above).
 
 ## Use

@@ -213,10 +213,10 @@ The plan was read by reviewers who had no part in it, with the requirements and 
      - Not yet traced; pending.
      - threshold at every corner on the extracted top.
    * - 45
-     - The datasheet kept the extracted core's figures after the top was drawn, and omitted when to release rst_n and that the held trim nulls the offset only where found.
+     - The datasheet kept the extracted core's figures after the top was drawn, and omitted when rst_n may be released and that held trim nulls offset only where found.
      - Documents
-     - The datasheet and README say so.
-     - Documents alone; no run.
+     - Regenerated from the top's run; both stated.
+     - Clean-clone ``.ci/run``.
    * - F
      - Fault vbg_filter_to_vss: the vbg filter capacitor's bottom plate returned to vss in layout/core.tcl.
      - Planted fault

@@ -231,19 +231,21 @@ def test_noise_table_names_figures_that_the_bench_prints():
 def test_lef_size_pins_and_edges():
     width, height, pins = datasheet.read_lef(CASES / "macro.lef")
     assert (width, height) == (100.0, 50.0)
-    layer, x, y = pins["west"]
-    assert layer == "met3" and x == pytest.approx(1.0) and y == pytest.approx(20.0)
-    assert datasheet.pin_edge(x, y, width, height) == "left"
-    layer, x, y = pins["south"]
-    assert layer == "met2" and x == pytest.approx(41.0) and y == pytest.approx(0.5)
-    assert datasheet.pin_edge(x, y, width, height) == "bottom"
-    assert datasheet.pin_edge(99.5, 25.0, width, height) == "right"
-    assert datasheet.pin_edge(50.0, 49.5, width, height) == "top"
+    layer, rect = pins["west"]
+    assert layer == "met3" and rect == pytest.approx((0.0, 19.8, 2.0, 20.2))
+    assert datasheet.pin_edge(rect, width, height) == ("left", pytest.approx((0.0, 20.0)))
+    layer, rect = pins["south"]
+    assert layer == "met2"
+    assert datasheet.pin_edge(rect, width, height) == ("bottom", pytest.approx((41.0, 0.0)))
+    # A strip from deep inside to the right edge: its centre lies 20 um in.
+    layer, rect = pins["east"]
+    assert datasheet.pin_edge(rect, width, height) == ("right", pytest.approx((100.0, 28.0)))
+    assert datasheet.pin_edge((40.0, 49.5, 42.0, 50.0), width, height)[0] == "top"
 
 
 def test_pin_inside_the_macro_fails():
     with pytest.raises(DataError):
-        datasheet.pin_edge(50.0, 25.0, 100.0, 50.0)
+        datasheet.pin_edge((50.0, 25.0, 51.0, 26.0), 100.0, 50.0)
 
 
 @pytest.mark.parametrize("name", ["macro_no_rect.lef", "no_such.lef"])

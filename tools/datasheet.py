@@ -690,7 +690,7 @@ SPAN_LOW_SAMPLES = [
 
 
 def read_lef(path):
-    """The macro's size and, for each pin, its layer and the centre of its first rectangle."""
+    """The macro's size and, for each pin, its layer and its first rectangle in the macro's own frame."""
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
@@ -708,27 +708,35 @@ def read_lef(path):
         if not layer or not rect:
             raise DataError(f"{path}: pin {name} has no layer or rectangle")
         x1, y1, x2, y2 = (float(value) for value in rect.groups())
-        pins[name] = (layer.group(1), (x1 + x2) / 2 + shift[0], (y1 + y2) / 2 + shift[1])
+        pins[name] = (layer.group(1), (x1 + shift[0], y1 + shift[1], x2 + shift[0], y2 + shift[1]))
     if not pins:
         raise DataError(f"{path}: no PIN")
     return float(size.group(1)), float(size.group(2)), pins
 
 
-def pin_edge(x, y, width, height, margin=2.0):
-    """The edge of the macro that a pin lies on, from its position in the macro's own frame."""
-    edges = [(x, "left"), (width - x, "right"), (y, "bottom"), (height - y, "top")]
-    distance, edge = min(edges)
+def pin_edge(rect, width, height, margin=2.0):
+    """The edge of the macro that a pin's rectangle reaches, and the middle of the rectangle's side there.
+
+    A pin may run far into the macro, so the edge is the one nearest to any part of
+    the rectangle, not to its centre."""
+    x1, y1, x2, y2 = rect
+    xm, ym = (x1 + x2) / 2, (y1 + y2) / 2
+    edges = [(x1, "left", (x1, ym)), (width - x2, "right", (x2, ym)),
+             (y1, "bottom", (xm, y1)), (height - y2, "top", (xm, y2))]
+    distance, edge, point = min(edges, key=lambda item: item[0])
     if distance > margin:
-        raise DataError(f"pin at {x:.2f}, {y:.2f} lies {distance:.2f} um inside the macro")
-    return edge
+        raise DataError(f"pin from {x1:.2f}, {y1:.2f} to {x2:.2f}, {y2:.2f} lies {distance:.2f} um inside the macro")
+    return edge, point
 
 
 def lef_table(path):
     width, height, pins = read_lef(path)
     lines = []
-    for name, (layer, x, y) in sorted(pins.items(), key=lambda item: item[0]):
-        lines.append([name, layer, pin_edge(x, y, width, height), f"{x:.2f}", f"{y:.2f}"])
-    heading = f"The abstract is {width:.1f} um wide and {height:.1f} um high (CLASS BLOCK).\n\n"
+    for name, (layer, rect) in sorted(pins.items(), key=lambda item: item[0]):
+        edge, (x, y) = pin_edge(rect, width, height)
+        lines.append([name, layer, edge, f"{x:.2f}", f"{y:.2f}"])
+    heading = (f"The abstract is {width:.1f} um wide and {height:.1f} um high (CLASS BLOCK). "
+               "Each pin's place is the middle of its side on the edge it reaches.\n\n")
     return heading + table(["Pin", "Layer", "Edge", "x, um", "y, um"], lines)
 
 

@@ -221,7 +221,7 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/aurtide", help="signoff output folder")
     parser.add_argument("--record", help="record for a single eye or calibration plot")
     parser.add_argument("--output", default="doc", help="PNG file, or folder for all")
-    parser.add_argument("--source", default="extracted core", help="netlist named in the titles")
+    parser.add_argument("--source", default="extracted top", help="netlist named in the titles")
     options = parser.parse_args(argv)
 
     output = Path(options.output)

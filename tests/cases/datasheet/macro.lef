@@ -15,6 +15,12 @@ MACRO demo
         RECT 40.000 2.000 41.000 3.000 ;
     END
   END south
+  PIN east
+    PORT
+      LAYER met3 ;
+        RECT 60.000 29.800 99.500 30.200 ;
+    END
+  END east
   OBS
       LAYER met1 ;
         RECT 0.000 2.000 99.000 51.000 ;

@@ -22,7 +22,7 @@ Every block is a transistor-level subcircuit in spice/, one block a file, and sp
 
 Every block is drawn: layout/core.tcl (input stage, auxiliary amplifier, balun), dac.tcl, bias.tcl, buffer.tcl and comp.tcl draw the leaves on the PDK's device generators, and layout/afe.tcl assembles the top cell aurtide_afe from them and the kit's standard cells. `make abstract` writes its LEF. signoff/aurtide.toml simulates every whole-circuit row on the flat extraction of the drawn top (capacitance only), the loop bench on the drawn core and the comparator bench on the drawn comparator. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 100 C, res and cap high), ss_cold (1.71 V, 0 C, res and cap low) and ff_cold (1.89 V, 0 C, res and cap low).
 
-The figures below come from a timed `.ci/run` on a clean clone with an empty HOME, 8 cores, 40 min 1 s (279 CPU min), against the 30 minutes aimed at. In that run `signoff run signoff/afe.toml` gave SIGNOFF PASS (DRC, LVS of the flat top, the LEF check and top_zt_100mhz at every corner). `signoff run signoff/aurtide.toml` gave SIGNOFF FAIL, because the psrr bench still echoed probes that it no longer measured, so psrr_1mhz, psrr_10mhz and psrr_100mhz gave no value and the fault vbg_filter_to_vss could not be judged, and make stopped before signoff/core.toml. The bench was mended after that run; `signoff sim signoff/aurtide.toml psrr --corner tt,ss_cold` then gave psrr_1mhz -19.87 dB (ss_cold), psrr_10mhz -21.18 dB (ss_cold) and psrr_100mhz -16.89 dB (tt). No whole `.ci/run` has been made since. `make sim` on a fresh clone of the final commit took 2 min 47 s (chain at tt: 0 bit errors, 217.5 mV eye, 3.89 mW). The leaves passed `signoff run signoff/core.toml` (SIGNOFF PASS) on their own branches.
+The figures below, and doc/datasheet.md, come from a timed `.ci/run` on a clean clone with an empty HOME and 8 cores. It took 12 min 35 s; an earlier clean-clone run of the same benches took 40 min 1 s on a slower host. `signoff run signoff/afe.toml` gave SIGNOFF PASS (DRC, LVS of the flat top, the LEF check and top_zt_100mhz at every corner), `signoff run signoff/aurtide.toml` gave SIGNOFF OPEN with only the three pending rows below failing, and `signoff run signoff/core.toml` gave SIGNOFF PASS. The commit that carries these documents differs from the one that run checked only in its documents, the datasheet's and the plots' generators, and the descriptions of four project rows. `make sim` on a fresh clone took 2 min 47 s on the slower host (chain at tt: 0 bit errors, 217.5 mV eye, 3.89 mW).
 
 | Row | Limit | Worst on the extracted top | Corner | Status |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ Project rows on the extracted top: comparator decision at 1 mV 1747 ps at ss_col
 
 The offset row holds at the temperature and supply at which calibration ran. The code is then held while the offset moves with temperature and vdd, so calibration is run again (en low, then high) after they move. Release rst_n, or raise en, only once vdd is steady within its range and the front end has settled, as the benches do: with both tied to a supply that is still ramping, the search starts before the front end settles and misses the 12 mV row at ss_cold (datasheet, section Calibration).
 
-Planted faults: balun_load_open and dac_unit_open are caught by LVS and dac_msb_weight by dac_bit4_step in signoff/core.toml, rgc_load_short by model_eye and search_sense by logic_bench in signoff/aurtide.toml (in the timed run). vbg_filter_to_vss was not judged in that run (see above).
+Planted faults, in the timed run: balun_load_open and dac_unit_open are caught by LVS and dac_msb_weight by dac_bit4_step in signoff/core.toml, and rgc_load_short by model_eye, search_sense by logic_bench and vbg_filter_to_vss by psrr_10mhz in signoff/aurtide.toml.
 
 ## Use
 

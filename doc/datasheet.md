@@ -543,8 +543,8 @@ The checks of the three runs named at the top, with every row of the spec check 
 |  | spec: dac_bit4_step | met | 132.029 mV (at least 103, at most 192) at ss_cold; 4 values from 132.03 to 154.68 |
 |  | spec: corners | met | tt, ss_hot, ss_cold, ff_cold |
 | `signoff/core.toml` | faults | pass | 3 of 3 items passed |
-|  | faults: balun_load_open | pass | caught by lvs:aurtide_balun: 20 nets in the layout, 19 in the schematic; in the layout, port vss lacks 1 res_high_po end; unmatched nets of the layout: net@(35.53,18.665) (1 res_high_po end) |
 |  | faults: dac_unit_open | pass | caught by lvs:aurtide_dac: pfet_01v8: 20 in the layout, 19 in the schematic (parallel ones as one); 25 nets in the layout, 24 in the schematic; in the layout, port vbd also has 1 pfet_01v8 gate; in the layout, port vdd also has 1 pfet_01v8 body, 1 pfet_01v8 source/drain; unmatched nets of the layout: net@(22.6,12.105) (1 pfet_01v8 source/drain) |
+|  | faults: balun_load_open | pass | caught by lvs:aurtide_balun: 20 nets in the layout, 19 in the schematic; in the layout, port vss lacks 1 res_high_po end; unmatched nets of the layout: net@(35.53,18.665) (1 res_high_po end) |
 |  | faults: dac_msb_weight | pass | caught by spec:dac_bit4_step: 66.2228 mV (at least 103, at most 192) at ss_cold; 4 values from 66.223 to 77.385, 4 outside |
 | `signoff/afe.toml` | drc | pass | 1 of 1 items passed |
 |  | drc: aurtide_afe | pass | no violation |

@@ -434,7 +434,7 @@ Where a row lost more than a quarter of its margin we looked for the parasitic:
 ### Run time
 The flat extraction holds every finger and 1125 coupling capacitors, and the whole-circuit benches take about twice as long as on the schematic leaves (cal_low 49 s alone at tt, 95 s with six runs in parallel). `make check` in the working tree took 36 min 31 s on 8 cores (227 CPU min), and one timed `.ci/run` on a clean clone with an empty HOME took 40 min 1 s (279 CPU min), against the 30 minutes aimed at. That run ended SIGNOFF PASS for signoff/afe.toml and SIGNOFF FAIL for signoff/aurtide.toml, because of a psrr bench error mended after it, and did not reach signoff/core.toml. KLU on the long transient benches saves about a tenth, with the residues unchanged to 0.1 uV. The samples of cal and cal_low (40 runs each) take most of the time, and we have not yet shortened their runs.
 
-A later timed `.ci/run` on a clean clone, with the psrr bench mended and the circuit unchanged, took 12 min 35 s of wall clock on 8 cores of another, faster host (CPU time not taken). It ended SIGNOFF PASS for signoff/afe.toml and signoff/core.toml, and SIGNOFF OPEN for signoff/aurtide.toml with only psrr_100mhz, psrr_1mhz and decision_threshold failing, every fault caught. The benches are the same, so the difference from 40 min lies in the host; the time on the slower host stays over the 30 minutes aimed at.
+A later timed `.ci/run` on a clean clone, with the psrr bench mended and the circuit unchanged, took 12 min 35 s of wall clock on 8 cores of another, faster host (CPU time not taken), and on the final commit of the datasheet step 11 min 44 s, followed by `make sim` in 60 s. It ended SIGNOFF PASS for signoff/afe.toml and signoff/core.toml, and SIGNOFF OPEN for signoff/aurtide.toml with only psrr_100mhz, psrr_1mhz and decision_threshold failing, every fault caught. The benches are the same, so the difference from 40 min lies in the host; the time on the slower host stays over the 30 minutes aimed at.
 
 ## Review runs
 

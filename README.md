@@ -22,7 +22,7 @@ Every block is a transistor-level subcircuit in spice/, one block a file, and sp
 
 Every block is drawn: layout/core.tcl (input stage, auxiliary amplifier, balun), dac.tcl, bias.tcl, buffer.tcl and comp.tcl draw the leaves on the PDK's device generators, and layout/afe.tcl assembles the top cell aurtide_afe from them and the kit's standard cells. `make abstract` writes its LEF. signoff/aurtide.toml simulates every whole-circuit row on the flat extraction of the drawn top (capacitance only), the loop bench on the drawn core and the comparator bench on the drawn comparator. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 100 C, res and cap high), ss_cold (1.71 V, 0 C, res and cap low) and ff_cold (1.89 V, 0 C, res and cap low).
 
-The figures below, and doc/datasheet.md (written by `make datasheet` from that run), come from a timed `.ci/run` on a clean clone of the commit that carries them, with an empty HOME and 8 cores. It took 11 min 44 s; an earlier clean-clone run of the same benches took 40 min 1 s on a slower host. `signoff run signoff/afe.toml` gave SIGNOFF PASS (DRC, LVS of the flat top, the LEF check and top_zt_100mhz at every corner), `signoff run signoff/aurtide.toml` gave SIGNOFF OPEN with only the three pending rows below failing, and `signoff run signoff/core.toml` gave SIGNOFF PASS. `make sim` then took 60 s in the same clone (chain at tt: 0 bit errors, 217.5 mV eye, 3.89 mW).
+The figures below, and doc/datasheet.md (written by `make datasheet` from that run), come from a timed `.ci/run` on a clean clone, with an empty HOME and 8 cores, of the commit just before these documents were written from it (the two differ in documents alone). It took 11 min 44 s; an earlier clean-clone run of the same benches took 40 min 1 s on a slower host. `signoff run signoff/afe.toml` gave SIGNOFF PASS (DRC, LVS of the flat top, the LEF check and top_zt_100mhz at every corner), `signoff run signoff/aurtide.toml` gave SIGNOFF OPEN with only the three pending rows below failing, and `signoff run signoff/core.toml` gave SIGNOFF PASS. `make sim` then took 60 s in the same clone (chain at tt: 0 bit errors, 217.5 mV eye, 3.89 mW).
 
 | Row | Limit | Worst on the extracted top | Corner | Status |
 |---|---|---|---|---|
